@@ -1,0 +1,41 @@
+* pg_ota_core: load, tail, second stage and miller compensation of the core op-amps
+
+.subckt pg_ota_core D1 D2 S OUT BIAS VDD VSS tail_w=8 cc_side=30 rz_l=20 ab_w=16 bias_w=0.42
+* load mirror, 64 um^2 a device for about 0.45 mV of the offset
+xml1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xml2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* tail, 2 uA at tail_w = 8 against the 1.25 uA bias diode at 5/2; weak inversion keeps vds near 0.1 v
+xmt S BIAS VSS VSS sky130_fd_pr__nfet_01v8 w={tail_w} l=2 ad={0.29*tail_w} as={0.29*tail_w} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
+
+* second-stage sink, 4 uA in all, split by ab_w and bias_w between two sources
+* ptat loop: the sink follows the d1 half of the pair (ab_w = 16); one mirrored from bias would close
+* a positive loop through the ptat copy, which latches the core fully on and eats the phase margin
+* veb loop: bias line only (bias_w = 16), because a sink that follows d1 feeds forward past the miller capacitor
+xm7 n7 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn8 n7 n7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6a OUT n7 VSS VSS sky130_fd_pr__nfet_01v8 w={ab_w} l=2 ad={0.29*ab_w} as={0.29*ab_w} pd={2*(ab_w+0.29)} ps={2*(ab_w+0.29)}
+xm6b OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w} l=2 ad={0.29*bias_w} as={0.29*bias_w} pd={2*(bias_w+0.29)} ps={2*(bias_w+0.29)}
+
+* second stage at four times the load's current and w/l, so d2 sits at d1
+xm5 OUT D2 n5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* pull-up limit, ten times the live second-stage current, taken from the bias line
+* with every current of the op-amp following the core, a dip in the core current cannot outrun the op-amp and collapse the loop
+xn9 n9 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp10 n9 n9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp11 n5 n9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* miller capacitor and nulling resistor
+xrz D2 nz VSS sky130_fd_pr__res_high_po w=1 l={rz_l}
+xcc nz OUT sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
+
+* wire loads, estimated until drawn
+cwd1 D1 VSS 10f
+cwd2 D2 VSS 15f
+cwn5 n5 VSS 5f
+cwn7 n7 VSS 5f
+cwn9 n9 VSS 5f
+cwnz nz VSS 10f
+cwout OUT VSS 30f
+.ends pg_ota_core
