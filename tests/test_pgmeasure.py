@@ -1,0 +1,436 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "measure" / "pgmeasure.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import pgmeasure  # noqa: E402
+from pgmeasure import MeasureError  # noqa: E402
+
+US = 1e-6
+NA = 1e-9
+T0 = 30 * US
+PTAT_27 = 2.5e-6
+REF = 5e-6
+
+
+# waveform builders
+
+def startup_table(points, t0=T0, iptat=PTAT_27, iref=REF, ivdds=0.0, ivsss=0.0):
+    # points in us after t0, each signal a constant or a function of the time after t0
+    after = np.asarray(points, dtype=float) * US
+    columns = {"iptat": iptat, "iref": iref, "ivdds": ivdds, "ivsss": ivsss}
+    table = {"time": t0 + after, "v(t0)": np.full(len(after), t0)}
+    for name, signal in columns.items():
+        table[name] = signal(after) if callable(signal) else np.full(len(after), float(signal))
+    return table
+
+
+def grid(step=2.0, start=-20.0, stop=130.0):
+    return np.arange(start, stop, step)
+
+
+def pulse(base, peak, at, width=2.0):
+    return lambda after: base + (peak - base) * np.clip(1 - np.abs(after / US - at) / width, 0, None)
+
+
+def with_points(points, *extra):
+    return np.unique(np.concatenate([points, extra]))
+
+
+def run(*args, env=None, temp="27"):
+    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    if temp is not None:
+        environment["SIGNOFF_TEMP"] = temp
+    environment.update(env or {})
+    return subprocess.run([sys.executable, str(SCRIPT), *args], env=environment,
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def figures(stdout):
+    pairs = (line.split(" = ") for line in stdout.splitlines())
+    return {name: float(value) for name, value in pairs}
+
+
+# final value
+
+def test_final_value_is_time_weighted_on_uneven_grid():
+    dense = np.linspace(110.3, 112.0, 60)
+    sparse = np.array([115.0, 119.7])
+    points = np.concatenate([grid(stop=110.0), dense, sparse, [121.0, 124.0]])
+    ramp = lambda after: REF + 0.1e-6 * (after / US - 110.0) / 10.0
+    table = startup_table(points, iref=ramp)
+
+    result = pgmeasure.startup_figures(table, 27.0)
+    assert result["iref_ua"] == pytest.approx(5.05, rel=1e-12)
+    assert result["iptat_ua"] == pytest.approx(2.5, rel=1e-12)
+
+
+def test_final_value_window_is_last_ten_microseconds():
+    step = lambda after: np.where(after < 109.0 * US, 4e-6, np.where(after > 121.0 * US, 8e-6, REF))
+    table = startup_table(with_points(grid(1.0), 108.9, 121.1), iref=step)
+    assert pgmeasure.startup_figures(table, 27.0)["iref_ua"] == pytest.approx(5.0, rel=1e-12)
+
+
+# settling
+
+def test_settle_first_order_step():
+    tau = 5 * US
+    rising = lambda after: REF * (1 - np.exp(-np.clip(after, 0, None) / tau))
+    table = startup_table(np.arange(-10.0, 125.0, 0.13), iref=rising)
+
+    final = REF * (1 - tau / (10 * US) * (math.exp(-110 * US / tau) - math.exp(-120 * US / tau)))
+    at_edge = REF * (1 - math.exp(-20 * US / tau))
+    expected = 100 * (final - at_edge) / final
+
+    result = pgmeasure.startup_figures(table, 27.0)
+    assert expected == pytest.approx(1.8316, rel=1e-4)
+    assert result["settle_err_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_interpolates_window_start():
+    points = np.array([-10.0, 0.0, 10.0, 19.0, 21.0, 40.0, 80.0, 105.0, 112.0, 115.0, 118.0, 122.0])
+    late = lambda after: np.where(after < 20 * US, 2.3e-6, PTAT_27)
+    table = startup_table(points, iptat=late)
+    assert pgmeasure.startup_figures(table, 27.0)["settle_err_pct"] == pytest.approx(4.0, rel=1e-9)
+
+
+def test_settle_flat_live_is_zero():
+    table = startup_table(grid())
+    assert pgmeasure.startup_figures(table, 27.0)["settle_err_pct"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_settle_dead_start_is_100():
+    table = startup_table(grid(), iptat=0.0, iref=0.0)
+    result = pgmeasure.startup_figures(table, 27.0)
+    assert result["settle_err_pct"] == 100.0
+    assert result["iref_ua"] == 0.0
+
+
+@pytest.mark.parametrize("temp_c, iptat, expected", [
+    (27.0, 1.24e-6, 100.0),
+    (27.0, 1.26e-6, 0.0),
+    (125.0, 1.60e-6, 100.0),
+    (125.0, 1.70e-6, 0.0),
+])
+def test_settle_false_point_iptat_below_half_live(temp_c, iptat, expected):
+    table = startup_table(grid(), iptat=iptat)
+    result = pgmeasure.startup_figures(table, temp_c)
+    assert result["settle_err_pct"] == pytest.approx(expected, abs=1e-12)
+    assert result["iref_ua"] == pytest.approx(5.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("iref, expected", [(2.45e-6, 100.0), (2.55e-6, 0.0)])
+def test_settle_false_point_iref_below_half_live(iref, expected):
+    table = startup_table(grid(), iref=iref)
+    assert pgmeasure.startup_figures(table, 27.0)["settle_err_pct"] == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("iptat_peak, iref_peak, expected", [
+    (1.03 * PTAT_27, 0.988 * REF, 3.0),
+    (0.988 * PTAT_27, 1.03 * REF, 3.0),
+    (1.012 * PTAT_27, 0.97 * REF, 3.0),
+    (0.97 * PTAT_27, 1.012 * REF, 3.0),
+])
+def test_settle_picks_worse_output(iptat_peak, iref_peak, expected):
+    table = startup_table(grid(), iptat=pulse(PTAT_27, iptat_peak, 40.0), iref=pulse(REF, iref_peak, 70.0))
+    assert pgmeasure.startup_figures(table, 27.0)["settle_err_pct"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_settle_ignores_deviation_before_window():
+    table = startup_table(grid(), iref=pulse(REF, 0.5 * REF, 14.0, width=4.0))
+    assert pgmeasure.startup_figures(table, 27.0)["settle_err_pct"] == pytest.approx(0.0, abs=1e-12)
+
+
+# start-up path current
+
+@pytest.mark.parametrize("ivdds, ivsss", [
+    (pulse(-1 * NA, -5 * NA, 40.0), pulse(1 * NA, 2 * NA, 60.0)),
+    (pulse(1 * NA, 2 * NA, 60.0), pulse(-1 * NA, -5 * NA, 40.0)),
+    (pulse(1 * NA, 5 * NA, 40.0), pulse(-1 * NA, -2 * NA, 60.0)),
+    (pulse(-1 * NA, -2 * NA, 60.0), pulse(1 * NA, 5 * NA, 40.0)),
+])
+def test_kick_sums_magnitudes(ivdds, ivsss):
+    table = startup_table(grid(), ivdds=ivdds, ivsss=ivsss)
+    assert pgmeasure.startup_figures(table, 27.0)["kick_na"] == pytest.approx(6.0, rel=1e-9)
+
+
+def test_kick_ignores_spike_before_window():
+    table = startup_table(grid(), ivdds=pulse(-1 * NA, -1000 * NA, 12.0, width=4.0), ivsss=1 * NA)
+    assert pgmeasure.startup_figures(table, 27.0)["kick_na"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_kick_interpolates_window_start():
+    points = grid(start=-19.0)
+    decay = lambda after: np.where(after < 20 * US, -100 * NA, -2 * NA)
+    table = startup_table(points, ivdds=decay, ivsss=1 * NA)
+    assert pgmeasure.startup_figures(table, 27.0)["kick_na"] == pytest.approx(52.0, rel=1e-9)
+
+
+# start-up input faults
+
+def test_window_outside_data_fails():
+    table = startup_table(grid(stop=115.0))
+    with pytest.raises(MeasureError, match="outside data"):
+        pgmeasure.startup_figures(table, 27.0)
+
+
+def test_window_before_data_fails():
+    table = startup_table(grid(start=25.0))
+    with pytest.raises(MeasureError, match="outside data"):
+        pgmeasure.startup_figures(table, 27.0)
+
+
+def test_window_end_at_printed_data_end():
+    origin = 9.99999994e-4
+    printed = np.vectorize(lambda value: float(f"{value:.8e}"))
+    table = startup_table(np.append(grid(stop=119.0), 120.0), t0=origin)
+    table["time"] = printed(table["time"])
+    table["v(t0)"] = printed(table["v(t0)"])
+    assert table["time"][-1] < table["v(t0)"][0] + 120 * US
+    assert pgmeasure.startup_figures(table, 27.0)["iref_ua"] == pytest.approx(5.0, rel=1e-12)
+
+
+def test_too_few_points_in_final_window_fails():
+    table = startup_table(np.array([0.0, 20.0, 50.0, 100.0, 109.0, 115.0, 121.0]))
+    with pytest.raises(MeasureError, match="samples"):
+        pgmeasure.startup_figures(table, 27.0)
+
+
+def test_time_decreasing_fails():
+    table = startup_table(grid())
+    table["time"][10] = table["time"][8]
+    with pytest.raises(MeasureError, match="decreases"):
+        pgmeasure.startup_figures(table, 27.0)
+
+
+def test_repeated_time_keeps_later_row():
+    points = np.insert(grid(start=-19.0), 40, 61.0)
+    table = startup_table(points)
+    table["iref"][40] = 0.9 * REF
+    table["iref"][41] = 1.02 * REF
+    table["ivdds"][40] = -100 * NA
+    result = pgmeasure.startup_figures(table, 27.0)
+    assert result["settle_err_pct"] == pytest.approx(2.0, rel=1e-9)
+    assert result["kick_na"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_moving_time_origin_fails():
+    table = startup_table(grid())
+    table["v(t0)"][-1] += 1 * US
+    with pytest.raises(MeasureError, match="constant"):
+        pgmeasure.startup_figures(table, 27.0)
+
+
+# tempco
+
+TEMPS = np.array([-40, -30, -20, -10, 0, 10, 20, 27, 35, 42.5, 50, 65, 80, 95, 110, 125.0])
+KELVIN = TEMPS + 273.15
+
+
+def bow(size):
+    # zero at both ends, size at 42.5 C
+    low, high = KELVIN[0], KELVIN[-1]
+    return size * 4 * (KELVIN - low) * (high - KELVIN) / (high - low) ** 2
+
+
+def tempco_table(iptat, iref, order="ascending"):
+    rows = {"temp": TEMPS.copy(), "iptat": np.asarray(iptat, float), "iref": np.asarray(iref, float)}
+    index = np.arange(len(TEMPS))
+    if order == "descending":
+        index = index[::-1]
+    elif order == "shuffled":
+        index = np.random.default_rng(7).permutation(index)
+    return {name: column[index] for name, column in rows.items()}
+
+
+ORDERS = ["ascending", "descending", "shuffled"]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_box_drift_known(order):
+    iref = np.full(len(TEMPS), 5.0e-6)
+    iref[TEMPS == -40] = 5.012e-6
+    iref[TEMPS == 27] = 4.995e-6
+    iref[TEMPS == 95] = 4.985e-6
+    table = tempco_table(2.5e-6 * KELVIN / 300.15, iref, order)
+
+    expected = 0.027 / (4.995 * 165) * 1e6
+    assert pgmeasure.tempco_figures(table)["iref_box_ppm"] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_reciprocal_fit_exact_for_rho_linear_in_inverse_t(order):
+    iptat = 2.5e-6 * KELVIN / 300.15
+    table = tempco_table(iptat, iptat * (1.05 + 285.0 / KELVIN), order)
+    assert pgmeasure.tempco_figures(table)["temp_err_c"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("size", [1.5, -1.5])
+def test_reciprocal_fit_known_bow(order, size):
+    iptat = 2.5e-6 * KELVIN / 300.15
+    table = tempco_table(iptat, iptat * (1.05 + 285.0 / (KELVIN + bow(size))), order)
+    result = pgmeasure.tempco_figures(table)
+    assert result["temp_err_c"] == pytest.approx(1.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("size, expected", [(0.0, 0.0), (2.0, 2.0), (-0.8, 0.8)])
+def test_linear_fit_known_bow(order, size, expected):
+    mu = 0.2 + 1.1e-3 * (KELVIN + bow(size))
+    iref = np.full(len(TEMPS), 5e-6)
+    table = tempco_table(mu * iref, iref, order)
+    assert pgmeasure.tempco_figures(table)["temp_err_lin_c"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_fits_use_the_two_ends():
+    iptat = 2.5e-6 * KELVIN / 300.15
+    rho = 1.05 + 285.0 / KELVIN
+    rho[TEMPS == 27] *= 1.01
+    table = tempco_table(iptat, iptat * rho)
+
+    fitted_27 = 285.0 / (1.01 * (1.05 + 285.0 / 300.15) - 1.05)
+    result = pgmeasure.tempco_figures(table)
+    assert result["temp_err_c"] == pytest.approx(abs(fitted_27 - 300.15), rel=1e-9)
+
+
+def drop(table, temp):
+    keep = table["temp"] != temp
+    return {name: column[keep] for name, column in table.items()}
+
+
+def live_tempco():
+    iptat = 2.5e-6 * KELVIN / 300.15
+    return tempco_table(iptat, iptat * (1.05 + 285.0 / KELVIN))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: drop(table, 27.0), "no row at 27"),
+    (lambda table: drop(table, -40.0), "not -40 to 125"),
+    (lambda table: drop(table, 125.0), "not -40 to 125"),
+    (lambda table: drop(drop(drop(table, 35.0), 50.0), 65.0), "at least 14"),
+    (lambda table: {**table, "temp": np.where(table["temp"] == 35.0, 42.5, table["temp"])}, "repeated"),
+    (lambda table: {**table, "iptat": np.where(table["temp"] == 80.0, 0.0, table["iptat"])}, "not positive"),
+    (lambda table: {**table, "iref": -table["iref"]}, "not positive"),
+])
+def test_tempco_bad_rows_fail(change, message):
+    with pytest.raises(MeasureError, match=message):
+        pgmeasure.tempco_figures(change(live_tempco()))
+
+
+# entry point
+
+def test_startup_entry_point_live():
+    result = run("startup", env={"SIGNOFF_DIR": str(CASES / "startup_live")})
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == pytest.approx(
+        {"iptat_ua": 2.5, "iref_ua": 5.0, "settle_err_pct": 4.0, "kick_na": 4.0}, rel=1e-9)
+
+
+def test_startup_entry_point_arguments():
+    result = run("startup", "--dir", str(CASES / "startup_live"), "--temp", "125", temp=None)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["settle_err_pct"] == pytest.approx(4.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("temp, expected", [("300", 4.0), ("400", 100.0)])
+def test_startup_entry_point_uses_temperature(temp, expected):
+    # half the live PTAT current passes the case's 2.5 uA at 327.15 C
+    result = run("startup", env={"SIGNOFF_DIR": str(CASES / "startup_live")}, temp=temp)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["settle_err_pct"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_tempco_entry_point_live():
+    folder = CASES / "tempco_live"
+    result = run("tempco", env={"SIGNOFF_DIR": str(folder)}, temp=None)
+    assert result.returncode == 0, result.stderr
+
+    printed = figures(result.stdout)
+    table = pgmeasure.read_table(folder / "tempco.dat", ["temp", "iptat", "iref"])
+    assert printed["iref_box_ppm"] == pytest.approx(0.027 / (4.995 * 165) * 1e6, rel=1e-8)
+    assert printed["temp_err_c"] == pytest.approx(0.75, abs=1e-5)
+    assert printed["temp_err_lin_c"] == pytest.approx(
+        pgmeasure.linear_fit_error(table["temp"], table["iptat"], table["iref"]), rel=1e-8)
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert result.stderr.strip()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("startup_empty", "empty file"),
+    ("startup_no_column", "missing column ivsss"),
+    ("startup_garbled", "cannot parse"),
+    ("startup_nan", "not finite"),
+    ("startup_short", "outside data"),
+])
+def test_startup_bad_input_fails(case, message):
+    result = run("startup", env={"SIGNOFF_DIR": str(CASES / case)})
+    assert_fails(result)
+    assert message in result.stderr
+
+
+def test_startup_missing_file_fails(tmp_path):
+    result = run("startup", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert_fails(result)
+    assert "no such file" in result.stderr
+
+
+def test_startup_missing_temperature_fails():
+    result = run("startup", env={"SIGNOFF_DIR": str(CASES / "startup_live")}, temp=None)
+    assert_fails(result)
+    assert "SIGNOFF_TEMP" in result.stderr
+
+
+def test_startup_garbled_temperature_fails():
+    result = run("startup", env={"SIGNOFF_DIR": str(CASES / "startup_live")}, temp="27C")
+    assert_fails(result)
+
+
+def test_missing_run_folder_variable_fails():
+    result = run("startup")
+    assert_fails(result)
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_ragged_row_fails(tmp_path):
+    lines = (CASES / "startup_live" / "startup.dat").read_text().splitlines()
+    lines[5] = lines[5].rsplit(maxsplit=1)[0]
+    (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    result = run("startup", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert_fails(result)
+    assert "fields" in result.stderr
+
+
+@pytest.mark.parametrize("token", ["nan", "-nan", "inf"])
+def test_non_finite_before_windows_fails(tmp_path, token):
+    lines = (CASES / "startup_live" / "startup.dat").read_text().splitlines()
+    fields = lines[2].split()
+    fields[3] = token
+    lines[2] = " ".join(fields)
+    (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    result = run("startup", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert_fails(result)
+    assert "startup.dat:3: value is not finite" in result.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("tempco_duplicate", "repeated temperature"),
+    ("tempco_no_27", "no row at 27"),
+])
+def test_tempco_bad_input_fails(case, message):
+    result = run("tempco", env={"SIGNOFF_DIR": str(CASES / case)}, temp=None)
+    assert_fails(result)
+    assert message in result.stderr
