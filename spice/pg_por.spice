@@ -1,0 +1,138 @@
+* power-on reset and start-up kick of the polar gauge
+
+.subckt pg_por VDDS VSSS RST GP GV PORN
+
+* sense supply, on until the power-up pulse ends
+* pfet_01v8 for its low leakage when off at 125 C; its on resistance adds to the top divider resistor
+xswitch1 sense_supply sense_off VDDS VDDS sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xswitch2 sense_supply sense_off VDDS VDDS sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xswitch3 sense_supply sense_off VDDS VDDS sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xswitch4 sense_supply sense_off VDDS VDDS sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* trip divider and pnp pair
+* the trip is (1 + rtop/rshunt) vbe plus a scaled delta-vbe, flat near 1.40 V
+xrtop sense_supply sense VSSS sky130_fd_pr__res_high_po w=0.5 l=53.5
+xrshunt sense VSSS VSSS sky130_fd_pr__res_high_po w=0.5 l=424
+xrleft sense emitter_a VSSS sky130_fd_pr__res_high_po w=0.5 l=216.6
+xrright sense emitter_b VSSS sky130_fd_pr__res_high_po w=0.5 l=216.6
+xrdelta emitter_b emitter_n VSSS sky130_fd_pr__res_high_po w=0.5 l=31.75
+xq1 VSSS VSSS emitter_a sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8a VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8b VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8c VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8d VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8e VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8f VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8g VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8h VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* comparator bias
+xbias1 bias_mid VSSS sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias2 bias VSSS bias_mid sense_supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbiasdiode bias bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail1 tail bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail2 tail bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair and mirror
+xpair_a mirror emitter_a tail VSSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_b stage emitter_b tail VSSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_a mirror mirror sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_b stage mirror sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ties the second-stage gate to its source while the sense supply and the bias come up,
+* which otherwise pulses trip high for about 1 us at wake-up
+xcstage stage sense_supply sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* second stage against a bleeder of twice its balanced current
+* trip stays low while the pair is balanced, which covers a supply too low for the pnp pair to conduct
+xstage2 trip stage sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbleed1 trip bias bleed_mid VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbleed2 bleed_mid bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtripclamp trip sense_off VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-up timer
+* the timer node is the power-up state: it is held at vsss until the trip, so done cannot come up high
+xpucharge_p1 pucharge_mid trip VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpucharge_p2 pu_charge_n done pucharge_mid VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpucharge_n1 pu_charge_n trip VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpucharge_n2 pu_charge_n done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpucharge pu_top pu_charge_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrpu pu_top pu_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=990
+xcpu pu_timer VSSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xpudischarge pu_timer pu_charge_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xputhreshold_p pu_active pu_timer VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xputhreshold_n pu_active pu_timer VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdone_p done pu_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdone_n done pu_active VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdonebuf_p done_buffer_n done VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdonebuf_n done_buffer_n done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsenseoff_p sense_off done_buffer_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsenseoff_n sense_off done_buffer_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* rst release timer
+xrstinv_p rst_n RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstinv_n rst_n RST VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstcharge rst_top RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrst rst_top rst_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=990
+xcrst rst_timer VSSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrstdischarge rst_timer RST VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstthreshold_p rst_active rst_timer VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstthreshold_n rst_active rst_timer VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* rst hold, only once the power-up pulse is over
+xholdn_p1 hold_n RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn_p2 hold_n done VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn_n1 hold_n RST holdn_mid VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xholdn_n2 holdn_mid done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* kick gate: whole power-up pulse, or rst released and its timer running
+xrstkick_p1 rst_kick_n rst_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstkick_p2 rst_kick_n rst_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstkick_n1 rst_kick_n rst_active rstkick_mid VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrstkick_n2 rstkick_mid rst_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkickgate_p1 kick done VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkickgate_p2 kick rst_kick_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkickgate_n1 kick done kickgate_mid VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkickgate_n2 kickgate_mid rst_kick_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* kick and hold devices on the gate lines
+* kick sinks at least 30 uA at 0.5 V on the line at ss, 1.4 V, -40 C
+xkick_p GP kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick_v GV kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_gp GP hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_gv GV hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* porn driver
+xporn_p PORN done_buffer_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xporn_n PORN done_buffer_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads estimated until drawn
+cw_sense_supply sense_supply VSSS 20f
+cw_sense sense VSSS 10f
+cw_emitter_a emitter_a VSSS 10f
+cw_emitter_b emitter_b VSSS 10f
+cw_emitter_n emitter_n VSSS 10f
+cw_bias bias VSSS 5f
+cw_tail tail VSSS 5f
+cw_mirror mirror VSSS 5f
+cw_stage stage VSSS 5f
+cw_trip trip VSSS 5f
+cw_pu_charge_n pu_charge_n VSSS 5f
+cw_pu_top pu_top VSSS 5f
+cw_pu_timer pu_timer VSSS 10f
+cw_pu_active pu_active VSSS 5f
+cw_done done VSSS 10f
+cw_done_buffer_n done_buffer_n VSSS 10f
+cw_sense_off sense_off VSSS 20f
+cw_rst_n rst_n VSSS 5f
+cw_rst_top rst_top VSSS 5f
+cw_rst_timer rst_timer VSSS 10f
+cw_rst_active rst_active VSSS 5f
+cw_hold_n hold_n VSSS 10f
+cw_rst_kick_n rst_kick_n VSSS 5f
+cw_kick kick VSSS 10f
+cw_rst RST VSSS 20f
+cw_gp GP VSSS 20f
+cw_gv GV VSSS 20f
+cw_porn PORN VSSS 20f
+
+.ends pg_por
