@@ -1,4 +1,4 @@
-* pg_por bench: power-up ramp, rst hold and release, and rst held high from power-up
+* pg_por power-on reset
 
 * supply ramp and pins
 vsupply supply 0 pwl(0 0 200u {vdd})
@@ -20,7 +20,7 @@ cgv gv vdd 2p
 xgv gv gv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 rgv vdd gv 200k
 
-* second copy with rst high from power-up, so hold and kick meet
+* second copy with rst high from power-up, where the kick must win over the hold
 vsupply2 supply2 0 pwl(0 0 200u {vdd})
 rsupply2 supply2 vdd2 10
 rrst2 vdd2 rst2 1k
@@ -46,6 +46,8 @@ let kick_edge = v(xdut.kick) - half
 let porn_edge = v(porn) - half
 let rst_edge = v(rst) - half
 let idle = abs(i(vdds)) + abs(i(vsss))
+let own = abs(i(vdds))
+let sink = i(vsss) - i(vdds)
 let half2 = 0.5*v(vdd2)
 let trip_edge2 = v(xdut2.trip) - half2
 let kick_edge2 = v(xdut2.kick) - half2
@@ -94,6 +96,9 @@ meas tran trip_v find v(vdd) at=$&t_trip
 meas tran kick_at_trip find kick_edge at=$&t_trip
 meas tran porn_at_trip find porn_edge at=$&t_trip
 meas tran idle_max max idle from=250u to=300u
+meas tran pulse_supply max own from=$&t_trip to=$&t_release
+let t_kicked = t_trip + 1u
+meas tran kick_sink find sink at=$&t_kicked
 meas tran gp_hold find v(gp) at=390u
 meas tran gv_hold find v(gv) at=390u
 meas tran vdd_hold find v(vdd) at=390u
@@ -114,14 +119,20 @@ end
 let pulse_us = (t_release - t_trip)*1e6
 let rst_pulse_us = (t_rerelease - t_rst_fall)*1e6
 let idle_na = idle_max*1e9
-let hold_mv = max(vdd_hold - gp_hold, vdd_hold - gv_hold)*1e3
+let hold_mv = (vdd_hold - gp_hold)*1e3
+if gv_hold < gp_hold
+  let hold_mv = (vdd_hold - gv_hold)*1e3
+end
 let porn_pulse_us = (t_porn - t_trip)*1e6
+let pulse_supply_ua = pulse_supply*1e6
+let kick_ua = kick_sink*1e6
 let rst_high_pulse_us = (t_release2 - t_trip2)*1e6
 let rst_high_porn_us = (t_porn2 - t_trip2)*1e6
 let rst_high_kick_min_v = gp2_kicked
 let rst_high_hold_mv = (vdd2_end - gp2_end)*1e3
 set numdgt=8
 print trip_v pulse_us rst_pulse_us idle_na hold_mv porn_pulse_us porn_rst_min_v
+print pulse_supply_ua kick_ua
 print trip_v2 rst_high_pulse_us rst_high_porn_us rst_high_kick_min_v rst_high_hold_mv
 .endc
 

@@ -1,21 +1,19 @@
-* power-on reset and start-up kick of the polar gauge
-
 .subckt pg_por VDDS VSSS RST GP GV PORN
 
-* sense supply, on until the power-up pulse ends
-* pfet_01v8 for its low leakage when off at 125 C; its on resistance adds to the top divider resistor
+* sense supply switch
+* pfet_01v8 because it leaks far less than lvt at 125 C. Its on resistance is part of the top divider resistor.
 xswitch1 sense_supply sense_off VDDS VDDS sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xswitch2 sense_supply sense_off VDDS VDDS sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xswitch3 sense_supply sense_off VDDS VDDS sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xswitch4 sense_supply sense_off VDDS VDDS sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * trip divider and pnp pair
-* the trip is (1 + rtop/rshunt) vbe plus a scaled delta-vbe, flat near 1.40 V
-xrtop sense_supply sense VSSS sky130_fd_pr__res_high_po w=0.5 l=53.5
+* the trip is (1 + rtop/rshunt) times vbe plus a scaled delta-vbe, which is flat near 1.40 V.
+xrtop sense_supply sense VSSS sky130_fd_pr__res_high_po w=0.5 l=53
 xrshunt sense VSSS VSSS sky130_fd_pr__res_high_po w=0.5 l=424
-xrleft sense emitter_a VSSS sky130_fd_pr__res_high_po w=0.5 l=216.6
-xrright sense emitter_b VSSS sky130_fd_pr__res_high_po w=0.5 l=216.6
-xrdelta emitter_b emitter_n VSSS sky130_fd_pr__res_high_po w=0.5 l=31.75
+xrleft sense emitter_a VSSS sky130_fd_pr__res_high_po w=1 l=446
+xrright sense emitter_b VSSS sky130_fd_pr__res_high_po w=1 l=446
+xrdelta emitter_b emitter_n VSSS sky130_fd_pr__res_high_po w=1 l=66.2
 xq1 VSSS VSSS emitter_a sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8a VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8b VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -27,30 +25,33 @@ xq8g VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8h VSSS VSSS emitter_n sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * comparator bias
-xbias1 bias_mid VSSS sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbias2 bias VSSS bias_mid sense_supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enough current for the mirror to follow a 10 us ramp
+xbias bias VSSS sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbiasdiode bias bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail1 tail bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail2 tail bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair and mirror
-xpair_a mirror emitter_a tail VSSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_b stage emitter_b tail VSSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_a mirror mirror sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_b stage mirror sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ties the second-stage gate to its source while the sense supply and the bias come up,
-* which otherwise pulses trip high for about 1 us at wake-up
+* the trip moves about 10 mV per mV of offset, so the pair is large and the loads long
+xpair_a mirror emitter_a tail VSSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpair_b stage emitter_b tail VSSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xload_a mirror mirror sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_b stage mirror sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* without this cap the second stage pulses trip high for about 1 us when the sense supply comes up
 xcstage stage sense_supply sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* second stage against a bleeder of twice its balanced current
-* trip stays low while the pair is balanced, which covers a supply too low for the pnp pair to conduct
-xstage2 trip stage sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second stage and bleeder
+* the bleeder sinks twice the balanced stage current, so trip stays low while the pair sees no signal
+* (a supply too low for the pnp pair to conduct).
+xstage2 trip stage sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbleed1 trip bias bleed_mid VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbleed2 bleed_mid bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtripclamp trip sense_off VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-up timer
-* the timer node is the power-up state: it is held at vsss until the trip, so done cannot come up high
+* done is decoded from the timer node, which is held at vsss until the trip. No latch has to guess
+* its power-up state, and a trip glitch shorter than the timer is undone when the node discharges.
+* 1.0 Mohm and 5 pF, with the threshold inverter switching near 0.4 vdd at every corner.
 xpucharge_p1 pucharge_mid trip VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpucharge_p2 pu_charge_n done pucharge_mid VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpucharge_n1 pu_charge_n trip VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,6 +70,7 @@ xsenseoff_p sense_off done_buffer_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 
 xsenseoff_n sense_off done_buffer_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * rst release timer
+* same timer as at power-up, reset while rst is high
 xrstinv_p rst_n RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstinv_n rst_n RST VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstcharge rst_top RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -94,12 +96,13 @@ xkickgate_p2 kick rst_kick_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58
 xkickgate_n1 kick done kickgate_mid VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkickgate_n2 kickgate_mid rst_kick_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* kick and hold devices on the gate lines
-* kick sinks at least 30 uA at 0.5 V on the line at ss, 1.4 V, -40 C
+* kick and hold devices
+* the kick sinks about 60 uA at 0.5 V on the line at ss, 1.4 V, -40 C
+* the hold drops under 10 mV against a 5 uA sink at 1.62 V
 xkick_p GP kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick_v GV kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_gp GP hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhold_gv GV hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_gp GP hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhold_gv GV hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * porn driver
 xporn_p PORN done_buffer_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
