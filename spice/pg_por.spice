@@ -62,6 +62,9 @@ xcpu pu_timer VSSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xpudischarge pu_timer pu_charge_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xputhreshold_p pu_active pu_timer VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xputhreshold_n pu_active pu_timer VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* once past the threshold the timer node is pulled to vdds, so the 1 Mohm charge stops at once
+* and no current is left 20 us after a fast supply ramp
+xpusnap pu_timer pu_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdone_p done pu_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdone_n done pu_active VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdonebuf_p done_buffer_n done VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -79,6 +82,8 @@ xcrst rst_timer VSSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrstdischarge rst_timer RST VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstthreshold_p rst_active rst_timer VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstthreshold_n rst_active rst_timer VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the same snap on the rst timer; weak, so the discharge device still wins when rst rises
+xrstsnap rst_timer rst_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * rst hold, only once the power-up pulse is over
 xholdn_p1 hold_n RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -99,8 +104,8 @@ xkickgate_n2 kickgate_mid rst_kick_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=
 * kick and hold devices
 * the kick sinks about 60 uA at 0.5 V on the line at ss, 1.4 V, -40 C
 * the hold drops under 10 mV against a 5 uA sink at 1.62 V
-xkick_p GP kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_v GV kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick_p GP kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick_v GV kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_gp GP hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xhold_gv GV hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

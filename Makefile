@@ -1,0 +1,37 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/polar_gauge.toml
+
+.PHONY: setup function test signoff devices resistors plots clean
+
+$(PY): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(PY)
+
+setup: $(PY)
+
+# the main job: power-up from zero and the output currents at typical
+function: $(PY)
+	signoff sim $(CONFIG) function --corner tt --samples 0
+
+test: $(PY)
+	$(PY) -m pytest -q tests
+
+# every check of the sign-off, whole; the last line must read SIGNOFF PASS to be signed off
+signoff: $(PY)
+	signoff run $(CONFIG)
+
+# single-device threshold check at ss, -40 C and 125 C (plain ngspice, outside the sign-off)
+devices:
+	cd benches/devices && ngspice -b device_check.sp
+
+resistors: $(PY)
+	$(PY) spice/gen_pg_res.py
+
+plots: $(PY)
+	$(PY) doc/plots.py
+
+clean:
+	rm -rf build

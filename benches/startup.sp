@@ -1,0 +1,53 @@
+polar_gauge startup: supply ramp from zero, settling and start-up path current
+.include ../spice/pg_ota.spice
+.include ../spice/polar_gauge.spice
+
+* gear: trapezoidal integration rings in the 0 V ammeters and reads as supply current
+.option method=gear
+
+.param ramp=10u
+.param tstop={ramp+120u}
+
+* supply ramp through 10 ohm; the start-up path's rails through 0 V ammeters
+vsup vsrc 0 pwl(0 0 {ramp} {vdd})
+rsup vsrc vdd 10
+vdds vdd vdds 0
+vsss vsss 0 0
+
+* test controls held low through 10 kohm
+vtm tm_src 0 0
+rtm_ptat tm_src tm_ptat 10k
+rtm_ref tm_src tm_ref 10k
+rrst tm_src rst 10k
+cporn porn 0 20f
+
+* adc inputs and tester pin
+cpin_ptat iptat 0 2p
+rpin_ptat iptat adc_ptat 10k
+vadc_ptat adc_ptat 0 0.6
+cpin_ref iref 0 2p
+rpin_ref iref adc_ref 10k
+vadc_ref adc_ref 0 0.6
+cpin_test test 0 5p
+rpin_test test tester 100
+vtester tester 0 0.6
+
+* time origin for the measurement
+vt0 t0 0 {ramp}
+
+xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
+
+.tran 50n {tstop} 0 100n uic
+.save i(vadc_ptat) i(vadc_ref) i(vdds) i(vsss) v(t0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let iptat = i(vadc_ptat)
+let iref = i(vadc_ref)
+let ivdds = i(vdds)
+let ivsss = i(vsss)
+wrdata startup.dat iptat iref ivdds ivsss v(t0)
+.endc
+.end
