@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete
+failing cases through it. This table keeps each finding, its severity, the
+fix taken in the design and the test or run that now covers it. Findings
+R1 to R10 come from the first review of the plan; S1 and S2 from a second
+reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - pfet_01v8 needs VSG of about 1.2 V at -40 C, so a long-L mirror at
+       ss and 1.62 V leaves no room for the cascode gate or the op-amp
+       input devices.
+     - high
+     - Every PMOS that stacks with an emitter voltage or a gate line is
+       pfet_01v8_lvt. The simulator gives 0.77 V for lvt against 1.23 V
+       for pfet_01v8 (W/L = 2, 1 uA, ss, -40 C).
+     - device check (``make devices``, design notes); function, line and
+       tempco at the slow corner
+   * - R2
+     - A trip made of a VSG and a VEB lies above 1.62 V cold and near
+       0.6 V hot, so no fixed window exists.
+     - high
+     - pg_por trips at (1 + r_top/r_shunt) VEB plus a scaled delta-VEB of
+       its own 1:8 pnp pair, 1.40 V within 5 mV over temperature; its
+       sensing branch is switched off at the end of the pulse.
+     - por bench (trip_v) at every corner and with 30 samples at slow,
+       -40 and 125 C; not yet a locked row, listed as pending
+       ``por_trip``; startup at slow on both ramps
+   * - R3
+     - A dead or false start passed a settle figure judged against its own
+       final value; a crossing of 1.62 V at the pin never fires behind a
+       source impedance.
+     - high
+     - The startup bench prints the final reference current (row
+       startup_live), gives 100 % when an output is below half its live
+       value, and takes its time origin from the end of the source ramp.
+     - startup bench; pytest cases of a flat zero waveform and of a false
+       point in ``tests/test_pgmeasure.py``
+   * - R4
+     - At slow, a 1.0 V test pin leaves the output cascode and an NMOS-only
+       switch without headroom.
+     - medium
+     - Transmission gates of lvt devices (drop under 20 mV at 5 uA, slow,
+       -40 C); the unselected pins are held at 0.6 V in the bench.
+     - testpin at every corner; testmux bench
+   * - R5
+     - One compensation for both loops leaves the veb loop near 20 deg or
+       the ptat loop slow; the ptat loop's net feedback is R1.
+     - high
+     - Each loop has its own op-amp parameters (pg_ota_ptat, pg_ota_veb).
+       The veb op-amp runs at a quarter tail current with 16 pF and a sink
+       from the bias line.
+     - loop bench at every corner (pm_ptat, pm_veb); startup at slow
+   * - R6
+     - An unknown RST at power-up fights the kick and holds the core at
+       zero.
+     - high
+     - The hold is enabled only after the power-up pulse, so the kick wins
+       while it runs; PORN resets the controller during the power-up pulse.
+     - por bench, RST held high from power-up; a run with the controller
+       is not yet covered (the controller is not built)
+   * - R7
+     - kick_na counts pg_por's own current twice.
+     - low
+     - Kept as an upper bound. After the pulse pg_por draws 0.07 nA at
+       slow and -40 C and 1.3 nA at slow and 125 C (por bench, idle_na).
+     - startup (startup_path row)
+   * - R8
+     - An lvt pair of 60 um^2 gives 1.0 mV of offset sigma.
+     - medium
+     - The pair is 100 um^2 a side, the load 64 um^2 a device.
+     - function with 30 samples at slow (iref_sigma)
+   * - R9
+     - Sixty 1 ms start-up runs dominate the sign-off time.
+     - medium
+     - The startup deck saves only the five vectors it measures and limits
+       its step to 100 ns; one 1 ms run takes about 8 s.
+     - ``.ci/run`` time
+   * - R10
+     - The plan said the linear fit cannot meet both rows; it can, for
+       a = 1.00 to 1.02, with no margin.
+     - low
+     - The reciprocal fit is judged; the linear fit is printed beside it.
+     - tempco (temp_err_c and temp_err_lin_c)
+   * - S1
+     - Releasing RST fires the kick, and a PORN pulse on that release would
+       reset the controller and take the reference off TEST.
+     - high
+     - PORN is a buffered copy of the power-up "done" state and never
+       moves on an RST pulse.
+     - por bench (porn_rst_min_v); the run with the controller connected
+       is not built yet (pending ``ctrl_release``)
+   * - S2
+     - After a long hold the cascode gate drifts to VDD; a cascoded ptat
+       copy feeding the op-amp bias would then stay off, since the kick
+       pulls only GP and GV.
+     - high
+     - The ptat copy that feeds the bias line is uncascoded, so the kick on
+       GP restarts the bias and the cascode bias with it.
+     - rst_release bench: 100 ms hold, then release, at slow, -40 and 125 C

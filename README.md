@@ -1,0 +1,93 @@
+# polar-gauge
+
+polar-gauge is the temperature-sensing current generator of a SKY130 radio. It delivers a PTAT current of
+2.5 uA and a reference current of 5 uA at 27 C, and the radio's sensor ADC converts their ratio into die
+temperature. It runs from 1.62 to 1.98 V over -40 to 125 C. Start-up is reset-kicked: a power-on-reset pulse,
+or the release of the test reset, pulls the two gate lines of the core for 2 to 5 us, and no start-up branch
+draws current afterwards.
+
+```
+ VDD ─┬──────────── pg_mirrors: cascoded pfet_01v8_lvt on gate lines GP and GV, cascode bias, op-amp bias ───┐
+      │   Mp1      Mp2      Mp3      Mpo         Mpa (1.05)         Mv       Mvo                            │
+      │    │A       │B       │C       │IPO        └────── IREFO ──────│D───────┘                             │
+      │    │        R1       │        │                             │                                      │
+      │   Q1 1x    Q2 8x    Q3 1x     pg_testmux: IPO to IPTAT or TEST, IREFO to IREF or TEST            │
+      │   pg_pnp_array (3x3 centroid, dummy ring)          R2 to VSS (pg_res, one res_high_po unit)       │
+      │   pg_ota_ptat: in+ B, in- A, out GP                pg_ota_veb: in+ D, in- C, out GV               │
+ VDDS ┴── pg_por: trip at 1.40 V, kick on GP and GV, RST hold, PORN ─────────────────────────────── VSSS ─┘
+```
+
+The ptat loop holds node A at node B, so the PTAT current is VT ln 8 / R1. The veb loop copies the emitter
+voltage of Q3 across R2, and the reference is 1.05 times the PTAT current plus VEB / R2. Both resistors are
+strings of one res_high_po unit, so their drift cancels in the ratio, and the ADC reads temperature through
+the reciprocal two-point fit 1/T = A (IREF / IPTAT) + B.
+
+## Results
+
+Every figure below comes from the whole sign-off run `signoff run signoff/polar_gauge.toml` on the schematic
+(every leaf as SPICE with junction areas and estimated wire loads; nothing is drawn yet). Each output drives
+the ADC input of 10 kOhm into 0.6 V with 2 pF at the pin. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V,
+-40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low); mismatch uses 30 fixed-seed samples.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| PTAT current, typical | 2.425 to 2.575 uA | 2.5448 uA | tt |
+| reference current, typical | 4.85 to 5.15 uA | 5.0851 uA | tt |
+| reference current, corners | 3.75 to 6.25 uA | 5.8434 uA (least 4.4749) | fast |
+| PTAT current over absolute temperature | 7 to 10 nA/K | 9.2683 nA/K (least 7.7956) | fast |
+| power | at most 120 uW | 68.4 uW | tt |
+| reference drift, box method | at most 150 ppm/C | 77.7 ppm/C | fast |
+| temperature error, reciprocal fit | at most 2 C | 1.640 C | slow, 1.62 V |
+| reference mismatch, sigma over mean | at most 3 % | 1.73 % | slow, 30 samples |
+| settling 20 us after the ramp, both ramps | at most 1 % | 3e-8 % | slow, -40 C, 1 ms |
+| start-up path current once settled | at most 10 nA | 1.32 nA | slow, 125 C, 10 us |
+| final reference current of every start-up | 3.75 to 6.25 uA | 4.2569 uA | slow, -40 C |
+| reference change from 1.62 to 1.98 V | at most 1 % | 0.046 % | slow |
+| test pin against its own output, 0.3 to 1.0 V | at most 1 % | 0.160 % | slow |
+| phase margin, ptat loop | at least 45 deg | 58.0 deg | fast |
+| phase margin, veb loop | at least 45 deg | 71.8 deg | fast |
+
+The stretch rows are missed: the drift is 73 to 78 ppm/C against 60, and the temperature error 1.56 to
+1.64 C against 1 C. The model, the test-mode controller and the drawn core are not built yet, so their rows
+stand open in `signoff/pending`. Curves of the same run are in `doc/output_currents.png` and
+`doc/startup_slow.png`, written by `make plots`.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | core supply, 1.62 to 1.98 V |
+| VDDS, VSSS | supply | start-up path only, tied to VDD and VSS outside the IP |
+| IPTAT | output | PTAT current into the ADC input (about 0.6 V) |
+| IREF | output | reference current into the ADC input |
+| TEST | output | tester pin, 0.3 to 1.0 V |
+| TM_PTAT | input | 1 routes the PTAT current to TEST |
+| TM_REF | input | 1 routes the reference current to TEST |
+| RST | input | 1 holds the core off; its falling edge fires the kick |
+| PORN | output | low during the power-up pulse only, resets the test controller |
+
+## Use
+
+The project needs ngspice, Python 3.11 with `venv`, GNU make, patch, and `signoff`, the project's sign-off
+tool. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine:
+
+    make function      # the main job: power-up from zero and the output currents at typical
+    make test          # the tests of the measurement module
+
+`make signoff` runs the whole sign-off, `make devices` the single-device threshold check, and `make plots`
+redraws the curves from the last sign-off run. `.ci/run` installs what it uses, runs `make test`, and runs
+`signoff run` on every configuration in `signoff/`.
+
+## Contents
+
+| path | content |
+|---|---|
+| `spice/` | one subcircuit a block; `pg_res.spice` is written by `gen_pg_res.py` |
+| `benches/` | one ngspice deck a bench; `devices/` holds the device check |
+| `measure/pgmeasure.py` | settling, start-up path, box drift and two-point fits, run after the decks |
+| `tests/` | pytest cases of known answer, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design notes, design review, plots |
