@@ -3,7 +3,8 @@ polar_gauge loop: loop gain of the ptat and veb loops at the settled point, midd
 
 * the core and outputs wired as in polar_gauge, with a probe between each op-amp and its gate line;
 * pg_por is left out, since a dc operating point cannot hold its state after the pulse
-vsup vdd 0 {vdd}
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 10
 xpnp a eb c 0 pg_pnp_array
 xres b eb d 0 0 pg_res
 xmir gp gv a b c d ipo irefo bias vdd 0 pg_mirrors

@@ -147,3 +147,19 @@ Drop at the test pin.
   The drop is largest near 0.8 V, where neither switch device is strong.
   The PMOS is an lvt device of W = 8, L = 0.35 and the NMOS lvt of W = 4,
   L = 0.15, for at most 16.5 mV per gate at 5 uA, slow and cold.
+
+Open points
+-----------
+
+These were seen in the runs above and are not yet mended.
+
+- The kick after the trip is 2.13 us at fast and -40 C, and the kick after
+  the release of RST 2.01 us there (sign-off run, por rows), close to the
+  2 us floor. The timers want centring when the corners are closed.
+- On a 10 us ramp the comparator's delay moves the trip to 1.47 to 1.51 V
+  (scratch runs of the por block with the same loads). The kick is still
+  held until the supply has passed 1.40 V.
+- The por bench's stand-in for a gate line has no sink, so hold_mv reads 0
+  by construction; the hold devices drop 7.5 mV against a 5 uA sink in a
+  single-device run.
+- A supply dip that leaves the power-up timer charged gives no new pulse.
