@@ -30,7 +30,7 @@ xmb nb GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 p
 xrb nb BIAS VSS sky130_fd_pr__res_high_po w=0.5 l=460
 xnb BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* wide-swing cascode bias, diode at a quarter of the mirrors' w/l at half their current
+* wide-swing cascode bias: the diode runs at four times the mirrors' current density, for about twice their overdrive
 xpcb VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xncb VCP BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

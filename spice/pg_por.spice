@@ -102,7 +102,9 @@ xkickgate_n1 kick done kickgate_mid VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad
 xkickgate_n2 kickgate_mid rst_kick_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * kick and hold devices
-* the kick sinks about 60 uA at 0.5 V on the line at ss, 1.4 V, -40 C
+* the kick sinks about 3.5 uA at the three corners: it pulls a dead line down within the pulse, and a live
+* op-amp holds its line against it, so the release is a small step (a strong kick saturates the op-amps
+* and the ptat loop overshoots into the zero-current state when it lets go)
 * the hold drops under 10 mV against a 5 uA sink at 1.62 V
 xkick_p GP kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkick_v GV kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
