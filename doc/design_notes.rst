@@ -39,7 +39,9 @@ Both loops use one two-stage Miller op-amp (``pg_ota_pair`` and
 Every current in the op-amp is taken from the ptat copy on the bias line, so
 a dead core leaves a dead op-amp and the zero-current state exists.
 
-Failures met on the way to the present cell:
+Failures met on the way to the present cell. The first five were found in
+scratch decks of the core alone (plain ngspice at typical, with a bench-level
+device standing in for the kick), which are not kept:
 
 Bias latch.
   With the second-stage sink mirrored from the bias line, the first
@@ -95,6 +97,10 @@ fast    58.0          409 kHz      71.8         289 kHz
 Start-up
 --------
 
+The figures below come from single runs of the named bench
+(``signoff sim signoff/polar_gauge.toml BENCH --corner CORNER``, schematic)
+unless a note says otherwise.
+
 Strong kick.
   The first ``pg_por`` kicked with W/L = 1/1 devices, about 60 uA into each
   gate line. The core was driven to 37 uA during the pulse, the op-amps
@@ -115,7 +121,7 @@ False supply current.
   of start-up path current. The benches use gear integration.
 
 Trip detector.
-  The trip is (1 + r_top/r_shunt) VEB plus a scaled delta-VEB of the
+  Found in the por bench and in scratch decks of pg_por alone. The trip is (1 + r_top/r_shunt) VEB plus a scaled delta-VEB of the
   block's own 1:8 pnp pair, and moved 5 mV from -40 to 125 C. Failures met
   while building it: a ratioed latch for the "done" state coupled through a
   large switch gate and powered up done at 0.2 V, so "done" is now decoded
