@@ -13,16 +13,16 @@ One ``.dc`` of a single diode-connected device (W = 4 um, L = 2 um) at ss,
 run with ``make devices`` (``benches/devices/device_check.sp``, plain
 ngspice on the kit's combined models).
 
-=================  =========  ======  ======  ======
-device             temp       0.1 uA  1 uA    5 uA
-=================  =========  ======  ======  ======
-pfet_01v8, VSG     -40 C      1.109   1.226   1.369
-pfet_01v8_lvt, VSG -40 C      0.634   0.768   0.928
-nfet_01v8_lvt, VGS -40 C      0.464   0.551   0.636
-pfet_01v8, VSG     125 C      0.800   0.979   1.176
-pfet_01v8_lvt, VSG 125 C      0.321   0.504   0.729
-nfet_01v8_lvt, VGS 125 C      0.330   0.452   0.570
-=================  =========  ======  ======  ======
+===================  =========  ======  ======  ======
+device               temp       0.1 uA  1 uA    5 uA
+===================  =========  ======  ======  ======
+pfet_01v8, VSG       -40 C      1.109   1.226   1.369
+pfet_01v8_lvt, VSG   -40 C      0.634   0.768   0.928
+nfet_01v8_lvt, VGS   -40 C      0.464   0.551   0.636
+pfet_01v8, VSG       125 C      0.800   0.979   1.176
+pfet_01v8_lvt, VSG   125 C      0.321   0.504   0.729
+nfet_01v8_lvt, VGS   125 C      0.330   0.452   0.570
+===================  =========  ======  ======  ======
 
 The simulator agrees with the hand figures of the design review: a
 pfet_01v8 needs about 1.23 V at 1 uA and -40 C, so no PMOS that stacks with
@@ -107,7 +107,7 @@ Strong kick.
   saturated against it, and at the release the ptat loop overshot into the
   zero-current state and took about 100 us to creep back (typical, 10 us
   ramp, settle_err_pct 99.7). Fix: each kick device is W/L = 0.42/16, about
-  3.5 uA at every corner (por bench, kick_ua), which a live op-amp holds
+  3.5 uA at the three corners (por bench, kick_ua), which a live op-amp holds
   its line against, so the release is a small step.
 
 Residual timer current.
@@ -116,25 +116,33 @@ Residual timer current.
   a timer passes its threshold, a weak pull-up takes the node to VDDS. The
   path then reads 0.09 nA at typical and 1.3 nA at slow and 125 C.
 
+Kick device convergence.
+  With the kick devices at W/L = 0.42/20 the por bench at slow stopped at
+  its first time point (timestep too small, at the trip detector's pnp).
+  L = 16 runs at the three corners, with kick_ua of 3.3 to 3.7 uA.
+
 False supply current.
   Trapezoidal integration rang in the 0 V ammeters and read as up to 900 nA
   of start-up path current. The benches use gear integration.
 
 Trip detector.
   Found in the por bench and in scratch decks of pg_por alone. The trip is (1 + r_top/r_shunt) VEB plus a scaled delta-VEB of the
-  block's own 1:8 pnp pair, and moved 5 mV from -40 to 125 C. Failures met
+  block's own 1:8 pnp pair, and moved 5 mV from -40 to 125 C in a dc
+  sweep of pg_por alone (scratch deck). Failures met
   while building it: a ratioed latch for the "done" state coupled through a
   large switch gate and powered up done at 0.2 V, so "done" is now decoded
   from the power-up timer's capacitor, which is held at VSSS until the trip;
   a 1 us trip glitch at wake-up on a fast ramp, removed by a 4 x 4 um MIM
   from the stage node to the sense supply; comparator offset multiplied
   about ten times by the divider, which gave a trip sigma of 40 mV until
-  the comparator pair and loads were enlarged (now 13 to 14 mV); an early
+  the comparator pair and loads were enlarged (now 13 to 14 mV, por bench
+  with 30 samples at slow, -40 and 125 C); an early
   trip on a 10 us ramp from a slow comparator bias, fixed by three times the
   bias current.
 
 Zero-current state.
-  With the kick removed (the ``kick_unconnected`` fault patch), the core
+  With the kick removed (the ``kick_unconnected`` fault patch applied to a
+  copy, startup bench), the core
   stays dead on a 10 us ramp at typical (1.8 nA of ptat current) and on a
   1 ms ramp at slow and -40 C. On a 1 ms ramp at typical, and at slow and
   125 C, it starts without the kick, through junction leakage during the
@@ -143,6 +151,9 @@ Zero-current state.
 
 Test mux
 --------
+
+The figures below come from the testmux bench and from scratch dc sweeps of
+pg_testmux alone, on the schematic.
 
 Routing error.
   The first testmux bench read 0.15 % of routing error at 0.3 V, which was

@@ -23,7 +23,7 @@ reading of the plan and the specification.
      - high
      - Every PMOS that stacks with an emitter voltage or a gate line is
        pfet_01v8_lvt. The simulator gives 0.77 V for lvt against 1.23 V
-       for pfet_01v8 (W/L = 2, 1 uA, ss, -40 C).
+       for pfet_01v8 (W/L = 2, 1 uA, ss, -40 C, device check).
      - device check (``make devices``, design notes); function, line and
        tempco at the slow corner
    * - R2
@@ -31,7 +31,8 @@ reading of the plan and the specification.
        0.6 V hot, so no fixed window exists.
      - high
      - pg_por trips at (1 + r_top/r_shunt) VEB plus a scaled delta-VEB of
-       its own 1:8 pnp pair, 1.40 V within 5 mV over temperature; its
+       its own 1:8 pnp pair; 1.373 to 1.429 V over the three corners, -40
+       and 125 C and 30 samples (sign-off run, schematic); its
        sensing branch is switched off at the end of the pulse.
      - por bench (trip_v) at every corner and with 30 samples at slow,
        -40 and 125 C; not yet a locked row, listed as pending
@@ -50,8 +51,8 @@ reading of the plan and the specification.
      - At slow, a 1.0 V test pin leaves the output cascode and an NMOS-only
        switch without headroom.
      - medium
-     - Transmission gates of lvt devices (drop under 20 mV at 5 uA, slow,
-       -40 C); the unselected pins are held at 0.6 V in the bench.
+     - Transmission gates of lvt devices (drop 12.9 mV at 5 uA, slow,
+       testmux bench in the sign-off run, schematic); the unselected pins are held at 0.6 V in the bench.
      - testpin at every corner; testmux bench
    * - R5
      - One compensation for both loops leaves the veb loop near 20 deg or
@@ -72,8 +73,9 @@ reading of the plan and the specification.
    * - R7
      - kick_na counts pg_por's own current twice.
      - low
-     - Kept as an upper bound. After the pulse pg_por draws 0.07 nA at
-       slow and -40 C and 1.3 nA at slow and 125 C (por bench, idle_na).
+     - Kept as an upper bound. After the pulse pg_por draws 0.066 to
+       1.49 nA over the three corners at -40 and 125 C (por_idle row,
+       sign-off run, schematic).
      - startup (startup_path row)
    * - R8
      - An lvt pair of 60 um^2 gives 1.0 mV of offset sigma.
@@ -84,7 +86,8 @@ reading of the plan and the specification.
      - Sixty 1 ms start-up runs dominate the sign-off time.
      - medium
      - The startup deck saves only the five vectors it measures and limits
-       its step to 100 ns; one 1 ms run takes about 8 s.
+       its step to 100 ns; one 1 ms run at slow takes about 8 s (single
+       startup run with signoff sim).
      - ``.ci/run`` time
    * - R10
      - The plan said the linear fit cannot meet both rows; it can, for
