@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/polar_gauge.toml
 
-.PHONY: setup function test signoff devices resistors plots clean
+.PHONY: setup function test signoff devices resistors layout plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -26,6 +26,12 @@ signoff: $(PY)
 # single-device threshold check at ss, -40 C and 125 C (plain ngspice, outside the sign-off)
 devices:
 	cd benches/devices && ngspice -b device_check.sp
+
+# the drawn core into build/layout; signoff builds nothing, so this runs before it
+layout:
+	mkdir -p build/layout
+	cd layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc core.tcl </dev/null
+	for cell in $(or $(PG_CELLS),pg_pnp_array pg_ota_pair pg_res); do test -s build/layout/$$cell.mag || { echo "layout: $$cell.mag not written"; exit 1; }; done
 
 resistors: $(PY)
 	$(PY) spice/gen_pg_res.py

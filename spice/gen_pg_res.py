@@ -3,8 +3,8 @@
 
 from pathlib import Path
 
-UNIT_W = 1.0
-UNIT_L = 15.5
+UNIT_W = 1.41
+UNIT_L = 22.3
 R1_UNITS = 4
 R2_UNITS = 54
 END_DUMMIES = 2
