@@ -44,4 +44,10 @@ xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
 .meas tran iptat_per_k_na param='iptat_a*1e9/tk_k'
 .meas tran ratio param='iref_a/iptat_a'
 .meas tran p_uw param='p_w*1e6'
+
+* op-amp input offsets as the loops hold them
+.meas tran vos_p_v avg par('v(xdut.b)-v(xdut.a)') from=80u to=100u
+.meas tran vos_v_v avg par('v(xdut.d)-v(xdut.c)') from=80u to=100u
+.meas tran emitter_a_v avg v(xdut.a) from=80u to=100u
+.meas tran vos_p_mv param='abs(vos_p_v)*1e3'
 .end

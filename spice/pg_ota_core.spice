@@ -1,24 +1,27 @@
 * pg_ota_core: load, tail, second stage and miller compensation of the core op-amps
 
-.subckt pg_ota_core D1 D2 S OUT BIAS VDD VSS tail_w=8 cc_side=30 rz_l=20 ab_w=16 bias_w=0.42
-* load mirror, 64 um^2 a device for about 0.45 mV of the offset
-xml1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xml2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.subckt pg_ota_core D1 D2 S OUT BIAS VDD VSS tail_w=8 cc_side=30 rz_l=20 ab_w=32 bias_w=0.42
+* load mirror, 96 um^2 a device; w/l = 2/3 lowers its gm against the pair's, so its share of sigma(vos) is about 0.4 mV
+xml1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xml2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tail, 2 uA at tail_w = 8 against the 1.25 uA bias diode at 5/2; weak inversion keeps vds near 0.1 v
 xmt S BIAS VSS VSS sky130_fd_pr__nfet_01v8 w={tail_w} l=2 ad={0.29*tail_w} as={0.29*tail_w} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
 
 * second-stage sink, 4 uA in all, split by ab_w and bias_w between two sources
-* ptat loop: the sink follows the d1 half of the pair (ab_w = 16); one mirrored from bias would close
+* ptat loop: the sink follows the d1 half of the pair (ab_w = 32); one mirrored from bias would close
 * a positive loop through the ptat copy, which latches the core fully on and eats the phase margin
 * veb loop: bias line only (bias_w = 16), because a sink that follows d1 feeds forward past the miller capacitor
-xm7 n7 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn8 n7 n7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6a OUT n7 VSS VSS sky130_fd_pr__nfet_01v8 w={ab_w} l=2 ad={0.29*ab_w} as={0.29*ab_w} pd={2*(ab_w+0.29)} ps={2*(ab_w+0.29)}
+* xm7 is a whole copy of the load and xn8 a wide diode, so the sink is four times the load current
+* to within a few percent; a narrow 1/4 copy and a w = 1 diode ran the sink 30 % high and pulled d2 90 mV below d1
+xm7 n7 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn8 n7 n7 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm6a OUT n7 VSS VSS sky130_fd_pr__nfet_01v8 w={ab_w} l=4 ad={0.29*ab_w} as={0.29*ab_w} pd={2*(ab_w+0.29)} ps={2*(ab_w+0.29)}
 xm6b OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w} l=2 ad={0.29*bias_w} as={0.29*bias_w} pd={2*(bias_w+0.29)} ps={2*(bias_w+0.29)}
 
-* second stage at four times the load's current and w/l, so d2 sits at d1
-xm5 OUT D2 n5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* second stage at four times the load's current and w/l, so d2 sits at d1 and the systematic offset stays near 0.15 mV;
+* l = 6 rather than the load's 12 keeps its gate small for the second pole
+xm5 OUT D2 n5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pull-up limit, ten times the live second-stage current, taken from the bias line
 * with every current of the op-amp following the core, a dip in the core current cannot outrun the op-amp and collapse the loop
