@@ -33,9 +33,4 @@ xd12 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd13 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd15 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* wire loads, estimated until drawn
-cwa EA VSS 20f
-cwb EB VSS 40f
-cwc EC VSS 20f
 .ends pg_pnp_array
