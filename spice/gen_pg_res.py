@@ -33,11 +33,6 @@ def main():
         "",
         "* end dummies, both heads at ground",
         *(f"xdummy_{index} VSS VSS VSS sky130_fd_pr__res_high_po w={UNIT_W} l={UNIT_L}" for index in range(END_DUMMIES)),
-        "",
-        "* wire loads, estimated until drawn",
-        "cw1a R1A VSS 15f",
-        "cw1b R1B VSS 15f",
-        "cw2a R2A VSS 30f",
         ".ends pg_res",
     ]
     Path(__file__).with_name("pg_res.spice").write_text("\n".join(lines) + "\n")
