@@ -42,8 +42,8 @@ proc draw_pg_res {} {
     }
     select clear
 
-    # the generator puts the head pads 11.095 to 13.2 um above and below the row centre, and the ring
-    # 13.71 to 13.88 um out and 1.355 um beyond the end segments' centres; these move if l changes
+    # the generator puts the head pads 11.095 to 13.2 um above and below the row centre and the ring
+    # 13.71 to 13.88 um out, 1.355 um beyond the end segments' centres. these numbers move if l changes.
     set ring(0) [expr {$x(0) - 1.355}]
     set ring(59) [expr {$x(59) + 1.355}]
 
