@@ -11,10 +11,4 @@ xm1b D1 INN S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 
 xdl S VSS S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdr S VSS S VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* wire loads, estimated until drawn
-cwinp INP VSS 20f
-cwinn INN VSS 20f
-cwd1 D1 VSS 10f
-cwd2 D2 VSS 10f
-cws S VSS 15f
 .ends pg_ota_pair
