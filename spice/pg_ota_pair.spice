@@ -12,10 +12,4 @@ xm1b D1 INN S VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps
 xdl S VSS S VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xdr S VSS S VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* wire loads, estimated until drawn
-cwinp INP VSS 20f
-cwinn INN VSS 20f
-cwd1 D1 VSS 10f
-cwd2 D2 VSS 10f
-cws S VSS 15f
 .ends pg_ota_pair
