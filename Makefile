@@ -29,6 +29,7 @@ devices:
 
 # the drawn core into build/layout; signoff builds nothing, so this runs before it
 layout:
+	rm -rf build/layout
 	mkdir -p build/layout
 	cd layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc core.tcl </dev/null
 	for cell in $(or $(PG_CELLS),pg_pnp_array pg_ota_pair pg_res); do test -s build/layout/$$cell.mag || { echo "layout: $$cell.mag not written"; exit 1; }; done

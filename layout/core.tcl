@@ -115,8 +115,8 @@ proc draw_pg_ota_pair {} {
     # one half of each input device
     # nf must stay even, so every group of fingers starts and ends on a source strip
     set w 5
-    set l 2.5
-    set nf 4
+    set l 5
+    set nf 6
 
     # one row of fingers with a shared source
     set order {D A B B A D}
@@ -292,11 +292,18 @@ proc draw_pg_res {} {
 }
 
 # write each cell without the kit's own pnp cell
+# a script error must fail make, since magic itself exits 0 and an old .mag would stay in place
 foreach cell $cells {
-    load $cell -silent
-    draw_$cell
-    select top cell
-    save $cell
-    writeall force $cell {*}[lsearch -all -inline -not [cellname list children $cell] sky130_fd_pr__rf_*]
+    file delete -force $cell.mag
+    if {[catch {
+        load $cell -silent
+        draw_$cell
+        select top cell
+        save $cell
+        writeall force $cell {*}[lsearch -all -inline -not [cellname list children $cell] sky130_fd_pr__rf_*]
+    } message]} {
+        puts stderr "core.tcl: $cell: $message"
+        exit 1
+    }
 }
 quit -noprompt

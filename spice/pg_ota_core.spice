@@ -19,9 +19,9 @@ xn8 n7 n7 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16
 xm6a OUT n7 VSS VSS sky130_fd_pr__nfet_01v8 w={ab_w} l=4 ad={0.29*ab_w} as={0.29*ab_w} pd={2*(ab_w+0.29)} ps={2*(ab_w+0.29)}
 xm6b OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w} l=2 ad={0.29*bias_w} as={0.29*bias_w} pd={2*(bias_w+0.29)} ps={2*(bias_w+0.29)}
 
-* second stage at four times the load's current and w/l, so d2 sits at d1 and the systematic offset stays near 0.15 mV;
-* l = 6 rather than the load's 12 keeps its gate small for the second pole
-xm5 OUT D2 n5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=6 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* second stage at four times the load's current; l = 6 rather than the load's 12 keeps its gate small for the
+* second pole, and w/l = 3 rather than 4 x 2/3 makes up for the shorter l, so d2 sits at d1 within 0.1 mV of input offset
+xm5 OUT D2 n5 VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * pull-up limit, ten times the live second-stage current, taken from the bias line
 * with every current of the op-amp following the core, a dip in the core current cannot outrun the op-amp and collapse the loop
