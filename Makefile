@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/polar_gauge.toml
 
-.PHONY: setup function test signoff devices resistors layout plots clean
+.PHONY: setup function test signoff devices resistors layout layout-plot plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -33,6 +33,10 @@ layout:
 	mkdir -p build/layout
 	cd layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc core.tcl </dev/null
 	for cell in $(or $(PG_CELLS),pg_pnp_array pg_ota_pair pg_res); do test -s build/layout/$$cell.mag || { echo "layout: $$cell.mag not written"; exit 1; }; done
+
+# doc/core_layout.png from the drawn core; gds goes to build/layout-plot
+layout-plot: layout
+	klayout -zz -r doc/core_layout.py
 
 resistors: $(PY)
 	$(PY) spice/gen_pg_res.py
