@@ -12,13 +12,16 @@ rrst rst_source rst 1k
 
 xdut vdds_pin vsss_pin rst gp gv porn pg_por
 
-* gate line stand-ins: gates, mirror diode and a weak op-amp pull-up
+* gate line stand-ins: gates, mirror diode, a weak op-amp pull-up, and the live op-amp's 5 uA sink
+* that the rst hold must hold each line against
 cgp gp vdd 2p
 xgp gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 rgp vdd gp 200k
+isink_gp gp 0 5u
 cgv gv vdd 2p
 xgv gv gv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 rgv vdd gv 200k
+isink_gv gv 0 5u
 
 * second copy with rst high from power-up, where the kick must win over the hold
 vsupply2 supply2 0 pwl(0 0 200u {vdd})

@@ -49,39 +49,101 @@ xbleed2 bleed_mid bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=
 xtripclamp trip sense_off VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-up timer
-* done is decoded from the timer node, which is held at vsss until the trip. No latch has to guess
-* its power-up state, and a trip glitch shorter than the timer is undone when the node discharges.
-* 1.0 Mohm and 5 pF, with the threshold inverter switching near 0.4 vdd at every corner.
+* done is decoded from the timer node, which is held at vsss until the trip, and from a latch that only
+* the crossing sets and that a low timer node clears. No latch has to guess its power-up state, and a trip
+* glitch shorter than the timer is undone when the node discharges.
+* 0.95 Mohm and 5 pF. The pulse ends when a comparator sees the node cross half the sense supply, so it
+* lasts rc ln 2: an inverter's threshold moves from 0.35 to 0.5 vdd over process, supply and temperature,
+* which with the rc spread of about +-25 % could not keep every pulse inside 2.3 to 4.7 us.
 xpucharge_p1 pucharge_mid trip VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpucharge_p2 pu_charge_n done pucharge_mid VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpucharge_n1 pu_charge_n trip VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpucharge_n2 pu_charge_n done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpucharge pu_top pu_charge_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrpu pu_top pu_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=990
+xrpu pu_top pu_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=944
 xcpu pu_timer VSSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xpudischarge pu_timer pu_charge_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xputhreshold_p pu_active pu_timer VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xputhreshold_n pu_active pu_timer VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* once past the threshold the timer node is pulled to vdds, so the 1 Mohm charge stops at once
-* and no current is left 20 us after a fast supply ramp
-xpusnap pu_timer pu_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdone_p done pu_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdone_n done pu_active VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* half-supply reference and crossing comparator, powered with the sense branch
+* pu_cross_n is an open drain pulled up to vdds and armed by the trip, so it reads high at low supply
+* before the comparator has bias (a lone pull-down lost to its own leakage at 125 C and latched done at
+* 0.4 V), and after the comparator is off, when a sink holds its output low
+xrpuhalf_top sense_supply pu_half VSSS sky130_fd_pr__res_high_po w=0.35 l=990
+xrpuhalf_bot pu_half VSSS VSSS sky130_fd_pr__res_high_po w=0.35 l=990
+xpucmp_a pucmp_mirror pu_timer pucmp_tail VSSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpucmp_b pu_cmp pu_half pucmp_tail VSSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpucmp_la pucmp_mirror pucmp_mirror sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpucmp_lb pu_cmp pucmp_mirror sense_supply sense_supply sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpucmp_tail pucmp_tail bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpucmp_off pu_cmp sense_off VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpucmp_out pu_cross_n pu_cmp pucmp_out_mid VSSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpucmp_armed pucmp_out_mid trip VSSS VSSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpucmp_pullup pu_cross_n VSSS VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* done latch: set by the crossing, held once done and the node is high, cleared while the node is low
+* the sense branch goes off only once the latch holds, so the comparator's release cannot undo done
+xpulow_p pu_low pu_timer VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpulow_n pu_low pu_timer VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpuhold_p1 puhold_mid pu_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpuhold_p2 pu_hold pu_low puhold_mid VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpuhold_n1 pu_hold pu_active VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpuhold_n2 pu_hold pu_low VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpuholdinv_p pu_hold_n pu_hold VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpuholdinv_n pu_hold_n pu_hold VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdone_p1 done pu_hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdone_p2 done pu_cross_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdone_n1 done pu_hold_n done_mid VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdone_n2 done_mid pu_cross_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpuactive_p pu_active done VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpuactive_n pu_active done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the snap takes the node to vdds, so the 1 Mohm charge stops at once and no current is left
+* 20 us after a fast supply ramp
+xpusnap pu_timer pu_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdonebuf_p done_buffer_n done VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdonebuf_n done_buffer_n done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsenseoff_p sense_off done_buffer_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsenseoff_n sense_off done_buffer_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsenseoff_p sense_off pu_hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsenseoff_n sense_off pu_hold_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * rst release timer
-* same timer as at power-up, reset while rst is high
+* the same timer, comparator and latch as at power-up, reset while rst is high
 xrstinv_p rst_n RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstinv_n rst_n RST VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstcharge rst_top RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrst rst_top rst_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=990
+xrrst rst_top rst_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=944
 xcrst rst_timer VSSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrstdischarge rst_timer RST VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrstthreshold_p rst_active rst_timer VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrstthreshold_n rst_active rst_timer VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* comparator supply: on from the release of rst until the latch holds, and off through a hold
+xrstsupply_a rstsupply_mid RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrstsupply_b rst_supply rst_hold rstsupply_mid VDDS sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrrsthalf_top rst_supply rst_half VSSS sky130_fd_pr__res_high_po w=0.35 l=990
+xrrsthalf_bot rst_half VSSS VSSS sky130_fd_pr__res_high_po w=0.35 l=990
+xrstbias rst_bias VSSS rst_supply rst_supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstbiasdiode rst_bias rst_bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstcmp_a rstcmp_mirror rst_timer rstcmp_tail VSSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstcmp_b rst_cmp rst_half rstcmp_tail VSSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstcmp_la rstcmp_mirror rstcmp_mirror rst_supply rst_supply sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstcmp_lb rst_cmp rstcmp_mirror rst_supply rst_supply sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstcmp_tail rstcmp_tail rst_bias VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrstcmp_off1 rst_cmp RST VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstcmp_off2 rst_cmp rst_hold VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstcmp_out rst_cross_n rst_cmp rstcmp_out_mid VSSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstcmp_armed rstcmp_out_mid rst_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstcmp_pullup rst_cross_n VSSS VDDS VDDS sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstlow_p rst_low rst_timer VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstlow_n rst_low rst_timer VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsthold_p1 rsthold_mid rst_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsthold_p2 rst_hold rst_low rsthold_mid VDDS sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsthold_n1 rst_hold rst_active VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsthold_n2 rst_hold rst_low VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstholdinv_p rst_hold_n rst_hold VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstholdinv_n rst_hold_n rst_hold VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrstdone_p1 rst_done rst_hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstdone_p2 rst_done rst_cross_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstdone_n1 rst_done rst_hold_n rstdone_mid VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrstdone_n2 rstdone_mid rst_cross_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrstactive_p rst_active rst_done VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrstactive_n rst_active rst_done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the same snap on the rst timer; weak, so the discharge device still wins when rst rises
 xrstsnap rst_timer rst_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -130,6 +192,12 @@ cw_pu_charge_n pu_charge_n VSSS 5f
 cw_pu_top pu_top VSSS 5f
 cw_pu_timer pu_timer VSSS 10f
 cw_pu_active pu_active VSSS 5f
+cw_pu_half pu_half VSSS 10f
+cw_pu_cross_n pu_cross_n VSSS 5f
+cw_pu_cmp pu_cmp VSSS 5f
+cw_pu_low pu_low VSSS 5f
+cw_pu_hold pu_hold VSSS 5f
+cw_pu_hold_n pu_hold_n VSSS 5f
 cw_done done VSSS 10f
 cw_done_buffer_n done_buffer_n VSSS 10f
 cw_sense_off sense_off VSSS 20f
@@ -137,6 +205,14 @@ cw_rst_n rst_n VSSS 5f
 cw_rst_top rst_top VSSS 5f
 cw_rst_timer rst_timer VSSS 10f
 cw_rst_active rst_active VSSS 5f
+cw_rst_supply rst_supply VSSS 20f
+cw_rst_half rst_half VSSS 10f
+cw_rst_cross_n rst_cross_n VSSS 5f
+cw_rst_cmp rst_cmp VSSS 5f
+cw_rst_low rst_low VSSS 5f
+cw_rst_hold rst_hold VSSS 5f
+cw_rst_hold_n rst_hold_n VSSS 5f
+cw_rst_done rst_done VSSS 5f
 cw_hold_n hold_n VSSS 10f
 cw_rst_kick_n rst_kick_n VSSS 5f
 cw_kick kick VSSS 10f
