@@ -2,8 +2,10 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/polar_gauge.toml
+CROSSINGS := build/crossings/crossings.toml
+CROSSINGS_CORES ?= 2
 
-.PHONY: setup function test signoff devices resistors layout plots clean
+.PHONY: setup function test signoff devices resistors layout crossings plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -33,6 +35,15 @@ layout:
 	mkdir -p build/layout
 	cd layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc core.tcl </dev/null
 	for cell in $(or $(PG_CELLS),pg_pnp_array pg_ota_pair pg_res); do test -s build/layout/$$cell.mag || { echo "layout: $$cell.mag not written"; exit 1; }; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+# signoff exits 1 on a miss, which the table records, so only a higher code stops it
+crossings: layout $(PY)
+	$(PY) crossings/make_config.py $(CROSSINGS)
+	rm -f build/signoff/crossings/report.json
+	signoff run -j $(CROSSINGS_CORES) $(CROSSINGS) || test $$? -eq 1
+	$(PY) crossings/write_table.py $(CROSSINGS:.toml=.json) build/signoff/crossings/report.json doc/crossings.rst \
+		--command "make crossings" --run "signoff run -j $(CROSSINGS_CORES) $(CROSSINGS)"
 
 resistors: $(PY)
 	$(PY) spice/gen_pg_res.py
