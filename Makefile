@@ -36,11 +36,10 @@ layout:
 	cd layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc core.tcl </dev/null
 	for cell in $(or $(PG_CELLS),pg_pnp_array pg_ota_pair pg_res); do test -s build/layout/$$cell.mag || { echo "layout: $$cell.mag not written"; exit 1; }; done
 
-<<<<<<< HEAD
 # doc/core_layout.png from the drawn core; gds goes to build/layout-plot
 layout-plot: layout
 	klayout -zz -r doc/core_layout.py
-=======
+
 # each block's shortest bench at the crossings of the ranges, outside CI
 # signoff exits 1 on a miss, which the table records, so only a higher code stops it
 crossings: layout $(PY)
@@ -49,7 +48,6 @@ crossings: layout $(PY)
 	signoff run -j $(CROSSINGS_CORES) $(CROSSINGS) || test $$? -eq 1
 	$(PY) crossings/write_table.py $(CROSSINGS:.toml=.json) build/signoff/crossings/report.json doc/crossings.rst \
 		--command "make crossings" --run "signoff run -j $(CROSSINGS_CORES) $(CROSSINGS)"
->>>>>>> wip-cross
 
 resistors: $(PY)
 	$(PY) spice/gen_pg_res.py
