@@ -38,7 +38,7 @@ vt0 t0 0 {ramp}
 xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
 
 .tran 50n {tstop} 0 100n uic
-.save i(vadc_ptat) i(vadc_ref) i(vdds) i(vsss) v(t0)
+.save i(vadc_ptat) i(vadc_ref) i(vdds) i(vsss) v(t0) v(vdds) v(xdut.xpor.kick)
 
 .control
 set wr_singlescale
@@ -49,5 +49,15 @@ let iref = i(vadc_ref)
 let ivdds = i(vdds)
 let ivsss = i(vsss)
 wrdata startup.dat iptat iref ivdds ivsss v(t0)
+
+* least reference current once the kick has let go, against its final value
+let kick_edge = v(xdut.xpor.kick) - 0.5*v(vdds)
+meas tran t_release when kick_edge=0 fall=last
+let t_last = time[length(time)-1] - 10u
+meas tran iref_least min i(vadc_ref) from=$&t_release
+meas tran iref_last avg i(vadc_ref) from=$&t_last
+let iref_dip_pct = 100*iref_least/iref_last
+set numdgt=8
+print iref_dip_pct
 .endc
 .end

@@ -52,15 +52,15 @@ xtripclamp trip sense_off VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12
 * done is decoded from the timer node, which is held at vsss until the trip, and from a latch that only
 * the crossing sets and that a low timer node clears. No latch has to guess its power-up state, and a trip
 * glitch shorter than the timer is undone when the node discharges.
-* 0.95 Mohm and 5 pF. The pulse ends when a comparator sees the node cross half the sense supply, so it
-* lasts rc ln 2: an inverter's threshold moves from 0.35 to 0.5 vdd over process, supply and temperature,
+* 0.92 Mohm and 5 pF (0.97 Mohm on the rst timer, which starts from the rst edge). The pulse ends when a
+* comparator sees the node cross half the sense supply, so it lasts rc ln 2: an inverter's threshold moves from 0.35 to 0.5 vdd over process, supply and temperature,
 * which with the rc spread of about +-25 % could not keep every pulse inside 2.3 to 4.7 us.
 xpucharge_p1 pucharge_mid trip VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpucharge_p2 pu_charge_n done pucharge_mid VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpucharge_n1 pu_charge_n trip VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpucharge_n2 pu_charge_n done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpucharge pu_top pu_charge_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrpu pu_top pu_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=944
+xrpu pu_top pu_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=925
 xcpu pu_timer VSSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xpudischarge pu_timer pu_charge_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -96,7 +96,7 @@ xdone_n1 done pu_hold_n done_mid VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.
 xdone_n2 done_mid pu_cross_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpuactive_p pu_active done VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpuactive_n pu_active done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the snap takes the node to vdds, so the 1 Mohm charge stops at once and no current is left
+* the snap takes the node to vdds, so the timer's charge stops at once and no current is left
 * 20 us after a fast supply ramp
 xpusnap pu_timer pu_active VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdonebuf_p done_buffer_n done VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,7 +109,7 @@ xsenseoff_n sense_off pu_hold_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 a
 xrstinv_p rst_n RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstinv_n rst_n RST VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstcharge rst_top RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrst rst_top rst_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=944
+xrrst rst_top rst_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=970
 xcrst rst_timer VSSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrstdischarge rst_timer RST VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -165,11 +165,20 @@ xkickgate_n2 kickgate_mid rst_kick_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=
 
 * kick and hold devices
 * the kick sinks about 3.5 uA at the three corners: it pulls a dead line down within the pulse, and a live
-* op-amp holds its line against it, so the release is a small step (a strong kick saturates the op-amps
-* and the ptat loop overshoots into the zero-current state when it lets go)
+* op-amp holds its line against it (a strong kick saturates the op-amps and the ptat loop overshoots into
+* the zero-current state when it lets go)
 * the hold drops under 10 mV against a 5 uA sink at 1.62 V
-xkick_p GP kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkick_v GV kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gentle release: the kick devices' gate follows kick up at once and down through 2 Mohm and 1.5 pF, so the
+* kick current fades over about 2 us; a kick cut at once left each op-amp sourcing what it had fought, the
+* gate lines jumped 0.13 V, and the reference fell to 19 % of its final value (slow, -40 C)
+xkickinv_p kick_n kick VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickinv_n kick_n kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkickon kick_gate kick_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickoff kick_gate kick_n kickoff_mid VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrkickoff kickoff_mid VSSS VSSS sky130_fd_pr__res_high_po w=0.35 l=1900
+xckick kick_gate VSSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xkick_p GP kick_gate VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick_v GV kick_gate VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_gp GP hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xhold_gv GV hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -216,6 +225,7 @@ cw_rst_done rst_done VSSS 5f
 cw_hold_n hold_n VSSS 10f
 cw_rst_kick_n rst_kick_n VSSS 5f
 cw_kick kick VSSS 10f
+cw_kick_n kick_n VSSS 5f
 cw_rst RST VSSS 20f
 cw_gp GP VSSS 20f
 cw_gv GV VSSS 20f
