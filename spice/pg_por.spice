@@ -53,8 +53,9 @@ xtripclamp trip sense_off VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12
 * the crossing sets and that a low timer node clears. No latch has to guess its power-up state, and a trip
 * glitch shorter than the timer is undone when the node discharges.
 * 0.92 Mohm and 5 pF (0.97 Mohm on the rst timer, which starts from the rst edge). The pulse ends when a
-* comparator sees the node cross half the sense supply, so it lasts rc ln 2: an inverter's threshold moves from 0.35 to 0.5 vdd over process, supply and temperature,
-* which with the rc spread of about +-25 % could not keep every pulse inside 2.3 to 4.7 us.
+* comparator sees the node cross half the sense supply, so it lasts rc ln 2. An inverter's threshold moves
+* from 0.35 to 0.5 vdd over process, supply and temperature, which with the rc spread of about +-25 % could
+* not keep every pulse inside 2.3 to 4.7 us.
 xpucharge_p1 pucharge_mid trip VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpucharge_p2 pu_charge_n done pucharge_mid VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpucharge_n1 pu_charge_n trip VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
