@@ -169,15 +169,16 @@ xkickgate_n2 kickgate_mid rst_kick_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.84 l=
 * op-amp holds its line against it (a strong kick saturates the op-amps and the ptat loop overshoots into
 * the zero-current state when it lets go)
 * the hold drops under 10 mV against a 5 uA sink at 1.62 V
-* gentle release: the kick devices' gate follows kick up at once and down through 2 Mohm and 1.5 pF, so the
-* kick current fades over about 2 us; a kick cut at once left each op-amp sourcing what it had fought, the
-* gate lines jumped 0.13 V, and the reference fell to 19 % of its final value (slow, -40 C)
+* gentle release: the kick devices' gate follows kick up at once and down through 2 Mohm and 2.9 pF, so the
+* kick current fades over about 4 us; a kick cut at once left each op-amp sourcing what it had fought, the
+* gate lines jumped 0.13 V, and the reference fell to 19 % of its final value (slow, -40 C); half this
+* capacitor still let it fall to 28 % at ff, 1.98 V, -40 C
 xkickinv_p kick_n kick VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkickinv_n kick_n kick VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkickon kick_gate kick_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkickoff kick_gate kick_n kickoff_mid VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrkickoff kickoff_mid VSSS VSSS sky130_fd_pr__res_high_po w=0.35 l=1900
-xckick kick_gate VSSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xckick kick_gate VSSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xkick_p GP kick_gate VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkick_v GV kick_gate VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_gp GP hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
