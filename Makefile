@@ -15,14 +15,14 @@ $(PY): requirements.txt
 setup: $(PY)
 
 # the main job: power-up from zero and the output currents at typical
-function: $(PY)
+function: $(PY) layout
 	signoff sim $(CONFIG) function --corner tt --samples 0
 
 test: $(PY)
 	$(PY) -m pytest -q tests
 
 # every check of the sign-off, whole; the last line must read SIGNOFF PASS to be signed off
-signoff: $(PY)
+signoff: $(PY) layout
 	signoff run $(CONFIG)
 
 # single-device threshold check at ss, -40 C and 125 C (plain ngspice, outside the sign-off)

@@ -83,16 +83,43 @@ Slow second stage.
   Fix: W/L = 16/4 for the second stage against an 8/8 load, at equal
   current density so D2 sits at D1.
 
-Loop bench at the three locked corners (``signoff sim
-signoff/polar_gauge.toml loop --corner tt|slow|fast``, schematic):
+Offset.
+  The first cell held V(B) - V(A) at +0.64, +0.81 and +0.50 mV at tt,
+  slow and fast (settled function bench), against a 0.3 mV budget, and the
+  ota bench gave a random sigma of 0.92 mV at slow over 30 samples. Two
+  causes were found in a scratch copy of the ota bench. The second-stage
+  sink came from a quarter-width copy of the load into a 1 um wide diode, so
+  it ran 20.8 times the copy's current instead of 16 and pulled D2 about
+  90 mV below D1, which the first-stage gain of about 120 turned into the
+  offset. The load mirror's gm was also close to the pair's. Fix: the sink
+  now mirrors a whole copy of the load through an 8/4 diode, the pair is
+  2 x 30/5 a side (300 um^2, L = 5 for twice the first-stage gain), the load
+  is 8/12, and the second stage is 18/6, whose W/L of 3 makes up for the
+  shorter L. The ota bench now gives a systematic offset of +0.024, +0.058
+  and -0.007 mV at tt, slow and fast, and a sigma of 0.568 mV at slow
+  (``signoff sim signoff/polar_gauge.toml ota --corner C``, with
+  ``--samples 30`` at slow, extracted pair). The function bench's vos_p_mv
+  is under 0.1 mV at every corner of the sign-off run.
+
+Phase margin after the resize.
+  A load of L = 16 put the mirror pole near 1 MHz and left 16 deg in both
+  loops; L = 12 with the 16/6 second stage gave 43 to 46 deg. Raising the
+  nulling resistors (rz_l from 40 to 130 in the ptat op-amp, 100 to 200 in
+  the veb op-amp) moved their zeros onto the second pole. Loop bench at the
+  three locked corners (``signoff sim signoff/polar_gauge.toml loop
+  --corner CORNER``, extracted core):
 
 ======  ============  ===========  ===========  ==========
 corner  ptat PM, deg  ptat UGF     veb PM, deg  veb UGF
 ======  ============  ===========  ===========  ==========
-tt      62.7          357 kHz      73.7         344 kHz
-slow    67.4          302 kHz      79.0         357 kHz
-fast    58.0          409 kHz      71.8         289 kHz
+tt      67.2          301 kHz      77.2         371 kHz
+slow    69.0          247 kHz      76.6         420 kHz
+fast    64.2          356 kHz      76.3         273 kHz
 ======  ============  ===========  ===========  ==========
+
+The same resize cost the start-up its margin at ff, 1.98 V and -40 C, where
+the core fell back to zero after the kick in the crossings run. That is
+described under the dip at the release below.
 
 Start-up
 --------
@@ -109,6 +136,30 @@ Strong kick.
   ramp, settle_err_pct 99.7). Fix: each kick device is W/L = 0.42/16, about
   3.5 uA at the three corners (por bench, kick_ua), which a live op-amp holds
   its line against, so the release is a small step.
+
+Dip at the release.
+  With the kick cut at once, each op-amp was left sourcing the 3.5 uA it had
+  fought during the pulse, both gate lines jumped about 0.13 V, node D fell
+  to 0.13 V, and the reference dropped to 19 % of its final value before it
+  recovered (startup bench, slow, -40 C, 10 us ramp, iref_dip_pct). At ff,
+  1.98 V and -40 C the same dip went to zero in the crossings run, and the
+  core stayed dead there (function bench, 0.003 uA). Attempts, each in a
+  scratch copy of the project with the startup bench at slow and the
+  function bench at ff, 1.98 V, -40 C:
+
+  1. kick node falling through a 0.42/16 pull-down onto 1.25 pF: 22.5 %,
+     still dead at ff and -40 C;
+  2. the GV kick halved by a second device in series: 22.7 %, still dead;
+  3. no kick on GV, since the veb loop starts by itself once the bias line
+     is up: 32.3 %, still dead;
+  4. the kick devices' gate discharged through 2 MOhm and 1.5 pF, so the
+     kick current fades over about 2 us: 69.9 %, and the core starts at ff
+     and -40 C, but the crossings run still gave 28 to 36 % there.
+
+  Fix: attempt 4 with 2.9 pF, a fade of about 4 us. The dip is 85 % at slow
+  and 70.5 % at ff, 1.98 V, -40 C with the passives high. The rows
+  startup_dip (30 samples at slow, both ramps and both temperature ends)
+  and startup_dip_cold and start_cold (corner fast_rchigh at -40 C) keep it.
 
 Residual timer current.
   On a 10 us ramp the start-up path still drew 86 nA at 20 us after the
@@ -149,6 +200,57 @@ Zero-current state.
   slow ramp. The kick is still needed for a fast ramp, a cold die and the
   release of RST.
 
+Power-on reset timers
+---------------------
+
+Both timers are an RC of res_high_po and a 5 pF MIM. Over the corners and
+temperatures the RC spans 3.77 to 6.49 us (single resistor and capacitor
+runs, res and cap low at -40 C against high at 125 C). The first timers
+ended their pulse at an inverter's threshold, which moves from 0.35 to 0.5
+VDD over process, supply and temperature (dc sweeps of single inverters at
+tt, ss, ff, sf and fs), so the pulse spread over a ratio of more than 2.0
+against the 2.04 of the 2.3 to 4.7 us window. The power-up kick was 2.01 to
+2.13 us at fast and -40 C, and 1.97 us after the release of RST at ss with
+the passives low. Fix: each pulse now ends when a comparator sees the timer
+node cross half of its own supply, so it lasts RC ln 2. The comparator runs
+only while its timer does, and a latch holds the result. Over 30 samples
+the pulses lie in 2.33 to 4.63 us at the five sign-off corners, -40 and
+125 C (por bench with ``--samples 30``), and pg_por draws at most 2.4 nA
+afterwards. The margin is thin at both ends: the RC alone spans a ratio of
+1.72, and on the por bench's 200 us ramp the supply still rises 10 mV/us
+during the pulse, which stretches RC ln 2 by up to 10 %.
+Failures met on the way, in scratch runs of the por bench:
+
+Done latched at low supply.
+  The first comparator output was pulled up from the switched sense supply,
+  which was itself switched by done. At 0.45 V the output read low, done
+  went high, the sense supply went off, and no pulse ever came. The output
+  is now an open drain pulled up to VDDS, armed by the trip, and the sense
+  supply goes off only once the latch holds.
+
+Pull-up feeding the switched rail.
+  A pull-up to VDDS on the comparator's own output fed 0.35 uA back into
+  the switched rail through the load PMOS, so the rst comparator and its
+  divider never turned off. The output now drives a separate open drain.
+
+Hold inverter leakage.
+  A high-threshold inverter with an lvt PMOS of W/L = 4/0.5 held done after
+  the comparator was off, but at ff and 125 C that PMOS leaks 0.37 uA when
+  off, and pg_por drew 1.4 uA at idle. A single lvt PMOS of 1/4 still leaks
+  1.9 nA there, against 4 pA for a pfet_01v8 of 1/0.5. Fix: a latch that
+  the crossing sets and a low timer node clears, built of standard devices
+  only.
+
+Model bin.
+  An nfet_01v8 of W = 0.42 um and L = 20 um stops ngspice at ss ("Pclm is
+  not positive"). The weak devices use L = 16, like the kick devices.
+
+Real hold figure.
+  The por bench's stand-in for a gate line had no sink, so hold_mv read 0.
+  Each stand-in now carries the 5 uA that a live op-amp sinks, and the hold
+  devices drop 4.3 to 7.8 mV against it (por bench at the three locked
+  corners, -40 and 125 C; row por_hold, at most 20 mV).
+
 Test mux
 --------
 
@@ -165,18 +267,91 @@ Drop at the test pin.
   The PMOS is an lvt device of W = 8, L = 0.35 and the NMOS lvt of W = 4,
   L = 0.15, for at most 16.5 mV per gate at 5 uA, slow and cold.
 
+Mirrors
+-------
+
+The PTAT weight a = 21/20 is one unit finger more than the PTAT output: every
+mirror device on GP and GV is 20 fingers of 0.6/6 (``nf = 20``), the weight
+device 21, and the bias copy 10. The kit's mismatch term goes with the total
+W L, so the fingers change no figure: the function bench gives iref_sigma of
+1.28 % at slow over 30 samples, against 1.38 % with the single W = 12.6
+device and the same op-amp (``signoff sim signoff/polar_gauge.toml function
+--corner slow --samples 30``, schematic core).
+
+Drawn core
+----------
+
+``layout/core.tcl`` draws the three core cells from the kit's device
+generators, and ``make layout`` writes them into ``build/layout``. Each
+signs off alone (``signoff run signoff/CELL.toml``: zero DRC errors in
+KLayout's deck and Magic's full rules, an LVS match and one row on the
+block); the figures below come from those runs.
+
+=============  ============  ==========  ==============================  ===========
+cell           size, um      wiring, fF  row                             worst
+=============  ============  ==========  ==============================  ===========
+pg_pnp_array   35.5 x 36.5   27.6        delta-VEB / T, 176 to 187 uV/K  181.8 uV/K
+pg_ota_pair    193 x 12.8    199         gm of one side, at least 15 uS  20.6 uS
+pg_res         115.0 x 30.5  83.6        R2/R1, 13.43 to 13.57           13.5
+=============  ============  ==========  ==============================  ===========
+
+pg_pnp_array is a 5 x 5 grid at a 6.44 um pitch. Q1 is in the centre, the
+eight Q2 around it, Q3 in the middle of the west side and 15 dummies in the
+outer ring. Each Q2 emitter has the same 1 um metal1 strap into an EB ring
+in the channels around the 3 x 3 core, the straps forming a pinwheel so the
+eight connections match under rotation. Q1 and Q3 leave on metal2. The
+first EB ring was drawn 0.56 um low, which gave metal1 spacing errors and
+left three Q2 emitters unwired in LVS.
+
+pg_ota_pair is one generated nfet_01v8_lvt of 36 fingers (W = 5, L = 5), six
+a group in the order D A B B A D along one diffusion with a shared source.
+Sources and drains run down across four metal2 rails (S, D1, D2, S) and the
+gates up across two. With the rails in the order D1, S, D2 the drain rail
+nearest the row took 1.3 fF more gate coupling; a source rail on each side
+of the drains made both drains see the same neighbours.
+
+pg_res is one row of 60 res_high_po segments of 1.41 x 22.3 um, drawn by a
+single generator call so every segment lies on the generator's pitch inside
+one guard ring. A dummy sits at each end, R1's four segments at positions
+8, 22, 37 and 51, R2 in the rest, so both strings centre on the row. The
+generator draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, so
+the 1.0 x 15.5 um unit of the first schematic was redrawn at 1.41 x 22.3 um
+(5.41 kOhm at tt and 27 C, as before).
+
+Extraction is capacitance only. The models configuration simulates these
+three cells from their layouts and every other block from its schematic.
+
+Two faults of the layout script were met: Magic reloaded an old .mag from
+``build/layout`` and drew over it, so a changed procedure left the old
+geometry in place (``make layout`` now starts from an empty folder, and a
+script error stops make); and ``magic::gencell`` takes its parameters flat,
+not as one braced list.
+
+Crossings
+---------
+
+``make crossings`` runs the function, line, testpin, loop, por and startup
+benches once at 13 crossings of process, supply, temperature and passives,
+outside CI, and writes the whole table into the crossings record. The
+first run found the core dead at ff, 1.98 V and -40 C with the passives
+nominal or high (mended by the kick fade above), a release-of-RST pulse of
+1.97 us at ss with the passives low (mended by the timer comparator), and
+the PTAT slope outside 7 to 10 nA/K where the passives go against the
+transistors. The slope is k ln 8 / (q R1(T)) to within 1 %, and res_high_po
+spreads about 12 % with a +514 ppm/K body, so at -40 C with the resistors
+low it reads 10.18 nA/K, and at 125 C with them high 6.92 nA/K. No change of
+the circuit moves that without trim or a second resistor type in R1, which
+would undo the cancellation of R1/R2 in the readout. Two crossings are kept
+as sign-off corners, ``slow_rclow`` and ``fast_rchigh``, so CI prints the
+slope there, and the row stands pending with these figures.
+
 Open points
 -----------
 
 These were seen in the runs above and are not yet mended.
 
-- The kick after the trip is 2.13 us at fast and -40 C, and the kick after
-  the release of RST 2.01 us there (sign-off run, por rows), close to the
-  2 us floor. The timers want centring when the corners are closed.
 - On a 10 us ramp the comparator's delay moves the trip to 1.47 to 1.51 V
   (scratch runs of the por block with the same loads). The kick is still
   held until the supply has passed 1.40 V.
-- The por bench's stand-in for a gate line has no sink, so hold_mv reads 0
-  by construction; the hold devices drop 7.5 mV against a 5 uA sink in a
-  single-device run.
-- A supply dip that leaves the power-up timer charged gives no new pulse.
+- The PTAT slope misses its 7 to 10 nA/K window at the crossings of the
+  passives against the transistors (see Crossings).

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who worked concrete
 failing cases through it. This table keeps each finding, its severity, the
 fix taken in the design and the test or run that now covers it. Findings
 R1 to R10 come from the first review of the plan; S1 and S2 from a second
-reading of the plan and the specification.
+reading of the plan and the specification; L1 to L5 from the review of the
+later-work plan, made after the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +81,10 @@ reading of the plan and the specification.
    * - R8
      - An lvt pair of 60 um^2 gives 1.0 mV of offset sigma.
      - medium
-     - The pair is 100 um^2 a side, the load 64 um^2 a device.
-     - function with 30 samples at slow (iref_sigma)
+     - The pair is 300 um^2 a side and the load 96 um^2 a device (8/12),
+       for 0.568 mV of offset sigma at slow (ota bench, 30 samples).
+     - function with 30 samples at slow (iref_sigma); ota with 30 samples
+       at slow (vos_p_sigma)
    * - R9
      - Sixty 1 ms start-up runs dominate the sign-off time.
      - medium
@@ -111,3 +114,48 @@ reading of the plan and the specification.
      - The ptat copy that feeds the bias line is uncascoded, so the kick on
        GP restarts the bias and the cascode bias with it.
      - rst_release bench: 100 ms hold, then release, at slow, -40 and 125 C
+   * - L1
+     - OTA-P forces V(B) = V(A) + vos, so I_P = (delta-VEB + vos)/R1; with
+       0.5 to 0.8 mV of systematic offset the ratio moves 0.7 to 1.1 % at
+       -40 C, beyond the model's 0.5 %.
+     - serious
+     - The offset is brought under 0.1 mV at every corner (see L2). The
+       model's vos_p(T), vos_v(T) and a(T) belong to the model, which is
+       not built yet.
+     - function (vos_p row); the model bench is not yet covered, because
+       the model is not built
+   * - L2
+     - The spreads the yield record was to draw change only the gain and
+       offset that the two-point fit removes; OTA-P's offset is what
+       survives, about 0.4 C a millivolt.
+     - serious
+     - OTA-P's sink now mirrors a whole copy of its load, its pair is
+       300 um^2 a side at L = 5, and its load is 8/12: systematic offset
+       under 0.1 mV at every corner and 0.568 mV sigma at slow. The
+       temperature error at tt fell from 1.56 to 1.64 C to 1.17 to 1.21 C
+       (tempco bench at tt, both supplies, extracted core). The 500-sample
+       record belongs to the model, which is not built yet.
+     - function (vos_p, every corner); ota with 30 samples at slow
+       (vos_p_sigma); tempco (temp_error); the yield record is not yet
+       covered
+   * - L3
+     - A command bench sees only the cells in its cell key, so a model
+       bench naming two cells would read the drawn pair from its
+       schematic.
+     - medium
+     - The model bench will list all seven leaves.
+     - not yet covered: the model bench is not built
+   * - L4
+     - A reset released through two TCK flops also holds the shift
+       register, so the first command after power-up is lost.
+     - medium
+     - The controller's shift register will have no reset; only the mode
+       register and outputs are reset.
+     - not yet covered: the controller is not built
+   * - L5
+     - After the power-up pulse the timer is held at VDDS and the trip
+       branch is off, so a dip below the core's minimum supply fires no
+       new pulse and a core that falls to zero stays there.
+     - medium
+     - Recorded by ``make brownout`` in the crossings record.
+     - brownout record (outside CI)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's curves from the last sign-off run (schematic) into doc/."""
+"""Writes the curves of the last sign-off run (drawn core extracted) into doc/."""
 
 import sys
 from pathlib import Path
@@ -30,7 +30,7 @@ def tempco():
     left.set_ylabel("output current (uA)")
     left.grid(True, alpha=0.3)
     left.legend(fontsize=7, ncol=2)
-    left.set_title("Output currents, schematic, tempco bench at each corner's supply", fontsize=8)
+    left.set_title("Output currents, extracted core, tempco bench at each corner's supply", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/output_currents.png")
 
@@ -47,7 +47,7 @@ def startup():
     axis.set_ylabel("output current (uA)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("Power-up from zero, schematic, slow corner, 10 us ramp, sample 1", fontsize=8)
+    axis.set_title("Power-up from zero, extracted core, slow corner, 10 us ramp, sample 1", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/startup_slow.png")
 

@@ -52,7 +52,7 @@ xtripclamp trip sense_off VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12
 * done is decoded from the timer node, which is held at vsss until the trip, and from a latch that only
 * the crossing sets and that a low timer node clears. No latch has to guess its power-up state, and a trip
 * glitch shorter than the timer is undone when the node discharges.
-* 0.92 Mohm and 5 pF (0.97 Mohm on the rst timer, which starts from the rst edge). The pulse ends when a
+* 0.90 Mohm and 5 pF (0.95 Mohm on the rst timer, which starts from the rst edge). The pulse ends when a
 * comparator sees the node cross half the sense supply, so it lasts rc ln 2. An inverter's threshold moves
 * from 0.35 to 0.5 vdd over process, supply and temperature, which with the rc spread of about +-25 % could
 * not keep every pulse inside 2.3 to 4.7 us.
@@ -61,7 +61,7 @@ xpucharge_p2 pu_charge_n done pucharge_mid VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.
 xpucharge_n1 pu_charge_n trip VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpucharge_n2 pu_charge_n done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpucharge pu_top pu_charge_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrpu pu_top pu_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=925
+xrpu pu_top pu_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=903
 xcpu pu_timer VSSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xpudischarge pu_timer pu_charge_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -110,7 +110,7 @@ xsenseoff_n sense_off pu_hold_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 a
 xrstinv_p rst_n RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstinv_n rst_n RST VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstcharge rst_top RST VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrst rst_top rst_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=970
+xrrst rst_top rst_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=954
 xcrst rst_timer VSSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrstdischarge rst_timer RST VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
