@@ -4,8 +4,10 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/polar_gauge.toml
 CROSSINGS := build/crossings/crossings.toml
 CROSSINGS_CORES ?= 2
+BROWNOUT := build/brownout/brownout.toml
+BROWNOUT_CORES ?= 2
 
-.PHONY: setup function test signoff devices resistors layout layout-plot crossings plots clean
+.PHONY: setup function test signoff devices resistors layout layout-plot crossings brownout plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -48,6 +50,15 @@ crossings: layout $(PY)
 	signoff run -j $(CROSSINGS_CORES) $(CROSSINGS) || test $$? -eq 1
 	$(PY) crossings/write_table.py $(CROSSINGS:.toml=.json) build/signoff/crossings/report.json doc/crossings.rst \
 		--command "make crossings" --run "signoff run -j $(CROSSINGS_CORES) $(CROSSINGS)"
+
+# the whole circuit through supply dips at slow and fast, outside CI; the record closes doc/crossings.rst
+# signoff exits 1 on a miss, which the record keeps, so only a higher code stops it
+brownout: layout $(PY)
+	$(PY) crossings/brownout_config.py $(BROWNOUT)
+	rm -f build/signoff/brownout/report.json
+	signoff run -j $(BROWNOUT_CORES) $(BROWNOUT) || test $$? -eq 1
+	$(PY) crossings/brownout_table.py $(BROWNOUT:.toml=.json) build/signoff/brownout/report.json doc/brownout.rst \
+		--command "make brownout" --run "signoff run -j $(BROWNOUT_CORES) $(BROWNOUT)"
 
 resistors: $(PY)
 	$(PY) spice/gen_pg_res.py

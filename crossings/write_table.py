@@ -1,9 +1,12 @@
 import argparse
 import json
+import os
 import sys
 import textwrap
 import tomllib
 from pathlib import Path
+
+DIPS = Path("doc/brownout.rst")
 
 
 def wrap(text, first="", rest=""):
@@ -155,6 +158,12 @@ def main():
     if unmeasured:
         lines += ["Items without a value", "---------------------", "", "signoff's reason for each item that has no value:", ""]
         lines += [wrap(entry, "* ", "  ") for entry in unmeasured] + [""]
+
+    # the supply-dip record has its own run and file, and closes the page
+    lines += ["Supply dips", "-----------", ""]
+    lines += [wrap("The whole circuit is also taken through dips of its supply at the slow and fast corners. "
+                   "That record is written by ``make brownout`` and is kept in its own file, included here."), ""]
+    lines += [f".. include:: {os.path.relpath(DIPS, args.output.parent)}", ""]
     args.output.write_text("\n".join(lines))
 
 

@@ -306,3 +306,11 @@ signoff's reason for each item that has no value:
 
 * ``ff_1v98_n40c_rchigh``, ``power``: p_uw is 0.044058 against at most 120 uW, so it seems not to be
   printed in uW; if it is right, give the [[bench]] as_printed = ["p_uw"]
+
+Supply dips
+-----------
+
+The whole circuit is also taken through dips of its supply at the slow and fast corners. That record
+is written by ``make brownout`` and is kept in its own file, included here.
+
+.. include:: brownout.rst

@@ -1,0 +1,86 @@
+import argparse
+import json
+import tomllib
+from pathlib import Path
+
+from write_table import fail, limit, listed, number, simple_table, wrap
+
+
+def depth_words(depth):
+    return f"{depth:g} V"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("plan", type=Path, help="the .json that brownout_config.py wrote beside the configuration")
+    parser.add_argument("report", type=Path)
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--command", required=True, help="the make command, for the document")
+    parser.add_argument("--run", required=True, help="the signoff command inside it")
+    args = parser.parse_args()
+
+    plan = json.loads(args.plan.read_text())
+    config = tomllib.loads(Path(plan["config"]).read_text())
+    if not args.report.is_file():
+        fail(f"{args.report} was not written, so the run did not finish")
+    report = json.loads(args.report.read_text())
+
+    # as in write_table.py: a check that could not run voids the record
+    for name, check in report["checks"].items():
+        broken = [item for item in check["items"] if item["name"] == "run" and item["status"] == "error"]
+        if broken:
+            fail(f"check {name} did not run: {broken[0]['text']}")
+    if "spec" not in report["checks"]:
+        fail("the report holds no spec check")
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+
+    body, unmeasured = [], []
+    for row in plan["rows"]:
+        item = items.get(row["name"])
+        if item is None:
+            fail(f"signoff gave no verdict for {row['name']}")
+        value = report["figures"].get(f"spec.{row['name']}")
+        body.append([row["corner"], depth_words(row["depth"]), row["length"], row["figure"],
+                     "none" if value is None else number(value), limit(row), item["status"]])
+        if value is None:
+            unmeasured.append(f"``{row['corner']}``, {depth_words(row['depth'])}, {row['length']}: {item['text']}")
+
+    corners = listed(f"{corner['name']} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']} C, "
+                     f"res and cap {corner['res']})" for corner in plan["corners"])
+    drawn = listed(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+    failures = sum(line[-1] != "pass" for line in body)
+    title = "Supply dip runs"
+    paragraphs = [
+        "After its power-up pulse pg_por keeps the supply level of that pulse on a small store. When VDDS falls "
+        "well below it and the check stack finds VDDS under about two gate voltages, the stored charge empties "
+        "the timer node, the done latch clears as at power-up, and a whole new power-up pulse follows when the "
+        "supply returns. Droops that stay inside the supply range do not re-arm it, and no branch draws current "
+        "from VDDS while the supply is steady.",
+        "Each run powers the whole circuit (the polar_gauge top with the source impedance, loads and test pins "
+        "of the function bench) from zero to the corner's supply in 10 us, lets it settle for 90 us, and then "
+        "takes VDD and VDDS together down to the dip depth with 1 us edges, holds them there for the dip length "
+        "and brings them back. The deviation is the largest departure of either output from its mean over the "
+        "20 us before the dip, from 20 us after the supply is back to the end of the run 120 us after it. The "
+        "reference current is the mean of the last 10 us.",
+        f"The record is written by ``{args.command}``, which runs signoff {report['version']} as follows:",
+    ]
+    description = (
+        f"The configuration is of kind {config['kind']} and is written into ``{plan['config']}`` by "
+        "``crossings/brownout_config.py`` with the library and cells of the sign-off configuration, so the "
+        f"core cells {drawn} are extracted. It runs the brownout bench at {corners}, with one row for each "
+        "corner, depth and length. signoff's verdict on the whole run "
+        f"is {report['verdict']}, and {failures} of {len(body)} items fail."
+    )
+
+    lines = [title, "~" * len(title), ""]
+    lines += [wrap(paragraphs[0]), "", wrap(paragraphs[1]), "", wrap(paragraphs[2]) + ":", "", f"    {args.run}", ""]
+    lines += [wrap(description), ""]
+    lines += simple_table(["corner", "depth", "length", "figure", "value", "limit", "verdict"], body) + [""]
+    if unmeasured:
+        lines += ["signoff's reason for each item that has no value:", ""]
+        lines += [wrap(entry, "* ", "  ") for entry in unmeasured] + [""]
+    args.output.write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
