@@ -6,6 +6,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+ANALYSIS = Path("doc/crossings_analysis.rst")
 DIPS = Path("doc/brownout.rst")
 
 
@@ -158,6 +159,9 @@ def main():
     if unmeasured:
         lines += ["Items without a value", "---------------------", "", "signoff's reason for each item that has no value:", ""]
         lines += [wrap(entry, "* ", "  ") for entry in unmeasured] + [""]
+
+    # the analysis of the misses is written by hand and kept beside the page
+    lines += [f".. include:: {os.path.relpath(ANALYSIS, args.output.parent)}", ""]
 
     # the supply-dip record has its own run and file, and closes the page
     lines += ["Supply dips", "-----------", ""]
