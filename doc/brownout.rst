@@ -28,28 +28,28 @@ fail.
 ======  =====  ======  ====================  ==========  ===============  =======
 corner  depth  length  figure                value       limit            verdict
 ======  =====  ======  ====================  ==========  ===============  =======
-slow    1 V    10u     brownout.dip_err_pct  1.5787e-05  at most 1 %      pass
+slow    1 V    10u     brownout.dip_err_pct  0.0004203   at most 1 %      pass
 slow    1 V    10u     brownout.iref_ua      4.4278      3.75 to 6.25 uA  pass
-slow    1 V    1m      brownout.dip_err_pct  0.0020832   at most 1 %      pass
+slow    1 V    1m      brownout.dip_err_pct  0.001596    at most 1 %      pass
 slow    1 V    1m      brownout.iref_ua      4.4278      3.75 to 6.25 uA  pass
-slow    0.6 V  10u     brownout.dip_err_pct  2.8084e-05  at most 1 %      pass
+slow    0.6 V  10u     brownout.dip_err_pct  0.00043222  at most 1 %      pass
 slow    0.6 V  10u     brownout.iref_ua      4.4278      3.75 to 6.25 uA  pass
-slow    0.6 V  1m      brownout.dip_err_pct  1.7046e-05  at most 1 %      pass
+slow    0.6 V  1m      brownout.dip_err_pct  0.00043269  at most 1 %      pass
 slow    0.6 V  1m      brownout.iref_ua      4.4278      3.75 to 6.25 uA  pass
-slow    0 V    10u     brownout.dip_err_pct  3.1382e-05  at most 1 %      pass
+slow    0 V    10u     brownout.dip_err_pct  0.00046854  at most 1 %      pass
 slow    0 V    10u     brownout.iref_ua      4.4278      3.75 to 6.25 uA  pass
-slow    0 V    1m      brownout.dip_err_pct  4.7967e-05  at most 1 %      pass
+slow    0 V    1m      brownout.dip_err_pct  0.00046509  at most 1 %      pass
 slow    0 V    1m      brownout.iref_ua      4.4278      3.75 to 6.25 uA  pass
-fast    1 V    10u     brownout.dip_err_pct  6.0076e-06  at most 1 %      pass
+fast    1 V    10u     brownout.dip_err_pct  9.0252e-05  at most 1 %      pass
 fast    1 V    10u     brownout.iref_ua      5.8378      3.75 to 6.25 uA  pass
-fast    1 V    1m      brownout.dip_err_pct  5.975e-06   at most 1 %      pass
+fast    1 V    1m      brownout.dip_err_pct  8.8846e-05  at most 1 %      pass
 fast    1 V    1m      brownout.iref_ua      5.8378      3.75 to 6.25 uA  pass
-fast    0.6 V  10u     brownout.dip_err_pct  5.8454e-06  at most 1 %      pass
+fast    0.6 V  10u     brownout.dip_err_pct  8.7801e-05  at most 1 %      pass
 fast    0.6 V  10u     brownout.iref_ua      5.8378      3.75 to 6.25 uA  pass
-fast    0.6 V  1m      brownout.dip_err_pct  6.1107e-06  at most 1 %      pass
+fast    0.6 V  1m      brownout.dip_err_pct  8.9718e-05  at most 1 %      pass
 fast    0.6 V  1m      brownout.iref_ua      5.8378      3.75 to 6.25 uA  pass
-fast    0 V    10u     brownout.dip_err_pct  6.2535e-06  at most 1 %      pass
+fast    0 V    10u     brownout.dip_err_pct  9.2701e-05  at most 1 %      pass
 fast    0 V    10u     brownout.iref_ua      5.8378      3.75 to 6.25 uA  pass
-fast    0 V    1m      brownout.dip_err_pct  6.1766e-06  at most 1 %      pass
+fast    0 V    1m      brownout.dip_err_pct  9.4848e-05  at most 1 %      pass
 fast    0 V    1m      brownout.iref_ua      5.8378      3.75 to 6.25 uA  pass
 ======  =====  ======  ====================  ==========  ===============  =======
