@@ -25,7 +25,7 @@ def main():
         fail(f"{args.report} was not written, so the run did not finish")
     report = json.loads(args.report.read_text())
 
-    # as in write_table.py: a check that could not run voids the record
+    # a check that could not run voids the record
     for name, check in report["checks"].items():
         broken = [item for item in check["items"] if item["name"] == "run" and item["status"] == "error"]
         if broken:

@@ -191,16 +191,17 @@ xhold_gv GV hold_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 p
 * the switch follows vdds until done rises, and the boost from done then lifts dip_store about 0.4 V
 * above vdds at -40 c, because the wake pfet needs about 0.5 V there. At 125 c the surplus drains through
 * the wake pfet into the check stack, which holds dip_low low meanwhile.
-* the keeper is a pfet_01v8 so that dip_store sags about 0.3 V under vdds at 125 c, where the lvt wake
-* pfet would otherwise leak a nanoampere at zero vsg
+* the keeper is a pfet_01v8 so that dip_store sags under vdds at 125 c, where the lvt wake pfet would
+* otherwise leak about a nanoampere at zero vsg
 xdipswitch dip_store done VDDS dip_store sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdipboost dip_store done sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xdipkeep dip_store dip_store VDDS dip_store sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdip dip_store VSSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdipwake dip VDDS dip_store dip_store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bleed for the wake pfet's leakage at 125 c
 xdipbleed dip VSSS VSSS VSSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * check stack: takes the wake current while vdds is above about two vgs (about 1.15 V at -40 c and
-* 1.05 V at 125 c), so a droop inside the supply range does not re-arm. dip_low is an inverter powered
+* 1.0 V at 125 c), so a droop inside the supply range does not re-arm. dip_low is an inverter powered
 * from dip and read from the stack's foot, because dip itself rests on that foot while the stack conducts.
 xdipcheck dip VDDS dip_foot VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdipfoot dip_foot dip_foot VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
