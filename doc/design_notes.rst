@@ -251,6 +251,28 @@ Real hold figure.
   devices drop 4.3 to 7.8 mV against it (por bench at the three locked
   corners, -40 and 125 C; row por_hold, at most 20 mV).
 
+Supply dips
+-----------
+
+``make brownout`` takes the settled circuit through dips of VDD and VDDS to
+1.0, 0.6 and 0 V for 10 us and 1 ms at slow and at fast, and judges whether
+both outputs are back within 1 % 20 us after the supply returns. Before the
+re-arm, a 1 ms dip to 0 V at slow left the core dead (0.002 uA of reference,
+deviation 99.98 %): the timer node stayed high enough through the dip to
+keep the done latch set, so no new pulse came. Every other dip recovered by
+itself.
+
+Fix: after the power-up pulse pg_por keeps the supply level on a small MIM
+on its own well (dip_store). When VDDS falls about an lvt threshold below
+it, the wake PMOS spends that charge on the dip node, and once the check
+stack no longer holds it (VDDS under about two gate voltages, 1.15 V at
+-40 C and 1.0 V at 125 C) the timer node is emptied. The low timer node
+clears the latch as at power-up, and the next trip gives a whole pulse. The
+re-arm draws nothing from VDDS while the supply is steady, and pg_por's idle
+current is at most 3.1 nA at fast and 125 C (por bench). Every dip now
+recovers at both corners (the supply-dip record in the crossings page,
+``make brownout``, extracted core).
+
 Test mux
 --------
 

@@ -33,11 +33,10 @@ later-work plan, made after the first circuit.
      - high
      - pg_por trips at (1 + r_top/r_shunt) VEB plus a scaled delta-VEB of
        its own 1:8 pnp pair; 1.373 to 1.429 V over the three corners, -40
-       and 125 C and 30 samples (sign-off run, schematic); its
-       sensing branch is switched off at the end of the pulse.
-     - por bench (trip_v) at every corner and with 30 samples at slow,
-       -40 and 125 C; not yet a locked row, listed as pending
-       ``por_trip``; startup at slow on both ramps
+       and 125 C and 30 samples (sign-off run); its sensing branch is
+       switched off at the end of the pulse.
+     - por bench (project row por_trip) with 30 samples at tt, slow and
+       fast, -40 and 125 C; startup at slow on both ramps
    * - R3
      - A dead or false start passed a settle figure judged against its own
        final value; a crossing of 1.62 V at the pin never fires behind a
@@ -157,5 +156,10 @@ later-work plan, made after the first circuit.
        branch is off, so a dip below the core's minimum supply fires no
        new pulse and a core that falls to zero stays there.
      - medium
-     - Recorded by ``make brownout`` in the crossings record.
-     - brownout record (outside CI)
+     - A 1 ms dip to 0 V at slow left the core dead. pg_por now keeps the
+       supply level of its last pulse on a small capacitor and empties the
+       timer node when VDDS falls under about two gate voltages, so the
+       next trip gives a whole pulse, with no current from VDDS while the
+       supply is steady. Every dip of the record now recovers within 1 %.
+     - ``make brownout`` (outside CI), recorded in the crossings page;
+       por_idle in CI
