@@ -3,22 +3,22 @@
 polar-gauge is the temperature-sensing current generator of a SKY130 radio. It delivers a PTAT current of
 2.5 uA and a reference current of 5 uA at 27 C, and the radio's sensor ADC converts their ratio into die
 temperature. It runs from 1.62 to 1.98 V over -40 to 125 C. Start-up is reset-kicked: a power-on-reset pulse,
-or the release of the test reset, pulls the two gate lines of the core for 2 to 5 us, and no start-up branch
-draws current afterwards.
+or the release of the test reset, pulls the two gate lines of the core for 2.3 to 4.7 us, the pull then fades
+over a few microseconds, and no start-up branch draws current afterwards.
 
 ```
  VDD ─┬──────────── pg_mirrors: cascoded pfet_01v8_lvt on gate lines GP and GV, cascode bias, op-amp bias ───┐
-      │   Mp1      Mp2      Mp3      Mpo         Mpa (1.05)         Mv       Mvo                            │
+      │   Mp1      Mp2      Mp3      Mpo         Mpa (21/20)        Mv       Mvo                            │
       │    │A       │B       │C       │IPO        └────── IREFO ──────│D───────┘                             │
       │    │        R1       │        │                             │                                      │
       │   Q1 1x    Q2 8x    Q3 1x     pg_testmux: IPO to IPTAT or TEST, IREFO to IREF or TEST            │
-      │   pg_pnp_array (3x3 centroid, dummy ring)          R2 to VSS (pg_res, one res_high_po unit)       │
+      │   pg_pnp_array (5x5 grid, centroid, dummies)      R2 to VSS (pg_res, 60-segment row)              │
       │   pg_ota_ptat: in+ B, in- A, out GP                pg_ota_veb: in+ D, in- C, out GV               │
  VDDS ┴── pg_por: trip at 1.40 V, kick on GP and GV, RST hold, PORN ─────────────────────────────── VSSS ─┘
 ```
 
 The ptat loop holds node A at node B, so the PTAT current is VT ln 8 / R1. The veb loop copies the emitter
-voltage of Q3 across R2, and the reference is 1.05 times the PTAT current plus VEB / R2. Both resistors are
+voltage of Q3 across R2, and the reference is 21/20 of the PTAT current plus VEB / R2. Both resistors are
 strings of one res_high_po unit, so their drift cancels in the ratio, and the ADC reads temperature through
 the reciprocal two-point fit 1/T = A (IREF / IPTAT) + B.
 
@@ -68,26 +68,32 @@ stand open in `signoff/pending`. Curves of the same run are in `doc/output_curre
 
 ## Use
 
-The project needs ngspice, Python 3.11 with `venv`, GNU make, patch, and `signoff`, the project's sign-off
-tool. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`.
+The project needs ngspice, Magic, Netgen and KLayout with the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with
+`venv`, GNU make, patch, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line
+reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
     make function      # the main job: power-up from zero and the output currents at typical
     make test          # the tests of the measurement module
 
-`make signoff` runs the whole sign-off, `make devices` the single-device threshold check, and `make plots`
-redraws the curves from the last sign-off run. `.ci/run` installs what it uses, runs `make test`, and runs
-`signoff run` on every configuration in `signoff/`.
+`make layout` draws the core into `build/layout`, which every sign-off run reads, and `make layout-plot`
+redraws `doc/core_layout.png` from it. `make signoff` runs the whole sign-off, `make devices` the
+single-device threshold check, and `make plots` redraws the curves from the last sign-off run. Two records
+run outside CI and write their pages into `doc/`: `make crossings` runs each block's shortest bench at the
+crossings of the ranges, and `make brownout` takes the circuit through supply dips. `.ci/run` installs what
+it uses, runs `make test` and `make layout`, and runs `signoff run` on every configuration in `signoff/`.
 
 ## Contents
 
 | path | content |
 |---|---|
 | `spice/` | one subcircuit a block; `pg_res.spice` is written by `gen_pg_res.py` |
+| `layout/core.tcl` | the Magic script that draws pg_pnp_array, pg_ota_pair and pg_res from the PDK's device generators |
 | `benches/` | one ngspice deck a bench; `devices/` holds the device check |
 | `measure/pgmeasure.py` | settling, start-up path, box drift and two-point fits, run after the decks |
 | `tests/` | pytest cases of known answer, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design notes, design review, plots |
+| `signoff/` | the models configuration, one analog configuration a drawn cell, the locked limits and the pending list |
+| `crossings/` | the scripts behind `make crossings` and `make brownout`, which write scratch configurations into `build/` |
+| `doc/` | design notes, design review, the crossings and supply-dip records, plots |
