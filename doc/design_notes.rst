@@ -99,7 +99,8 @@ Offset.
   and -0.007 mV at tt, slow and fast, and a sigma of 0.568 mV at slow
   (``signoff sim signoff/polar_gauge.toml ota --corner C``, with
   ``--samples 30`` at slow, extracted pair). The function bench's vos_p_mv
-  is under 0.1 mV at every corner of the sign-off run.
+  is 0.05 to 0.10 mV over the five corners of the sign-off run of
+  ``.ci/run``.
 
 Phase margin after the resize.
   A load of L = 16 put the mirror pole near 1 MHz and left 16 deg in both

@@ -32,9 +32,9 @@ later-work plan, made after the first circuit.
        0.6 V hot, so no fixed window exists.
      - high
      - pg_por trips at (1 + r_top/r_shunt) VEB plus a scaled delta-VEB of
-       its own 1:8 pnp pair; 1.373 to 1.429 V over the three corners, -40
-       and 125 C and 30 samples (sign-off run); its sensing branch is
-       switched off at the end of the pulse.
+       its own 1:8 pnp pair; 1.374 to 1.429 V at tt, slow and fast, -40
+       and 125 C and 30 samples (sign-off run of ``.ci/run``, extracted
+       core); its sensing branch is switched off at the end of the pulse.
      - por bench (project row por_trip) with 30 samples at tt, slow and
        fast, -40 and 125 C; startup at slow on both ramps
    * - R3
@@ -73,9 +73,9 @@ later-work plan, made after the first circuit.
    * - R7
      - kick_na counts pg_por's own current twice.
      - low
-     - Kept as an upper bound. After the pulse pg_por draws 0.066 to
-       1.49 nA over the three corners at -40 and 125 C (por_idle row,
-       sign-off run, schematic).
+     - Kept as an upper bound. After the pulse pg_por draws 0.15 to
+       3.11 nA over the five sign-off corners at -40 and 125 C (por_idle
+       row, sign-off run of ``.ci/run``).
      - startup (startup_path row)
    * - R8
      - An lvt pair of 60 um^2 gives 1.0 mV of offset sigma.
@@ -87,9 +87,10 @@ later-work plan, made after the first circuit.
    * - R9
      - Sixty 1 ms start-up runs dominate the sign-off time.
      - medium
-     - The startup deck saves only the five vectors it measures and limits
-       its step to 100 ns; one 1 ms run at slow takes about 8 s (single
-       startup run with signoff sim).
+     - The startup deck saves only the vectors it measures and limits its
+       step to 100 ns. ``.ci/run`` took 18 min 15 s on 8 cores on a fresh
+       clone, with DRC, LVS and extraction of the three drawn cells, while
+       one other two-process job ran on the same machine.
      - ``.ci/run`` time
    * - R10
      - The plan said the linear fit cannot meet both rows; it can, for

@@ -24,33 +24,39 @@ the reciprocal two-point fit 1/T = A (IREF / IPTAT) + B.
 
 ## Results
 
-Every figure below comes from the whole sign-off run `signoff run signoff/polar_gauge.toml` on the schematic
-(every leaf as SPICE with junction areas and estimated wire loads; nothing is drawn yet). Each output drives
-the ADC input of 10 kOhm into 0.6 V with 2 pF at the pin. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V,
--40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low); mismatch uses 30 fixed-seed samples.
+Every figure below comes from the whole sign-off run `signoff run signoff/polar_gauge.toml`, made by `.ci/run` on
+a fresh clone. The drawn core cells (pg_pnp_array, pg_ota_pair and pg_res) are simulated from their extracted
+layouts, capacitance only; every other block is its schematic, with junction areas and estimated wire loads.
+Each output drives the ADC input of 10 kOhm into 0.6 V with 2 pF at the pin. The corners are tt (1.8 V, 27 C),
+slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), and two crossings kept
+from the crossings record, slow_rclow (ss, 1.62 V, -40 C, low) and fast_rchigh (ff, 1.98 V, 125 C, high).
+Mismatch uses 30 fixed-seed samples.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| PTAT current, typical | 2.425 to 2.575 uA | 2.5448 uA | tt |
-| reference current, typical | 4.85 to 5.15 uA | 5.0851 uA | tt |
-| reference current, corners | 3.75 to 6.25 uA | 5.8434 uA (least 4.4749) | fast |
-| PTAT current over absolute temperature | 7 to 10 nA/K | 9.2683 nA/K (least 7.7956) | fast |
-| power | at most 120 uW | 68.4 uW | tt |
-| reference drift, box method | at most 150 ppm/C | 77.7 ppm/C | fast |
-| temperature error, reciprocal fit | at most 2 C | 1.640 C | slow, 1.62 V |
-| reference mismatch, sigma over mean | at most 3 % | 1.73 % | slow, 30 samples |
-| settling 20 us after the ramp, both ramps | at most 1 % | 3e-8 % | slow, -40 C, 1 ms |
-| start-up path current once settled | at most 10 nA | 1.32 nA | slow, 125 C, 10 us |
-| final reference current of every start-up | 3.75 to 6.25 uA | 4.2569 uA | slow, -40 C |
-| reference change from 1.62 to 1.98 V | at most 1 % | 0.046 % | slow |
-| test pin against its own output, 0.3 to 1.0 V | at most 1 % | 0.160 % | slow |
-| phase margin, ptat loop | at least 45 deg | 58.0 deg | fast |
-| phase margin, veb loop | at least 45 deg | 71.8 deg | fast |
+| PTAT current, typical | 2.425 to 2.575 uA | 2.5187 uA | tt |
+| reference current, typical | 4.85 to 5.15 uA | 5.0561 uA | tt |
+| reference current, corners | 3.75 to 6.25 uA | 5.9003 uA (least 4.3767) | slow_rclow |
+| PTAT current over absolute temperature | 7 to 10 nA/K | 10.18 nA/K (least 6.925), missed | slow_rclow (fast_rchigh) |
+| power | at most 120 uW | 65.1 uW | tt |
+| reference drift, box method | at most 150 ppm/C | 81.6 ppm/C | fast |
+| temperature error, reciprocal fit | at most 2 C | 1.228 C | fast_rchigh, 1.98 V |
+| reference mismatch, sigma over mean | at most 3 % | 1.11 % | slow, 30 samples |
+| settling 20 us after the ramp, both ramps | at most 1 % | 0.0040 % | slow, 125 C, 10 us |
+| start-up path current once settled | at most 10 nA | 3.35 nA | slow, 125 C, 10 us |
+| final reference current of every start-up | 3.75 to 6.25 uA | 4.2989 uA | slow, -40 C |
+| reference change from 1.62 to 1.98 V | at most 1 % | 0.029 % | fast |
+| test pin against its own output, 0.3 to 1.0 V | at most 1 % | 0.211 % | slow |
+| phase margin, ptat loop | at least 45 deg | 63.6 deg | slow_rclow |
+| phase margin, veb loop | at least 45 deg | 70.0 deg | slow_rclow |
 
-The stretch rows are missed: the drift is 73 to 78 ppm/C against 60, and the temperature error 1.56 to
-1.64 C against 1 C. The model, the test-mode controller and the drawn core are not built yet, so their rows
-stand open in `signoff/pending`. Curves of the same run are in `doc/output_currents.png` and
-`doc/startup_slow.png`, written by `make plots`.
+The PTAT slope misses its window only at the two kept crossings, where the resistors go against the
+transistors; it is listed in `signoff/pending` with the analysis of the crossings record. The stretch rows are
+missed: the drift is 76 to 82 ppm/C against 60, and the temperature error 1.15 to 1.23 C against 1 C. The
+model and the test-mode controller are not built yet, so their rows stand open in `signoff/pending`. Each
+drawn cell also signs off alone (`signoff run signoff/CELL.toml`: zero DRC errors, an LVS match and one row).
+Curves of the same run are in `doc/output_currents.png` and `doc/startup_slow.png`, written by `make plots`,
+and the drawn core is in `doc/core_layout.png`.
 
 ## Ports
 
