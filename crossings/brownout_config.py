@@ -2,7 +2,7 @@ import argparse
 import json
 from pathlib import Path
 
-from make_config import CONFIG, read, table, value
+from make_config import CONFIG, head, read, table, value
 
 CORNERS = ("slow", "fast")
 DEPTHS = (1.0, 0.6, 0)
@@ -27,13 +27,7 @@ def main():
     limits = read(Path(project["include"]))
     corners = {entry["name"]: entry for entry in limits["corner"]}
 
-    lines = [f"kind = {value(limits['kind'])}", f"kit = {value(limits['kit'])}", ""]
-    lines += table("[models]", limits["models"])
-    lines += table("[library]", project["library"])
-    for entry in project.get("cell", []):
-        lines += table("[[cell]]", entry)
-    if "spice" in project:
-        lines += table("[spice]", project["spice"])
+    lines = head(project, limits)
     for name in CORNERS:
         lines += table("[[corner]]", corners[name])
     lines += table("[[bench]]", BENCH)

@@ -1,9 +1,4 @@
-import argparse
-import json
-import tomllib
-from pathlib import Path
-
-from write_table import fail, limit, listed, number, simple_table, wrap
+from write_table import arguments, fail, limit, listed, load, number, simple_table, wrap
 
 
 def depth_words(depth):
@@ -11,28 +6,8 @@ def depth_words(depth):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("plan", type=Path, help="the .json that brownout_config.py wrote beside the configuration")
-    parser.add_argument("report", type=Path)
-    parser.add_argument("output", type=Path)
-    parser.add_argument("--command", required=True, help="the make command, for the document")
-    parser.add_argument("--run", required=True, help="the signoff command inside it")
-    args = parser.parse_args()
-
-    plan = json.loads(args.plan.read_text())
-    config = tomllib.loads(Path(plan["config"]).read_text())
-    if not args.report.is_file():
-        fail(f"{args.report} was not written, so the run did not finish")
-    report = json.loads(args.report.read_text())
-
-    # a check that could not run voids the record
-    for name, check in report["checks"].items():
-        broken = [item for item in check["items"] if item["name"] == "run" and item["status"] == "error"]
-        if broken:
-            fail(f"check {name} did not run: {broken[0]['text']}")
-    if "spec" not in report["checks"]:
-        fail("the report holds no spec check")
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    args = arguments("brownout_config.py")
+    plan, config, report, items = load(args)
 
     body, unmeasured = [], []
     for row in plan["rows"]:

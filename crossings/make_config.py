@@ -78,6 +78,17 @@ def table(header, entries):
     return [header, *(f"{key} = {value(part)}" for key, part in entries.items()), ""]
 
 
+def head(project, limits):
+    lines = [f"kind = {value(limits['kind'])}", f"kit = {value(limits['kit'])}", ""]
+    lines += table("[models]", limits["models"])
+    lines += table("[library]", project["library"])
+    for entry in project.get("cell", []):
+        lines += table("[[cell]]", entry)
+    if "spice" in project:
+        lines += table("[spice]", project["spice"])
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("config", type=Path, help="configuration to write, for example build/crossings/crossings.toml")
@@ -99,13 +110,7 @@ def main():
         if kept is not None:
             chosen.append(kept)
 
-    lines = [f"kind = {value(limits['kind'])}", f"kit = {value(limits['kit'])}", ""]
-    lines += table("[models]", limits["models"])
-    lines += table("[library]", project["library"])
-    for entry in project.get("cell", []):
-        lines += table("[[cell]]", entry)
-    if "spice" in project:
-        lines += table("[spice]", project["spice"])
+    lines = head(project, limits)
     for name, process, vdd, temp, passives in CROSSINGS:
         lines += table("[[corner]]", corner(name, process, vdd, temp, passives))
     for entry in project["bench"]:

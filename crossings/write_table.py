@@ -92,15 +92,17 @@ def notes(plan):
     return lines
 
 
-def main():
+def arguments(script):
     parser = argparse.ArgumentParser()
-    parser.add_argument("plan", type=Path, help="the .json that make_config.py wrote beside the configuration")
+    parser.add_argument("plan", type=Path, help=f"the .json that {script} wrote beside the configuration")
     parser.add_argument("report", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("--command", required=True, help="the make command, for the document")
     parser.add_argument("--run", required=True, help="the signoff command inside it")
-    args = parser.parse_args()
+    return parser.parse_args()
 
+
+def load(args):
     plan = json.loads(args.plan.read_text())
     config = tomllib.loads(Path(plan["config"]).read_text())
     if not args.report.is_file():
@@ -115,6 +117,12 @@ def main():
     if "spec" not in report["checks"]:
         fail("the report holds no spec check")
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    return plan, config, report, items
+
+
+def main():
+    args = arguments("make_config.py")
+    plan, config, report, items = load(args)
 
     body, unmeasured = [], []
     for row in plan["rows"]:
