@@ -30,25 +30,26 @@ layouts, capacitance only; every other block is its schematic, with junction are
 Each output drives the ADC input of 10 kOhm into 0.6 V with 2 pF at the pin. The corners are tt (1.8 V, 27 C),
 slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), and two crossings kept
 from the crossings record, slow_rclow (ss, 1.62 V, -40 C, low) and fast_rchigh (ff, 1.98 V, 125 C, high).
-Mismatch uses 30 fixed-seed samples.
+Mismatch uses 30 fixed-seed samples. In the source column, "extracted core" means the three drawn cells from their
+extracted layouts and the other blocks from their schematics.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| PTAT current, typical | 2.425 to 2.575 uA | 2.5187 uA | tt |
-| reference current, typical | 4.85 to 5.15 uA | 5.0561 uA | tt |
-| reference current, corners | 3.75 to 6.25 uA | 5.9003 uA (least 4.3767) | slow_rclow |
-| PTAT current over absolute temperature | 7 to 10 nA/K | 10.18 nA/K (least 6.925), missed | slow_rclow (fast_rchigh) |
-| power | at most 120 uW | 65.1 uW | tt |
-| reference drift, box method | at most 150 ppm/C | 81.6 ppm/C | fast |
-| temperature error, reciprocal fit | at most 2 C | 1.228 C | fast_rchigh, 1.98 V |
-| reference mismatch, sigma over mean | at most 3 % | 1.11 % | slow, 30 samples |
-| settling 20 us after the ramp, both ramps | at most 1 % | 0.0040 % | slow, 125 C, 10 us |
-| start-up path current once settled | at most 10 nA | 3.35 nA | slow, 125 C, 10 us |
-| final reference current of every start-up | 3.75 to 6.25 uA | 4.2989 uA | slow, -40 C |
-| reference change from 1.62 to 1.98 V | at most 1 % | 0.029 % | fast |
-| test pin against its own output, 0.3 to 1.0 V | at most 1 % | 0.211 % | slow |
-| phase margin, ptat loop | at least 45 deg | 63.6 deg | slow_rclow |
-| phase margin, veb loop | at least 45 deg | 70.0 deg | slow_rclow |
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| PTAT current, typical | 2.425 to 2.575 uA | 2.5187 uA | tt | extracted core |
+| reference current, typical | 4.85 to 5.15 uA | 5.0561 uA | tt | extracted core |
+| reference current, corners | 3.75 to 6.25 uA | 5.9003 uA (least 4.3767) | slow_rclow | extracted core |
+| PTAT current over absolute temperature | 7 to 10 nA/K | 10.18 nA/K (least 6.925), missed | slow_rclow (fast_rchigh) | extracted core |
+| power | at most 120 uW | 65.1 uW | tt | extracted core |
+| reference drift, box method | at most 150 ppm/C | 81.6 ppm/C | fast | extracted core |
+| temperature error, reciprocal fit | at most 2 C | 1.228 C | fast_rchigh, 1.98 V | extracted core |
+| reference mismatch, sigma over mean | at most 3 % | 1.11 % | slow, 30 samples | extracted core |
+| settling 20 us after the ramp, both ramps | at most 1 % | 0.0040 % | slow, 125 C, 10 us | extracted core |
+| start-up path current once settled | at most 10 nA | 3.35 nA | slow, 125 C, 10 us | extracted core |
+| final reference current of every start-up | 3.75 to 6.25 uA | 4.2989 uA | slow, -40 C | extracted core |
+| reference change from 1.62 to 1.98 V | at most 1 % | 0.029 % | fast | extracted core |
+| test pin against its own output, 0.3 to 1.0 V | at most 1 % | 0.211 % | slow | extracted core |
+| phase margin, ptat loop | at least 45 deg | 63.6 deg | slow_rclow | extracted core |
+| phase margin, veb loop | at least 45 deg | 70.0 deg | slow_rclow | extracted core |
 
 The PTAT slope misses its window only at the two kept crossings, where the resistors go against the
 transistors; it is listed in `signoff/pending` with the analysis of the crossings record. The stretch rows are
