@@ -274,6 +274,19 @@ current is at most 3.1 nA at fast and 125 C (por bench). Every dip now
 recovers at both corners (the supply-dip record in the crossings page,
 ``make brownout``, extracted core).
 
+The re-arm level is set against the supply stored at the last pulse, not
+against a reference, so it falls short of the plan's 1.2 V: about 1.15 V at
+-40 C and 1.0 V at 125 C, and 1.0 to 1.1 V after a 1 ms power-up ramp at
+slow, because the store is sampled while the supply still rises. A fall to
+0.6 V over 1 ms at fast does not re-arm, because the store drains on the way
+down; the core recovered there by itself. Droops from 1.98 to 1.62 V in 1 us
+and 1 ms, and from 1.8 to 1.4 V, do not re-arm. These figures come from
+scratch runs of the brownout and por benches; the re-arm levels were not run
+over mismatch samples. A small capacitor from done lifts the store about
+0.4 V above VDDS at -40 C, because the lvt wake PMOS needs about 0.5 V there.
+That coupling sets the re-arm level only, never the state that selects the
+power-up pulse.
+
 Test mux
 --------
 
@@ -378,3 +391,7 @@ These were seen in the runs above and are not yet mended.
   held until the supply has passed 1.40 V.
 - The PTAT slope misses its 7 to 10 nA/K window at the crossings of the
   passives against the transistors (see Crossings).
+- The supply-dip re-arm trips at 1.0 to 1.15 V against the plan's 1.2 V,
+  and its levels have not been run over mismatch (see Supply dips).
+- The pulse margins are 0.03 us at the low end and 0.07 us at the high end
+  of the 2.3 to 4.7 us window over 30 samples at the five corners.
