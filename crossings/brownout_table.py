@@ -1,4 +1,4 @@
-from write_table import arguments, fail, limit, listed, load, number, simple_table, wrap
+from write_table import arguments, listed, load, simple_table, verdicts, wrap
 
 
 def depth_words(depth):
@@ -9,16 +9,9 @@ def main():
     args = arguments("brownout_config.py")
     plan, config, report, items = load(args)
 
-    body, unmeasured = [], []
-    for row in plan["rows"]:
-        item = items.get(row["name"])
-        if item is None:
-            fail(f"signoff gave no verdict for {row['name']}")
-        value = report["figures"].get(f"spec.{row['name']}")
-        body.append([row["corner"], depth_words(row["depth"]), row["length"], row["figure"],
-                     "none" if value is None else number(value), limit(row), item["status"]])
-        if value is None:
-            unmeasured.append(f"``{row['corner']}``, {depth_words(row['depth'])}, {row['length']}: {item['text']}")
+    body, unmeasured = verdicts(plan, report, items,
+                                lambda row: [row["corner"], depth_words(row["depth"]), row["length"], row["figure"]],
+                                lambda row: f"``{row['corner']}``, {depth_words(row['depth'])}, {row['length']}")
 
     corners = listed(f"{corner['name']} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']} C, "
                      f"res and cap {corner['res']})" for corner in plan["corners"])

@@ -120,19 +120,26 @@ def load(args):
     return plan, config, report, items
 
 
-def main():
-    args = arguments("make_config.py")
-    plan, config, report, items = load(args)
-
+def verdicts(plan, report, items, columns, place):
     body, unmeasured = [], []
     for row in plan["rows"]:
         item = items.get(row["name"])
         if item is None:
             fail(f"signoff gave no verdict for {row['name']}")
         value = report["figures"].get(f"spec.{row['name']}")
-        body.append([row["crossing"], row["row"], row["figure"], "none" if value is None else number(value), limit(row), item["status"]])
+        body.append([*columns(row), "none" if value is None else number(value), limit(row), item["status"]])
         if value is None:
-            unmeasured.append(f"``{row['crossing']}``, ``{row['row']}``: {item['text']}")
+            unmeasured.append(f"{place(row)}: {item['text']}")
+    return body, unmeasured
+
+
+def main():
+    args = arguments("make_config.py")
+    plan, config, report, items = load(args)
+
+    body, unmeasured = verdicts(plan, report, items,
+                                lambda row: [row["crossing"], row["row"], row["figure"]],
+                                lambda row: f"``{row['crossing']}``, ``{row['row']}``")
 
     extraction = {"c": "capacitance only", "rc": "resistance and capacitance"}
     drawn = {}
