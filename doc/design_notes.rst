@@ -146,7 +146,7 @@ Dip at the release.
   1.98 V and -40 C the same dip went to zero in the crossings run, and the
   core stayed dead there (function bench, 0.003 uA). Attempts, each in a
   scratch copy of the project with the startup bench at slow and the
-  function bench at ff, 1.98 V, -40 C:
+  function bench at ff, 1.98 V, -40 C, all with the core extracted:
 
   1. kick node falling through a 0.42/16 pull-down onto 1.25 pF: 22.5 %,
      still dead at ff and -40 C;
@@ -206,21 +206,22 @@ Power-on reset timers
 
 Both timers are an RC of res_high_po and a 5 pF MIM. Over the corners and
 temperatures the RC spans 3.77 to 6.49 us (single resistor and capacitor
-runs, res and cap low at -40 C against high at 125 C). The first timers
+runs in plain ngspice, res and cap low at -40 C against high at 125 C). The first timers
 ended their pulse at an inverter's threshold, which moves from 0.35 to 0.5
 VDD over process, supply and temperature (dc sweeps of single inverters at
-tt, ss, ff, sf and fs), so the pulse spread over a ratio of more than 2.0
+tt, ss, ff, sf and fs, plain ngspice), so the pulse spread over a ratio of more than 2.0
 against the 2.04 of the 2.3 to 4.7 us window. The power-up kick was 2.01 to
 2.13 us at fast and -40 C, and 1.97 us after the release of RST at ss with
 the passives low. Fix: each pulse now ends when a comparator sees the timer
 node cross half of its own supply, so it lasts RC ln 2. The comparator runs
 only while its timer does, and a latch holds the result. Over 30 samples
 the pulses lie in 2.33 to 4.63 us at the five sign-off corners, -40 and
-125 C (por bench with ``--samples 30``), and pg_por draws at most 2.4 nA
-afterwards. The margin is thin at both ends: the RC alone spans a ratio of
+125 C (por bench with ``--samples 30``, pg_por from its schematic), and
+pg_por draws at most 2.4 nA afterwards (3.1 nA with the dip re-arm below,
+sign-off run of ``.ci/run``). The margin is thin at both ends: the RC alone spans a ratio of
 1.72, and on the por bench's 200 us ramp the supply still rises 10 mV/us
 during the pulse, which stretches RC ln 2 by up to 10 %.
-Failures met on the way, in scratch runs of the por bench:
+Failures met on the way, in scratch runs of the por bench (schematic):
 
 Done latched at low supply.
   The first comparator output was pulled up from the switched sense supply,
@@ -281,7 +282,8 @@ slow, because the store is sampled while the supply still rises. A fall to
 0.6 V over 1 ms at fast does not re-arm, because the store drains on the way
 down; the core recovered there by itself. Droops from 1.98 to 1.62 V in 1 us
 and 1 ms, and from 1.8 to 1.4 V, do not re-arm. These figures come from
-scratch runs of the brownout and por benches; the re-arm levels were not run
+scratch runs of the brownout and por benches (pg_por schematic, core
+extracted); the re-arm levels were not run
 over mismatch samples. A small capacitor from done lifts the store about
 0.4 V above VDDS at -40 C, because the lvt wake PMOS needs about 0.5 V there.
 That coupling sets the re-arm level only, never the state that selects the

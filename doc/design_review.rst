@@ -75,13 +75,14 @@ later-work plan, made after the first circuit.
      - low
      - Kept as an upper bound. After the pulse pg_por draws 0.15 to
        3.11 nA over the five sign-off corners at -40 and 125 C (por_idle
-       row, sign-off run of ``.ci/run``).
+       row, sign-off run of ``.ci/run``, pg_por schematic).
      - startup (startup_path row)
    * - R8
      - An lvt pair of 60 um^2 gives 1.0 mV of offset sigma.
      - medium
      - The pair is 300 um^2 a side and the load 96 um^2 a device (8/12),
-       for 0.568 mV of offset sigma at slow (ota bench, 30 samples).
+       for 0.568 mV of offset sigma at slow (ota bench, 30 samples,
+       sign-off run of ``.ci/run``, extracted pair).
      - function with 30 samples at slow (iref_sigma); ota with 30 samples
        at slow (vos_p_sigma)
    * - R9
@@ -119,7 +120,7 @@ later-work plan, made after the first circuit.
        0.5 to 0.8 mV of systematic offset the ratio moves 0.7 to 1.1 % at
        -40 C, beyond the model's 0.5 %.
      - serious
-     - The offset is brought under 0.1 mV at every corner (see L2). The
+     - The offset is brought under 0.11 mV at every corner (see L2). The
        model's vos_p(T), vos_v(T) and a(T) belong to the model, which is
        not built yet.
      - function (vos_p row); the model bench is not yet covered, because
@@ -131,7 +132,8 @@ later-work plan, made after the first circuit.
      - serious
      - OTA-P's sink now mirrors a whole copy of its load, its pair is
        300 um^2 a side at L = 5, and its load is 8/12: systematic offset
-       under 0.1 mV at every corner and 0.568 mV sigma at slow. The
+       under 0.11 mV at every corner and 0.568 mV sigma at slow
+       (sign-off run of ``.ci/run``, extracted pair). The
        temperature error at tt fell from 1.56 to 1.64 C to 1.17 to 1.21 C
        (tempco bench at tt, both supplies, extracted core). The 500-sample
        record belongs to the model, which is not built yet.
