@@ -218,9 +218,13 @@ only while its timer does, and a latch holds the result. Over 30 samples
 the pulses lie in 2.33 to 4.63 us at the five sign-off corners, -40 and
 125 C (por bench with ``--samples 30``, pg_por from its schematic), and
 pg_por draws at most 2.4 nA afterwards (3.1 nA with the dip re-arm below,
-sign-off run of ``.ci/run``). The margin is thin at both ends: the RC alone spans a ratio of
-1.72, and on the por bench's 200 us ramp the supply still rises 10 mV/us
-during the pulse, which stretches RC ln 2 by up to 10 %.
+sign-off run of ``.ci/run``). The first centring left 4.75 us at ff, 1.98 V,
+125 C with the passives high, which only the kept corner fast_rchigh
+showed, so both timer resistors were shortened by 2 to 3 %. The margin is
+thin at both ends: the RC alone spans a ratio of 1.72, and on the por
+bench's 200 us ramp the supply still rises 10 mV/us during the pulse, which
+stretches RC ln 2 by up to 10 %.
+
 Failures met on the way, in scratch runs of the por bench (schematic):
 
 Done latched at low supply.
@@ -245,7 +249,8 @@ Hold inverter leakage.
 
 Model bin.
   An nfet_01v8 of W = 0.42 um and L = 20 um stops ngspice at ss ("Pclm is
-  not positive"). The weak devices use L = 16, like the kick devices.
+  not positive"); in the por bench it first showed as "timestep too small"
+  at the first time point. The weak devices use L = 16, like the kick devices.
 
 Real hold figure.
   The por bench's stand-in for a gate line had no sink, so hold_mv read 0.
@@ -274,6 +279,11 @@ re-arm draws nothing from VDDS while the supply is steady, and pg_por's idle
 current is at most 3.1 nA at fast and 125 C (por bench). Every dip now
 recovers at both corners (the supply-dip record in the crossings page,
 ``make brownout``, extracted core).
+
+A first version of the re-arm raised the start-up path to 10.05 nA at slow
+and 125 C, because the lift on the store drained through the clearing
+device; an inverter in front of that device mended it (startup bench at
+slow, 30 samples, 2.80 nA after the mend).
 
 The re-arm level is set against the supply stored at the last pulse, not
 against a reference, so it falls short of the plan's 1.2 V: about 1.15 V at
