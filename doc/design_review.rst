@@ -89,9 +89,8 @@ later-work plan, made after the first circuit.
      - Sixty 1 ms start-up runs dominate the sign-off time.
      - medium
      - The startup deck saves only the vectors it measures and limits its
-       step to 100 ns. ``.ci/run`` took 18 min 15 s on 8 cores on a fresh
-       clone, with DRC, LVS and extraction of the three drawn cells, while
-       one other two-process job ran on the same machine.
+       step to 100 ns. ``.ci/run`` took 13 min 6 s on 8 cores on a fresh
+       clone, with DRC, LVS and extraction of the three drawn cells.
      - ``.ci/run`` time
    * - R10
      - The plan said the linear fit cannot meet both rows; it can, for
