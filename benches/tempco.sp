@@ -31,7 +31,7 @@ vtester tester 0 0.6
 
 xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
 
-.save i(vadc_ptat) i(vadc_ref)
+.save i(vadc_ptat) i(vadc_ref) v(xdut.b) v(xdut.a)
 
 .control
 set wr_singlescale
@@ -41,6 +41,7 @@ set table = $curplot
 let temp = vector(14)
 let iptat = vector(14)
 let iref = vector(14)
+let vos_p = vector(14)
 let row = 0
 
 * every point starts from zero, so each one goes through the real kick
@@ -49,15 +50,18 @@ foreach t -40 -25 -10 0 10 20 27 35 50 65 80 95 110 125
   tran 20n 100u 0 100n uic
   meas tran ip avg i(vadc_ptat) from=80u to=100u
   meas tran ir avg i(vadc_ref) from=80u to=100u
+  let vba = v(xdut.b)-v(xdut.a)
+  meas tran vos avg vba from=80u to=100u
   let {$table}.temp[{$table}.row] = $t
   let {$table}.iptat[{$table}.row] = ip
   let {$table}.iref[{$table}.row] = ir
+  let {$table}.vos_p[{$table}.row] = vos
   let {$table}.row = {$table}.row + 1
   destroy $curplot
 end
 
 setplot $table
 setscale temp
-wrdata tempco.dat iptat iref
+wrdata tempco.dat iptat iref vos_p
 .endc
 .end
