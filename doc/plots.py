@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the curves of the last sign-off run (drawn core extracted) into doc/."""
+"""Writes the datasheet's curves of the last sign-off run (drawn core extracted) into doc/."""
 
 import sys
 from pathlib import Path
@@ -11,7 +11,11 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/signoff/polar_gauge/spec"
+sys.path.insert(0, str(ROOT / "measure"))
+import pgmeasure  # noqa: E402
+
+RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/polar_gauge/spec"
+CORNERS = (("tt", "-"), ("slow", "--"), ("fast", ":"))
 
 
 def read(path):
@@ -21,37 +25,64 @@ def read(path):
 
 
 def tempco():
-    figure, left = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for corner, style in (("tt", "-"), ("slow", "--"), ("fast", ":")):
+    figure, (currents, ratio) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=100)
+    for corner, style in CORNERS:
         table = read(RUNS / "tempco" / corner / "tempco.dat")
-        left.plot(table["temp"], table["iref"] * 1e6, "C0" + style, label=f"IREF {corner}")
-        left.plot(table["temp"], table["iptat"] * 1e6, "C1" + style, label=f"IPTAT {corner}")
-    left.set_xlabel("temperature (C)")
-    left.set_ylabel("output current (uA)")
-    left.grid(True, alpha=0.3)
-    left.legend(fontsize=7, ncol=2)
-    left.set_title("Output currents, extracted core, tempco bench at each corner's supply", fontsize=8)
+        currents.plot(table["temp"], table["iref"] * 1e6, "C0" + style, label=f"IREF {corner}")
+        currents.plot(table["temp"], table["iptat"] * 1e6, "C1" + style, label=f"IPTAT {corner}")
+        ratio.plot(table["temp"], table["iref"] / table["iptat"], "C2" + style, label=corner)
+    currents.set_ylabel("output current (uA)")
+    ratio.set_ylabel("IREF / IPTAT")
+    for axis in (currents, ratio):
+        axis.set_xlabel("temperature (C)")
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle("Outputs against temperature, extracted core, tempco bench at each corner's supply", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/output_currents.png")
 
 
-def startup():
-    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for folder, label in (("slow_ramp_10u_temp_-40_sample_1", "-40 C"), ("slow_ramp_10u_temp_125_sample_1", "125 C")):
-        table = read(RUNS / "startup" / folder / "startup.dat")
-        axis.plot(table["time"] * 1e6, table["iref"] * 1e6, label=f"IREF {label}")
-        axis.plot(table["time"] * 1e6, table["iptat"] * 1e6, label=f"IPTAT {label}")
-    axis.set_xlim(0, 40)
-    axis.set_ylim(-1, 10)
-    axis.set_xlabel("time from the start of the supply ramp (us)")
-    axis.set_ylabel("output current (uA)")
+def temperature_error():
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    for corner, style in CORNERS:
+        for vdd, color in (("1.62", "C0"), ("1.98", "C3")):
+            raw = read(RUNS / "tempco" / f"{corner}_vdd_{vdd}" / "tempco.dat")
+            table = pgmeasure.sorted_by_temperature({name: raw[name] for name in ("temp", "iptat", "iref")})
+            kelvin = table["temp"] + pgmeasure.KELVIN_OFFSET
+            rho = table["iref"] / table["iptat"]
+            slope, offset = pgmeasure.two_point_line(rho, 1.0 / kelvin)
+            error = 1.0 / (slope * rho + offset) - kelvin
+            axis.plot(table["temp"], error, color + style, label=f"{corner} {vdd} V")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("error after the two-point fit (C)")
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    axis.set_title("Power-up from zero, extracted core, slow corner, 10 us ramp, sample 1", fontsize=8)
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title("Temperature read from IREF / IPTAT, fit at -40 and 125 C, extracted core", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/temperature_error.png")
+
+
+def startup():
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=100)
+    for axis, ramp, span in ((axes[0], "10u", 10e-6), (axes[1], "1m", 1e-3)):
+        for temp in ("-40", "125"):
+            table = read(RUNS / "startup" / f"slow_ramp_{ramp}_temp_{temp}_sample_1" / "startup.dat")
+            time = (table["time"] - span) * 1e6
+            axis.plot(time, table["iref"] * 1e6, label=f"IREF {temp} C")
+            axis.plot(time, table["iptat"] * 1e6, label=f"IPTAT {temp} C")
+        axis.set_xlim(-span * 1e6, 120)
+        axis.set_ylim(-1, 8)
+        axis.set_xlabel("time from the end of the supply ramp (us)")
+        axis.set_title(f"{ramp.replace('u', ' us').replace('m', ' ms')} ramp to 1.62 V", fontsize=8)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    axes[0].set_ylabel("output current (uA)")
+    figure.suptitle("Power-up from zero, extracted core, slow corner, sample 1", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/startup_slow.png")
 
 
 if __name__ == "__main__":
     tempco()
+    temperature_error()
     startup()

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Writes doc/characteristics.rst, the datasheet's tables, from a sign-off run's spec/values.csv."""
+
+import argparse
+import csv
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+EXTRACTED = "extracted core"
+MODEL = "model against extracted core"
+RTL = "RTL, Icarus"
+ROUTED = "routed netlist, OpenSTA in the flow"
+
+# row, parameter, conditions, source
+ELECTRICAL = [
+    ("iptat_typ", "PTAT current", "tt, 1.8 V, 27 C", EXTRACTED),
+    ("iref_typ", "reference current", "tt, 1.8 V, 27 C", EXTRACTED),
+    ("iref_corners", "reference current", "every corner", EXTRACTED),
+    ("iptat_slope_corners", "PTAT current over absolute temperature", "every corner", EXTRACTED),
+    ("power", "supply power", "tt, 1.8 V, 27 C", EXTRACTED),
+    ("iref_drift", "reference drift, box method, -40 to 125 C", "every corner", EXTRACTED),
+    ("temp_error", "temperature error, reciprocal two-point fit", "every corner, 1.62 and 1.98 V", EXTRACTED),
+    ("iref_sigma", "reference mismatch, sigma over mean", "slow, 30 samples", EXTRACTED),
+    ("iref_line", "reference change from 1.62 to 1.98 V", "every corner's process and temperature", EXTRACTED),
+    ("testpin_match", "test-pin current against its own output", "TEST at 0.3 to 1.0 V, every corner", EXTRACTED),
+    ("vos_p", "ptat loop offset, systematic", "every corner", EXTRACTED),
+    ("vos_p_sigma", "ptat loop op-amp offset, sigma", "slow, 30 samples", EXTRACTED),
+    ("pm_ptat", "phase margin, ptat loop", "every corner", EXTRACTED),
+    ("pm_veb", "phase margin, veb loop", "every corner", EXTRACTED),
+    ("model_ratio", "model ratio against the transistors", "every corner, -40 to 125 C", MODEL),
+]
+
+STARTUP = [
+    ("startup_settle", "settling error from 20 us after the ramp", "slow, -40 and 125 C, 10 us and 1 ms, 30 samples", EXTRACTED),
+    ("startup_path", "start-up path current once settled", "slow, -40 and 125 C, both ramps, 30 samples", EXTRACTED),
+    ("startup_live", "final reference current after power-up", "slow, -40 and 125 C, both ramps, 30 samples", EXTRACTED),
+    ("startup_dip", "least reference current after the kick, of final", "slow, -40 and 125 C, both ramps, 30 samples", EXTRACTED),
+    ("por_trip", "power-on trip level", "200 us ramp, -40 and 125 C, 30 samples", EXTRACTED),
+    ("por_pulse", "power-up kick", "every corner, -40 and 125 C, 30 samples", EXTRACTED),
+    ("por_rst_pulse", "kick after the release of RST", "every corner, -40 and 125 C, 30 samples", EXTRACTED),
+    ("por_idle", "pg_por supply current after the pulse", "every corner, -40 and 125 C", EXTRACTED),
+    ("rst_release_settle", "settling error 20 us after the release of RST", "slow, -40 and 125 C, after a 100 ms hold", EXTRACTED),
+]
+
+TEST_MODE = [
+    ("ctrl_bench", "failures of the controller's self-checking bench", "every case", RTL),
+    ("ctrl_reset", "outputs unknown after reset", "every case", RTL),
+    ("flow_setup", "setup slack, 100 ns TCK, 5 % derate", "ss 100 C 1.60 V and ff -40 C 1.95 V", ROUTED),
+    ("flow_hold", "hold slack, 5 % derate", "ss 100 C 1.60 V and ff -40 C 1.95 V", ROUTED),
+    ("flow_drc", "routing violations", "after detailed routing", ROUTED),
+]
+
+TABLES = [
+    ("Electrical characteristics", ELECTRICAL),
+    ("Start-up", STARTUP),
+    ("Test mode", TEST_MODE),
+]
+
+
+def read_values(path):
+    if not path.is_file():
+        sys.exit(f"characteristics: {path} is missing")
+    values = defaultdict(list)
+    units = {}
+    with path.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            if not record["value"]:
+                continue
+            values[record["row"]].append((record["where"], float(record["value"])))
+            units[record["row"]] = record["unit"]
+    return values, units
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def table_lines(title, entries, values, units):
+    lines = [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", ""]
+    lines += ["   * - parameter", "     - conditions", "     - min", "     - typ", "     - max",
+              "     - unit", "     - source"]
+    for row, parameter, conditions, source in entries:
+        readings = values.get(row)
+        if not readings:
+            sys.exit(f"characteristics: row {row} has no value in the run")
+        numbers = [value for _, value in readings]
+        typical = [value for where, value in readings if where == "tt" or where.startswith("tt ")]
+        typ = typical[0] if len(typical) == 1 else None
+        if len(numbers) == 1:
+            low = high = None
+            typ = numbers[0] if typ is None else typ
+        else:
+            low, high = min(numbers), max(numbers)
+        unit = units[row]
+        if unit == "" and row == "iref_sigma":
+            low, typ, high = (None if x is None else 100 * x for x in (low, typ, high))
+            unit = "%"
+        lines += [f"   * - {parameter}", f"     - {conditions}", f"     - {number(low)}",
+                  f"     - {number(typ)}", f"     - {number(high)}", f"     - {unit}", f"     - {source}"]
+    return lines + [""]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("values", type=Path)
+    parser.add_argument("--run", required=True, help="the command that made the values, for the caption")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc/characteristics.rst")
+    arguments = parser.parse_args()
+
+    values, units = read_values(arguments.values)
+    lines = [f".. written by doc/characteristics.py from the run: {arguments.run}", ""]
+    for title, entries in TABLES:
+        lines += table_lines(title, entries, values, units)
+    arguments.out.write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
