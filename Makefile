@@ -68,3 +68,15 @@ plots: $(PY)
 
 clean:
 	rm -rf build
+
+.PHONY: ctrl flow
+
+# the controller's Icarus bench; a failed check stops make
+ctrl:
+	mkdir -p build/ctrl
+	iverilog -g2012 -Wall -o build/ctrl/pg_test_ctrl_tb.vvp rtl/pg_test_ctrl.sv tests/ctrl/pg_test_ctrl_tb.sv
+	vvp -n build/ctrl/pg_test_ctrl_tb.vvp
+
+# the controller through the stock OpenROAD flow into build/flow; the flow bench reads its reports
+flow:
+	flow/run.sh
