@@ -407,3 +407,96 @@ These were seen in the runs above and are not yet mended.
   and its levels have not been run over mismatch (see Supply dips).
 - The pulse margins are 0.03 us at the low end and 0.07 us at the high end
   of the 2.3 to 4.7 us window over 30 samples at the five corners.
+
+Test-mode controller
+--------------------
+
+pg_test_ctrl is clocked by TCK from the tester. TDI shifts into an 8-bit
+register, most significant bit first: the 5-bit key 10110 and then the
+3-bit mode. A TCK edge with TLD high holds the shift register and loads the
+mode register, but only when the key matches and the mode code is one of
+the four defined ones. Any other code leaves the mode unchanged. The key
+has both levels in it, so all zeros, all ones and a stuck TDI never load.
+
+==========  =========  ===============================================
+port        direction  function
+==========  =========  ===============================================
+TCK         input      test clock, up to 10 MHz
+TDI         input      serial key and mode
+TLD         input      load on the TCK edge, shift register held
+TRST_N      input      low resets the mode register
+PORN        input      low resets the mode register (pg_por)
+TM_PTAT     output     flop output, 1 in mode 001
+TM_REF      output     flop output, 1 in modes 010 and 011
+RST         output     flop output, 1 in mode 011
+==========  =========  ===============================================
+
+TRST_N low or PORN low clears the mode register at once. The release is
+synchronised by two flops, so the mode register is free from the third
+TCK edge after the release, and a load on either of the first two edges
+is ignored. The shift register has no reset. It keeps shifting while the
+reset is held and on the two release edges, so a command shifted straight
+after a reset takes effect. Because it keeps its word, a TLD pulse without
+a shift reloads the word last shifted in, after a reset too.
+
+The ctrl bench (``tests/ctrl``, Icarus 13 with ``-g2012``) drives the
+controller from tasks against a reference model of the register written
+apart from the RTL, and compares the three outputs before and after every
+TCK edge and after every reset edge. The directed cases cover power-up
+with TRST_N high and PORN pulsed, a command straight after the release,
+every mode from every mode, each single-bit key error, all-zero and
+all-one keys, a stuck TDI, the four undefined codes, TLD without a shift
+and held over several edges, a reset in the middle of a shift, loads on
+the two release edges, and TCK glitches of 0.3 ns under reset. A seeded
+random part of 4000 steps follows, with resets, glitches and mostly keyed
+words. The outputs must never be unknown after the first reset. The bench
+makes 38942 comparisons in 0.2 s of CPU time. ``make ctrl`` ends in
+``$fatal`` on a failure. The signoff command passes ``+no_fatal``, and the
+counts alone carry the verdict.
+
+The deliberate test bug ``key_compare_dropped`` loads every word. The ctrl
+bench catches it with 8185 failures (signoff fault run, row ctrl_bench).
+
+Flow
+~~~~
+
+``make flow`` runs the stock OpenROAD flow to its finish target on
+sky130_fd_sc_hd with NUM_CORES=2, in about 65 s of wall time. TCK has a
+period of 100 ns with 0.5 ns of uncertainty, TDI and TLD arrive 20 ns after
+the edge, and the outputs are given 20 ns. TRST_N and PORN are false paths
+into the synchroniser, whose output is timed for recovery and removal.
+The flow repairs and reports both corners, ss at 100 C and 1.60 V and ff
+at -40 C and 1.95 V, with a hold and setup margin of 0.1 ns and a derate
+of 0.95 early and 1.05 late. The stock clock tree builder makes a root
+buffer and two leaf buffers for the 13 flops, which was kept.
+
+==================  ==========  ===========================================
+figure              value       where
+==================  ==========  ===========================================
+setup slack         76.23 ns    slow, TLD to TM_PTAT
+hold slack          0.120 ns    fast, shift register bit 3 to bit 4
+removal slack       0.22 ns     fast, synchroniser to TM_PTAT
+derate              5 %         as the flow wrote it back in its final SDC
+routing violations  0           detailed route
+cells               67          13 flops, 24 repair buffers, 16 taps
+==================  ==========  ===========================================
+
+The slacks, derate and violations are those of the flow bench on the run
+of ``make flow`` (``signoff sim`` of the flow bench at tt). The removal
+slack and the split by corner come from OpenSTA on the flow's final
+database and parasitics with one corner at a time. The flow bench reads
+the flow's own reports and refuses results whose sources have changed
+since the run.
+
+Failures met on the way:
+
+Slow and fast Liberty missing.
+  The flow stopped after synthesis because the platform folder of the
+  flow holds only the typical Liberty. The slow and fast lists now point
+  into the PDK's own sky130_fd_sc_hd library folder.
+
+Fault not caught.
+  With ``$fatal`` at the end of a failed bench, signoff took the fault run
+  as one that gave no value, so the fault did not count as caught, even
+  when the script returned 0 after the counts. The signoff command now
+  asks the bench for the counts alone, and the row fails on them.
