@@ -68,3 +68,9 @@ plots: $(PY)
 
 clean:
 	rm -rf build
+
+# the test controller for ngspice's d_cosim, read by the test-mode decks as $ROOT/build/pg_test_ctrl.vvp
+.PHONY: cosim
+cosim:
+	mkdir -p build
+	iverilog -g2012 -o build/pg_test_ctrl.vvp -s pg_test_ctrl_cosim benches/pg_test_ctrl_cosim.sv rtl/pg_test_ctrl.sv
