@@ -407,3 +407,76 @@ These were seen in the runs above and are not yet mended.
   and its levels have not been run over mismatch (see Supply dips).
 - The pulse margins are 0.03 us at the low end and 0.07 us at the high end
   of the 2.3 to 4.7 us window over 30 samples at the five corners.
+
+Mixed-signal test-mode runs
+---------------------------
+
+Two benches run pg_test_ctrl in ngspice's d_cosim under Icarus against the
+whole circuit. ``make cosim`` compiles the controller inside a small wrapper
+(``benches/pg_test_ctrl_cosim.sv``, one input and one output vector) into
+``build/pg_test_ctrl.vvp``, and ``.ci/run`` makes it before the sign-off.
+
+The tester drives TCK, TDI, TLD and TRST_N with 5 ns edges through 100 Ohm
+into 5 pF. These pins and PORN from pg_por enter the controller through
+adc_bridges that switch at half the supply. The controller's outputs leave
+through dac_bridges at the supply level with 2 ns edges and 10 kOhm into
+TM_PTAT, TM_REF and RST, and an unknown output drives its pin to half the
+supply. The outputs are loaded as in the other benches. A tester word is
+nine TCK cycles at 10 MHz: the key 10110 and the 3-bit mode are shifted in
+on the first eight rising edges, most significant bit first, and TLD is high
+over the ninth, which loads the mode. TRST_N stays high in both runs.
+
+=============  =========================================================
+bench          sequence
+=============  =========================================================
+test_mode_run  power-up from zero, PTAT to TEST at 60 us, reference to
+               TEST at 100 us, hold at 140 us, end at 180 us
+ctrl_release   power-up from zero, hold at 40 us, reference to TEST at
+               80 us (RST falls at 80.8 us), end 120 us after RST falls
+=============  =========================================================
+
+Each run checks that PORN rose before the first word and that every routing
+edge follows the load edge of its own word, and stops with an error
+otherwise. The first word after power-up takes effect, 6 ns after its load
+edge. The figures below come from ``signoff sim signoff/polar_gauge.toml
+BENCH --corner slow`` (ss, 1.62 V, passives high, extracted core). One run
+takes about 12.5 s of CPU time.
+
+===================================  =============  =======  =======
+figure                               limit          -40 C    125 C
+===================================  =============  =======  =======
+test_mode_run.rst_powerup_v, V       at most 0.1    0.00174  0.00203
+test_mode_run.iref_up_ua             3.75 to 6.25   4.4278   4.4474
+test_mode_run.ptat_match_pct         at most 1      0.0059   0.0035
+test_mode_run.ref_match_pct          at most 1      0.0230   0.0054
+test_mode_run.hold_na                at most 50     0.0044   1.274
+ctrl_release.release_settle_err_pct  at most 1      0.00041  0.0042
+ctrl_release.release_iref_ua         3.75 to 6.25   4.4288   4.4477
+ctrl_release.tm_ref_min_v, V         at least 1.45  1.6199   1.6199
+ctrl_release.porn_min_v, V           at least 1.45  1.6190   1.6189
+===================================  =============  =======  =======
+
+The match figures compare the test-pin current with the same output read on
+its own pin before the first word. The hold figure is the larger of the
+test-pin and PTAT-pin currents 30 to 40 us after RST rises. The reference
+on TEST is back within 1 % of its final value 0.7 us after RST falls
+(slow, -40 C). The hold in ctrl_release lasts 40 us, so the drift of a long
+hold is left to the rst_release bench.
+
+Failures met on the way, both in the benches rather than the circuit:
+
+Reset at time zero.
+  The first power-up run reset the controller through TRST_N. d_cosim hands
+  the module zeros on every input at time zero, and the bridges deliver the
+  pin levels only after their 1 ns delay, so the run passed whether or not
+  PORN reached the controller. Fix: the wrapper presents the pins as unknown
+  for the first 10 ns.
+
+Unknown outputs read as low.
+  d_cosim reports an output only when it changes, so a controller that was
+  never reset kept its pins low instead of at the undefined level. Fix: the
+  wrapper holds its outputs low until 20 ns and then passes the controller's,
+  so an output still unknown becomes a change. With PORN cut from the
+  controller (scratch copy of test_mode_run at slow and -40 C), RST then sat
+  at 0.81 V through power-up, the core stayed held (0.4 pA of reference at
+  60 us), and the run stopped at its first routing check.
