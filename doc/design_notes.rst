@@ -414,11 +414,12 @@ Test-mode controller
 pg_test_ctrl is clocked by TCK from the tester. TDI shifts into an 8-bit
 register, most significant bit first: the 5-bit key 10110 and then the
 3-bit mode. A TCK edge with TLD high holds the shift register and loads the
-mode register, but only when the key matches and the mode code is one of
-the four defined ones. Any other code leaves the mode unchanged. The key
+mode register, but only when eight bits have been shifted in since the last
+reset or TLD edge, the key matches and the mode code is one of the four
+defined ones. Any other code leaves the mode unchanged. The key
 has both levels in it, so all zeros, all ones and a stuck TDI never load.
 
-==========  =========  ========================================
+==========  =========  ===============================================
 port        direction  function
 ==========  =========  ===============================================
 TCK         input      test clock, up to 10 MHz
@@ -436,8 +437,10 @@ synchronised by two flops, so the mode register is free from the third
 TCK edge after the release, and a load on either of the first two edges
 is ignored. The shift register has no reset. It keeps shifting while the
 reset is held and on the two release edges, so a command shifted straight
-after a reset takes effect. Because it keeps its word, a TLD pulse without
-a shift reloads the word last shifted in, after a reset too.
+after a reset takes effect. A 4-bit count of the shifts since the last reset
+or TLD edge guards the load instead. It is cleared by TRST_N and PORN
+directly, not through the synchroniser, so the first shift after a release
+counts. The tester must hold TCK still while it releases TRST_N.
 
 The ctrl bench (``tests/ctrl``, Icarus 13 with ``-g2012``) drives the
 controller from tasks against a reference model of the register written
@@ -446,16 +449,17 @@ TCK edge and after every reset edge. The directed cases cover power-up
 with TRST_N high and PORN pulsed, a command straight after the release,
 every mode from every mode, each single-bit key error, all-zero and
 all-one keys, a stuck TDI, the four undefined codes, TLD without a shift
-and held over several edges, a reset in the middle of a shift, loads on
-the two release edges, and TCK glitches of 0.3 ns under reset. A seeded
+and held over several edges, a load after seven fresh bits that complete
+a keyed word with an older one, a reset in the middle of a shift, loads on
+the two release edges and after them with no new word, and TCK glitches of 0.3 ns under reset. A seeded
 random part of 4000 steps follows, with resets, glitches and mostly keyed
 words. The outputs must never be unknown after the first reset. The bench
-makes 38942 comparisons in 0.2 s of CPU time. ``make ctrl`` ends in
+makes 38958 comparisons in 0.2 s of CPU time. ``make ctrl`` ends in
 ``$fatal`` on a failure. The signoff command passes ``+no_fatal``, and the
 counts alone carry the verdict.
 
-The deliberate test bug ``key_compare_dropped`` loads every word. The ctrl
-bench catches it with 8185 failures (signoff fault run, row ctrl_bench).
+The deliberate test bug ``key_compare_dropped`` loads every word, whatever its key.
+The ctrl bench gives 7421 failures under it (Icarus on a patched copy).
 
 Flow
 ~~~~
@@ -468,27 +472,37 @@ into the synchroniser, whose output is timed for recovery and removal.
 The flow repairs and reports both corners, ss at 100 C and 1.60 V and ff
 at -40 C and 1.95 V, with a hold and setup margin of 0.1 ns and a derate
 of 0.95 early and 1.05 late. The stock clock tree builder makes a root
-buffer and two leaf buffers for the 13 flops, which was kept.
+buffer and two leaf buffers for the 17 flops, which was kept.
 
-==================  ==========  ===========================================
+==================  ==========  =====================================
 figure              value       where
-==================  ==========  ===========================================
-setup slack         76.23 ns    slow, TLD to TM_PTAT
-hold slack          0.120 ns    fast, shift register bit 3 to bit 4
-removal slack       0.22 ns     fast, synchroniser to TM_PTAT
-derate              5 %         as the flow wrote it back in its final SDC
+==================  ==========  =====================================
+setup slack         75.81 ns    worse of slow and fast
+hold slack          0.116 ns    worse of slow and fast
+derate              5 %         as the flow wrote it back in its SDC
 routing violations  0           detailed route
-cells               67          13 flops, 24 repair buffers, 16 taps
-==================  ==========  ===========================================
+cells               94          17 flops, 33 repair buffers, 16 taps
+==================  ==========  =====================================
 
 The slacks, derate and violations are those of the flow bench on the run
-of ``make flow`` (``signoff sim`` of the flow bench at tt). The removal
-slack and the split by corner come from OpenSTA on the flow's final
-database and parasitics with one corner at a time. The flow bench reads
-the flow's own reports and refuses results whose sources have changed
-since the run.
+of ``make flow`` for the controller with the shift count (``signoff sim``
+of the flow bench at tt), and the cell count is that run's final report.
+For the first controller, without the count, OpenSTA on the flow's final
+database with one corner at a time put the worst setup path at slow (TLD
+to TM_PTAT), the worst hold path at fast (shift register bit 3 to bit 4)
+and the removal slack from the synchroniser at 0.22 ns. That split was not
+run again. The flow bench reads the flow's own reports and refuses results
+whose sources have changed since the run.
 
 Failures met on the way:
+
+Old word reloaded.
+  The first controller kept its last word through a reset, so a TLD pulse
+  without a new shift reloaded it. After a tester reset from the hold mode,
+  one stray TLD edge held the core off again. The same held word could
+  also be completed by fewer than eight new bits. Fix: the shift count
+  above. The ctrl bench has both cases, and the first controller fails
+  them (ctrl bench run by ``make ctrl`` on a copy without the count).
 
 Slow and fast Liberty missing.
   The flow stopped after synthesis because the platform folder of the
@@ -500,7 +514,7 @@ Fault not caught.
   as one that gave no value, so the fault did not count as caught, even
   when the script returned 0 after the counts. The signoff command now
   asks the bench for the counts alone, and the row fails on them.
-=======
+
 Mixed-signal test-mode runs
 ---------------------------
 

@@ -38,10 +38,21 @@ module pg_test_ctrl #(
         if (!tld) shift <= {shift[6:0], tdi};
     end
 
+    // shifts since the last reset or tld edge, so a tld alone never reloads an old word
+    logic [3:0] shifts;
+
+    always_ff @(posedge tck or negedge reset_n_raw) begin
+        if (!reset_n_raw)    shifts <= 4'd0;
+        else if (tld)        shifts <= 4'd0;
+        else if (!shifts[3]) shifts <= shifts + 4'd1;
+    end
+
+    logic       word_ok;
     logic       key_ok;
     logic       mode_ok;
     logic [2:0] mode;
 
+    assign word_ok = shifts[3];
     assign key_ok  = shift[7:3] == KEY;
     assign mode    = shift[2:0];
     assign mode_ok = mode[2] == 1'b0;
@@ -51,7 +62,7 @@ module pg_test_ctrl #(
             tm_ptat <= 1'b0;
             tm_ref  <= 1'b0;
             rst     <= 1'b0;
-        end else if (tld && key_ok && mode_ok) begin
+        end else if (tld && word_ok && key_ok && mode_ok) begin
             tm_ptat <= mode == MODE_PTAT;
             tm_ref  <= mode == MODE_REF || mode == MODE_HOLD;
             rst     <= mode == MODE_HOLD;

@@ -30,6 +30,7 @@ module pg_test_ctrl_tb;
     logic [7:0] model_word = 8'bx;
     logic [2:0] model_out = 3'bx;
     int         model_release = 0;
+    int         model_shifts = 0;
     bit         model_in_reset = 1'b0;
 
     int failures = 0;
@@ -57,19 +58,22 @@ module pg_test_ctrl_tb;
         if (model_in_reset) begin
             model_out = 3'b000;
             model_release = 0;
+            model_shifts = 0;
         end
     endfunction
 
     // one rising tck edge, taken with the inputs as they stand before it
     function automatic void model_edge();
         logic take;
-        take = tld === 1'b1 && model_word[7:3] === PATTERN;
+        take = tld === 1'b1 && model_shifts >= 8 && model_word[7:3] === PATTERN;
         if (!model_in_reset) begin
             if (model_release >= 2) begin
                 if (take) model_out = decode(model_word[2:0], model_out);
             end else begin
                 model_release++;
             end
+            if (tld === 1'b1) model_shifts = 0;
+            else if (model_shifts < 8) model_shifts++;
         end
         if (tld !== 1'b1) model_word = {model_word[6:0], tdi};
     endfunction
@@ -190,11 +194,15 @@ module pg_test_ctrl_tb;
             expect_outputs(3'b100, "undefined code");
         end
 
-        // tld with no shift reloads the held word
+        // tld with no shift loads nothing
         command(PATTERN, 3'b011, "before tld alone");
         load("tld alone");
         load("tld alone");
         expect_outputs(3'b011, "tld alone");
+        // seven fresh bits behind the held word's last 1 make a keyed word
+        for (int i = 6; i >= 0; i--) clock(logic'({PATTERN[3:0], 3'b001} >> i), 1'b0, "seven bits");
+        load("tld after a short shift");
+        expect_outputs(3'b011, "tld after a short shift");
         clock(1'b0, 1'b1, "tld held");
         clock(1'b1, 1'b1, "tld held");
         clock(1'b0, 1'b1, "tld held");
@@ -212,14 +220,14 @@ module pg_test_ctrl_tb;
         command(PATTERN, 3'b011, "command after reset mid-shift");
         expect_outputs(3'b011, "command after reset mid-shift");
 
-        // loads on the two release edges are ignored
+        // the word held through a reset is never reloaded
         set_reset(1'b1, 1'b0, "porn pulse");
         set_reset(1'b1, 1'b1, "porn release");
         load("first release edge");
         load("second release edge");
         expect_outputs(3'b000, "release edges");
         load("third edge");
-        expect_outputs(3'b011, "third edge");
+        expect_outputs(3'b000, "third edge");
 
         // glitches on tck during reset
         set_reset(1'b0, 1'b0, "both resets");
