@@ -10,7 +10,8 @@ set_input_delay $io_delay -clock tck [get_ports {tdi tld}]
 set_output_delay $io_delay -clock tck [get_ports {tm_ptat tm_ref rst}]
 set_load 0.02 [all_outputs]
 
-# both resets assert asynchronously and are released through the two-flop synchroniser
+# both resets are asynchronous; the mode register sees them through the synchroniser,
+# and the shift count is released with tck held still
 set_false_path -from [get_ports {trst_n porn}]
 
 # on-chip variation
