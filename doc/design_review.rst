@@ -68,8 +68,9 @@ later-work plan, made after the first circuit.
      - high
      - The hold is enabled only after the power-up pulse, so the kick wins
        while it runs; PORN resets the controller during the power-up pulse.
-     - por bench, RST held high from power-up; a run with the controller
-       is not yet covered (the controller is not built)
+     - por bench, RST held high from power-up; test_mode_run with the
+       controller in d_cosim and TRST_N high (row test_mode_rst_low, slow,
+       -40 and 125 C); ctrl bench case "power-up pulse"
    * - R7
      - kick_na counts pg_por's own current twice.
      - low
@@ -104,8 +105,8 @@ later-work plan, made after the first circuit.
      - high
      - PORN is a buffered copy of the power-up "done" state and never
        moves on an RST pulse.
-     - por bench (porn_rst_min_v); the run with the controller connected
-       is not built yet (pending ``ctrl_release``)
+     - por bench (porn_rst_min_v); ctrl_release with the controller in
+       d_cosim (rows release_tm_ref and release_porn, slow, -40 and 125 C)
    * - S2
      - After a long hold the cascode gate drifts to VDD; a cascoded ptat
        copy feeding the op-amp bias would then stay off, since the kick
@@ -150,9 +151,14 @@ later-work plan, made after the first circuit.
      - A reset released through two TCK flops also holds the shift
        register, so the first command after power-up is lost.
      - medium
-     - The controller's shift register will have no reset; only the mode
-       register and outputs are reset.
-     - not yet covered: the controller is not built
+     - The controller's shift register has no reset; only the mode
+       register and outputs are reset through the synchroniser. A count of
+       fresh shifts, cleared by the reset directly, guards the load, so a
+       TLD pulse alone never reloads the word held through a reset.
+     - ctrl bench cases "first command after power-up", "command after
+       reset mid-shift", "command after trst_n" and "third edge" (rows
+       ctrl_bench and ctrl_reset); test_mode_run, whose first word after
+       power-up takes effect (slow, -40 and 125 C)
    * - L5
      - After the power-up pulse the timer is held at VDDS and the trip
        branch is off, so a dip below the core's minimum supply fires no
