@@ -86,3 +86,12 @@ flow:
 cosim:
 	mkdir -p build
 	iverilog -g2012 -o build/pg_test_ctrl.vvp -s pg_test_ctrl_cosim benches/pg_test_ctrl_cosim.sv rtl/pg_test_ctrl.sv
+
+# the 500-sample temperature-error yield of the model at slow, outside CI; needs make model
+.PHONY: yield tempco-mismatch
+yield: $(PY) layout
+	$(PY) model/yield_record.py --samples 500 --seed 1 --cores 2
+
+# the tempco bench on the 30 slow samples at 1.62 V beside the model, outside CI; needs make model
+tempco-mismatch: $(PY) layout
+	$(PY) model/tempco_mismatch.py --cores 2

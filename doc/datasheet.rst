@@ -1,0 +1,289 @@
+polar-gauge datasheet
+=====================
+
+polar-gauge is a temperature-sensing current generator for the SKY130
+process. It delivers a PTAT current of 2.5 uA and a reference current of
+5 uA at 27 C into the inputs of a sensor ADC, which reads die temperature
+from their ratio. The IP runs from 1.62 to 1.98 V over -40 to 125 C and
+draws 65 uW at 1.8 V. A power-on-reset pulse kicks the core out of its
+zero-current state, and no start-up branch carries current once the pulse
+has ended. A test mode, loaded through a keyed serial word from the
+production tester, routes either output to one test pin or holds the core
+off and releases it with the reference routed out.
+
+Block diagram
+-------------
+
+::
+
+   VDD ─┬── pg_mirrors: cascoded pfet_01v8_lvt mirrors on gate lines GP and GV ─────────┐
+        │    Mp1      Mp2      Mp3      Mpo          Mpa (21/20)     Mv      Mvo       │
+        │     │A       │B       │C       │IPO         └──── IREFO ────│D──────┘        │
+        │     │        R1       │        │                            │                │
+        │    Q1 1x    Q2 8x    Q3 1x   pg_testmux: IPO to IPTAT or TEST,                 │
+        │    pg_pnp_array              IREFO to IREF or TEST        R2 to VSS (pg_res)   │
+        │    pg_ota_ptat: in+ B, in- A, out GP      pg_ota_veb: in+ D, in- C, out GV     │
+   VDDS ┴── pg_por: trip at 1.40 V, kick on GP and GV, RST hold, PORN ──────────── VSSS ─┘
+
+   TCK, TDI, TLD, TRST_N, PORN ── pg_test_ctrl ── TM_PTAT, TM_REF, RST
+
+The PTAT loop holds node A at node B, so the current in R1 is
+n VT ln 8 / R1. The VEB loop copies the emitter voltage of Q3 onto R2. The
+reference output is 21/20 of the PTAT current plus VEB3 / R2. Both
+resistors are strings of one res_high_po unit, so their drift cancels in
+the ratio, and the temperature follows from
+
+.. math::
+
+   \frac{1}{T} = A \frac{I_{REF}}{I_{PTAT}} + B
+
+with A and B set by a two-point fit at -40 and 125 C.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - core supply, 1.62 to 1.98 V
+   * - VDDS, VSSS
+     - supply
+     - start-up path only, tied to VDD and VSS outside the IP
+   * - IPTAT
+     - output
+     - PTAT current into the ADC input (10 kOhm to 0.6 V, 2 pF)
+   * - IREF
+     - output
+     - reference current into the ADC input
+   * - TEST
+     - output
+     - tester pin, 0.3 to 1.0 V
+   * - TM_PTAT
+     - input
+     - 1 routes the PTAT current to TEST
+   * - TM_REF
+     - input
+     - 1 routes the reference current to TEST
+   * - RST
+     - input
+     - 1 holds the core off, and its falling edge fires the kick
+   * - PORN
+     - output
+     - low until the power-up pulse has ended, resets pg_test_ctrl
+
+The test-mode controller pg_test_ctrl is a separate logic block with the
+ports below. Its outputs drive TM_PTAT, TM_REF and RST, and PORN resets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - TCK
+     - input
+     - test clock, up to 10 MHz
+   * - TDI
+     - input
+     - serial data, shifted in on the rising edge of TCK
+   * - TLD
+     - input
+     - high at a rising edge of TCK loads the mode
+   * - TRST_N
+     - input
+     - low resets the controller to normal mode
+   * - PORN
+     - input
+     - low resets the controller to normal mode
+   * - TM_PTAT, TM_REF, RST
+     - output
+     - flop outputs, see the mode table
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - max
+     - unit
+   * - supply VDD, VDDS
+     - 1.62
+     - 1.98
+     - V
+   * - junction temperature
+     - -40
+     - 125
+     - C
+   * - output pin voltage, IPTAT and IREF
+     - 0.3
+     - 1.0
+     - V
+   * - TEST pin voltage
+     - 0.3
+     - 1.0
+     - V
+   * - supply ramp from zero
+     - 10 us
+     - 1 ms
+     -
+
+The characteristics below hold with each output driving 10 kOhm into
+0.6 V with 2 pF at the pin.
+
+.. include:: characteristics.rst
+
+Sources and runs
+~~~~~~~~~~~~~~~~
+
+Every figure in the tables above comes from one sign-off run,
+``signoff run signoff/polar_gauge.toml`` made by ``.ci/run`` on a fresh
+clone. "Extracted core" means that pg_pnp_array, pg_ota_pair and pg_res are
+simulated from their layouts, extracted with capacitance only, and every
+other block from its schematic with junction areas and estimated wire
+loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
+resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), slow_rclow
+(ss, 1.62 V, -40 C, low) and fast_rchigh (ff, 1.98 V, 125 C, high). Where a
+row names temperatures or supplies, each corner's process is run at them.
+Mismatch uses 30 fixed-seed samples. Min and max are taken over every
+corner, temperature, ramp and sample the row runs. Typ is the tt figure
+where the row runs at tt.
+
+The PTAT current over absolute temperature misses its 7 to 10 nA/K window
+at the two corners that set the resistors against the transistors
+(slow_rclow and fast_rchigh), because R1 alone sets it and res_high_po
+spreads about 12 %. The ratio, which the ADC reads, does not depend on it.
+
+Temperature readout
+-------------------
+
+.. image:: output_currents.png
+
+Both outputs and their ratio over temperature at the three locked corners
+(tempco bench, extracted core, each corner's own supply). The reference
+moves by less than 100 ppm/C untrimmed, and the PTAT current rises about
+8.4 nA/K.
+
+.. image:: temperature_error.png
+
+The temperature read back through the reciprocal two-point fit, made and
+checked at each supply. What remains is the curvature of VEB, which the
+two-point fit cannot remove, and it peaks near 50 C.
+
+Mismatch in the PTAT loop's op-amp does not cancel in the fit. Every
+millivolt of offset moves the error by about 0.6 C at slow. The
+distribution over mismatch is in the section on the model.
+
+Start-up
+--------
+
+pg_por watches VDDS. When it passes its trip level (1.37 to 1.43 V over
+corners, temperature and mismatch), a timer of RC ln 2 pulls both gate
+lines low for 2.3 to 4.7 us, and the pull then fades over about 4 us, so
+the loops take over without a step. The same kick fires on each falling
+edge of RST. After the pulse the sensing branch is off, and pg_por draws
+at most a few nA. When VDDS dips under about 1.0 to 1.15 V, pg_por re-arms
+from the supply level it stored at its last pulse, and the next rise gives
+a whole pulse.
+
+.. image:: startup_slow.png
+
+Power-up from zero at the slow corner on the 10 us and 1 ms ramps, at -40
+and 125 C (startup bench, extracted core, mismatch sample 1). On the 1 ms
+ramp the core starts through junction leakage before the trip, and runs
+high until the supply gives the loops their headroom. The kick at the trip
+then leaves a small step.
+
+Test mode
+---------
+
+pg_test_ctrl shifts TDI in on each rising edge of TCK while TLD is low. A
+rising edge with TLD high loads the mode register when all of these hold:
+eight bits have been shifted in since the last reset or load edge, the
+first five of them are the key 10110, and the last three are a defined
+mode. Any other load edge leaves the mode as it is. All zeros, all ones and
+a stuck TDI therefore never load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - word (first bit left)
+     - mode
+     - TM_PTAT
+     - TM_REF
+     - RST
+   * - 10110 000
+     - normal
+     - 0
+     - 0
+     - 0
+   * - 10110 001
+     - PTAT current to TEST
+     - 1
+     - 0
+     - 0
+   * - 10110 010
+     - reference current to TEST
+     - 0
+     - 1
+     - 0
+   * - 10110 011
+     - hold, reference routed
+     - 0
+     - 1
+     - 1
+
+TRST_N low or PORN low resets the mode register and the three outputs to
+normal mode at once. The mode register is released on the second rising
+edge of TCK after the reset goes away, while the shift register keeps
+shifting, so a word shifted straight after a reset takes effect. The
+tester must hold TCK still while it releases TRST_N.
+
+Timing
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - TCK period
+     - at least 100 ns
+   * - TDI and TLD valid before the rising edge of TCK
+     - 80 ns (input delay of 20 ns in a 100 ns period)
+   * - outputs valid after the rising edge of TCK
+     - 80 ns at most
+   * - word length
+     - 8 shift edges and one load edge
+   * - reference settled within 1 % after the load that lets RST fall
+     - 20 us
+
+The load that releases the hold goes to "reference current to TEST", so
+RST falls while TM_REF stays high and the tester watches the start-up on
+TEST. The falling edge of RST fires the same kick as the power-up, and
+PORN stays high through it, so the controller keeps its mode.
+
+Verilog-A model
+---------------
+
+Yield over mismatch
+~~~~~~~~~~~~~~~~~~~
+
+Layout
+------
+
+.. image:: core_layout.png
+
+The drawn core, from ``layout/core.tcl``: pg_pnp_array is a 5 x 5 grid of
+pnp_05v5_W3p40L3p40 with Q1 in the centre, the eight Q2 devices around it
+and Q3 and 15 dummies in the outer ring. pg_ota_pair is one row of
+fingers in the order dummy, A, B, B, A, dummy. pg_res is one row of 60
+segments of 1.41 x 22.3 um with R1's four segments spread evenly among
+R2's 54 and a dummy at each end.
