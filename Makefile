@@ -24,7 +24,7 @@ test: $(PY)
 	$(PY) -m pytest -q tests
 
 # every check of the sign-off, whole; the last line must read SIGNOFF PASS to be signed off
-signoff: $(PY) layout
+signoff: $(PY) layout model
 	signoff run $(CONFIG)
 
 # single-device threshold check at ss, -40 C and 125 C (plain ngspice, outside the sign-off)
@@ -68,3 +68,9 @@ plots: $(PY)
 
 clean:
 	rm -rf build
+
+# the verilog-a model, compiled for the model bench
+.PHONY: model
+model:
+	mkdir -p build
+	openvaf model/polar_gauge.va -o build/polar_gauge.osdi
