@@ -407,3 +407,120 @@ These were seen in the runs above and are not yet mended.
   and its levels have not been run over mismatch (see Supply dips).
 - The pulse margins are 0.03 us at the low end and 0.07 us at the high end
   of the 2.3 to 4.7 us window over 30 samples at the five corners.
+
+Model
+-----
+
+``model/polar_gauge.va`` is a continuous-time Verilog-A model of the whole
+circuit, compiled by OpenVAF with ``make model`` into
+``build/polar_gauge.osdi``. It drives the two output currents into its pins
+IPTAT and IREF (a third pin, vss, is the return), with T from
+``$temperature`` and dT = T - 300.15 K::
+
+    I_P   = (n_f VT ln(N) + vos_p) / R1        R(T) = R(T0) (1 + tc1 dT + tc2 dT^2)
+    VEB3  = VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0)
+    I_V   = (VEB3 + vos_v) / R2
+    IPTAT = m_p I_P
+    IREF  = a I_P + m_v I_V
+
+N = 8 is the emitter ratio of Q2 to Q1. I_P is the current in R1 and I_V the
+current in R2. n_f, vos_p, vos_v, a, m_p and m_v are quadratics in dT. m_p
+is IPTAT against the R1 current, and m_v is the copy of the R2 current in
+IREF against that current. Both are within 1 % of one, and they are
+fitted factors so that the pin currents, and not only the loop currents,
+match the circuit. Each resistor has its own R(T0), tc1 and tc2.
+
+The model bench (``model/bench.py``, a command bench that lists all seven
+leaves) first powers the whole circuit up from zero with ``uic`` at -40,
+-20, 0, 27, 50, 75, 100 and 125 C, with the loads of the function bench, and
+reads IPTAT, IREF and the node voltages settled between 80 and 100 us. A
+point that still moves by more than 0.01 % between the two halves of that
+window, or whose PTAT current is below 1 uA, stops the bench. The block runs
+are then made at each of those temperatures and the settled voltages:
+
+==============  ============================================  ================================
+block           held at                                       gives
+==============  ============================================  ================================
+pg_mirrors      drains at A, B, C, D, IPO and IREFO, gate     a, m_p, m_v, and the emitter
+                lines at GP and GV; a second copy with GV at  currents of Q1, Q2 and Q3
+                VDD gives the PTAT weight alone
+pg_pnp_array    emitter currents from the mirror run          VEB of Q1 and Q3, delta VEB
+pg_res          R1 between B and EB, R2 between D and ground  R1, R2
+both op-amps    inverting input at A (or C), BIAS and VDD at  vos_p, vos_v at the gate-line
+                the loop's levels, output held at GP (or GV)  level, and in unity gain
+                by a servo on the other input
+==============  ============================================  ================================
+
+The fit (``model/fit.py``) is linear least squares throughout: VG0, VEB0
+and eta from VEB of Q3, n_f from delta VEB in volts, and the quadratics for
+the rest. The parameters go to ``model_params.json`` in the run folder. The
+bench then runs the compiled model at the same temperatures into the same
+loads, checks that it gives the fit's own rho to within 1 ppm, and prints
+the largest difference of rho = IREF/IPTAT from the circuit's as
+ratio_err_pct. It also prints the rho error that each fitted term causes
+alone, and blocks_err_pct, the error of rho computed from the block runs'
+own values, which shows how well the block runs stand in for the loop.
+
+The figures below come from ``signoff sim signoff/polar_gauge.toml model
+--corner C`` (extracted core). Each term column is the largest change of rho
+when that term's fit is replaced by its block run, in percent. The
+resistors are exactly quadratic in the kit's model, and their column is
+below 1e-8 % everywhere.
+
+===========  =======  ======  ======  ======  ======  ======  ======  =======  ==========
+corner       delta    VEB3    vos_p   vos_v   a       m_p     m_v     blocks   model_ratio
+             VEB
+===========  =======  ======  ======  ======  ======  ======  ======  =======  ==========
+tt           0.0029   0.0015  0.0003  0.0001  0.0090  0.0012  0.0151  0.0011   0.0093
+slow         0.0035   0.0015  0.0001  0.0001  0.0023  0.0018  0.0087  0.0013   0.0047
+fast         0.0022   0.0015  0.0008  0.0006  0.0280  0.0007  0.0413  0.0010   0.0274
+slow_rclow   0.0023   0.0015  0.0001  0.0001  0.0017  0.0015  0.0070  0.0010   0.0046
+fast_rchigh  0.0033   0.0015  0.0008  0.0007  0.0372  0.0009  0.0547  0.0013   0.0350
+===========  =======  ======  ======  ======  ======  ======  ======  =======  ==========
+
+In their own units the residuals are at most 2.6 uV for delta VEB, 22 uV for
+VEB3, 1.1 uV for vos_p, 10 uV for vos_v, 611 ppm for a, 18 ppm for m_p and
+1466 ppm for m_v, a and m_v at fast_rchigh. The fitted VG0 is 1.100 to
+1.102 V and eta 6.05 to 6.09. One run of the bench at one corner
+takes 27 to 32 s of CPU, about 20 s of it in the whole-circuit start-ups.
+
+Residuals removed from the first fit. None of them missed the row, but
+together they reached 0.12 % (tt and slow) to 0.31 % (fast_rchigh) of rho:
+
+Constant n_f.
+  The kit's pnp has a low beta that falls at low current density (bf =
+  16.6 with a recombination term, ne = 1.64), and temperature coefficients
+  on its emission coefficient (tnf1, tnf2). With the emitter currents
+  forced, delta VEB of the 1x and the 8x is therefore not exactly PTAT. A
+  constant n_f left -96 to +135 uV at tt (-116 to +155 uV at fast), and
+  the model's rho was then 0.11 to 0.19 % off. Fix: n_f is a quadratic in dT, which leaves
+  at most 2.6 uV.
+
+Constant mirror factors.
+  m_v falls from 1.0008 at -40 C to 0.9980 at 125 C at tt (0.9902 at
+  fast_rchigh), half of it between 100 and 125 C, and a turns up there.
+  With constant m_p and m_v the model's rho was 0.01 % (slow_rclow) to
+  0.21 % (fast_rchigh) off. Fix: quadratics, as for a. The hot
+  end of m_v and a is now the largest term left.
+
+Unity-gain offsets.
+  In unity gain each op-amp's output sits at its common mode (0.52 to
+  0.82 V), while in the loop it drives its gate line (0.73 to 1.61 V over
+  the corners), and the offset follows the output level. At tt OTA-P reads 1 to 43 uV in unity
+  gain against the loop's own V(B) - V(A) of 67 to 72 uV in the same
+  bench, and the two lie up to 106 uV apart at fast_rchigh. OTA-V differs by
+  up to 122 uV at tt and 176 uV at fast_rchigh. Fitted from the unity-gain
+  runs, the model was off by up to 0.09 % (fast_rchigh) from this term. Fix:
+  each op-amp is also run with its output held at the loop's gate-line
+  level by a servo on its non-inverting input, which gives the loop's
+  offset to within 0.1 uV at every corner and temperature, and vos_p and
+  vos_v are fitted from that run. The unity-gain readings stay in the
+  bench's report. A yield record that takes OTA-P's spread from the
+  unity-gain ota bench should take the systematic part at the gate-line
+  level.
+
+The fault ``veb_loop_on_eb`` wires the inverting input of the veb loop's
+op-amp to EB, the emitters of Q2, instead of C. R2 then carries Q2's
+emitter voltage, which no block run sees, and model_ratio reads 4.85 to
+4.89 % at the five corners in the fault's own run
+(``signoff run signoff/polar_gauge.toml --only faults``).

@@ -99,14 +99,6 @@ def read_blocks(folder):
     return {name: read_table(folder / f"{name}.dat", columns) for name, columns in BLOCK_TABLES.items()}
 
 
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = [" ".join(f"{name:>18}" for name in names)]
-    lines += [" ".join(f"{value:18.10e}" for value in row) for row in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 # equations of the model
 
 def veb_curve(temp_c, vg0, veb0, eta, tnom=T0_KELVIN):
