@@ -24,7 +24,7 @@ test: $(PY)
 	$(PY) -m pytest -q tests
 
 # every check of the sign-off, whole; the last line must read SIGNOFF PASS to be signed off
-signoff: $(PY) layout
+signoff: $(PY) layout model
 	signoff run $(CONFIG)
 
 # single-device threshold check at ss, -40 C and 125 C (plain ngspice, outside the sign-off)
@@ -87,11 +87,17 @@ cosim:
 	mkdir -p build
 	iverilog -g2012 -o build/pg_test_ctrl.vvp -s pg_test_ctrl_cosim benches/pg_test_ctrl_cosim.sv rtl/pg_test_ctrl.sv
 
-# the 500-sample temperature-error yield of the model at slow, outside CI; needs make model
+# the 500-sample temperature-error yield of the model at slow, outside CI
 .PHONY: yield tempco-mismatch
-yield: $(PY) layout
+yield: $(PY) layout model
 	$(PY) model/yield_record.py --samples 500 --seed 1 --cores 2
 
-# the tempco bench on the 30 slow samples at 1.62 V beside the model, outside CI; needs make model
-tempco-mismatch: $(PY) layout
+# the tempco bench on the 30 slow samples at 1.62 V beside the model, outside CI
+tempco-mismatch: $(PY) layout model
 	$(PY) model/tempco_mismatch.py --cores 2
+
+# the verilog-a model, compiled for the model bench
+.PHONY: model
+model:
+	mkdir -p build
+	openvaf model/polar_gauge.va -o build/polar_gauge.osdi

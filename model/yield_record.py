@@ -90,7 +90,7 @@ def fitted_parameters(work, cores):
             raise RecordError(f"{out}: {len(found)} parameter files from the model bench")
         params[vdd] = fit.load_params(found[0])
         record = json.loads(found[0].read_text())
-        if abs(float(record.get("vdd", vdd)) - float(vdd)) > 1e-6:
+        if "vdd" not in record or abs(float(record["vdd"]) - float(vdd)) > 1e-6:
             raise RecordError(f"{found[0]}: fitted at {record.get('vdd')} V, not {vdd} V")
     return params
 
