@@ -400,7 +400,7 @@ def main():
         columns[f"vos_{name}_unity_uv"] = ota[f"vos_{name}_unity"] * 1e6
     cpu_s = time.process_time() - started + children_cpu()
     write_report(REPORT_FILE, env["SIGNOFF_CORNER"], columns, residuals, cpu_s)
-    fit.save_params(PARAMS_FILE, params, corner=env["SIGNOFF_CORNER"], vdd=vdd, temps_c=temps.tolist(),
+    fit.save_params(PARAMS_FILE, params, corner=env["SIGNOFF_CORNER"], vdd=float(env["SIGNOFF_VDD"]), temps_c=temps.tolist(),
                     rho_circuit=rho_circuit.tolist(), rho_model=rho_model.tolist(),
                     ratio_err_pct=float(np.max(error_pct)), term_residuals_pct=residuals)
 
