@@ -31,7 +31,7 @@ vtester tester 0 0.6
 
 xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
 
-.save i(vadc_ptat) i(vadc_ref) v(xdut.b) v(xdut.a)
+.save i(vadc_ptat) i(vadc_ref) v(xdut.b) v(xdut.a) v(xdut.eb) v(xdut.c) v(xdut.d)
 
 .control
 set wr_singlescale
@@ -42,6 +42,9 @@ let temp = vector(14)
 let iptat = vector(14)
 let iref = vector(14)
 let vos_p = vector(14)
+let dveb = vector(14)
+let veb3 = vector(14)
+let vos_v = vector(14)
 let row = 0
 
 * every point starts from zero, so each one goes through the real kick
@@ -52,16 +55,24 @@ foreach t -40 -25 -10 0 10 20 27 35 50 65 80 95 110 125
   meas tran ir avg i(vadc_ref) from=80u to=100u
   let vba = v(xdut.b)-v(xdut.a)
   meas tran vos avg vba from=80u to=100u
+  let vae = v(xdut.a)-v(xdut.eb)
+  meas tran dv avg vae from=80u to=100u
+  meas tran vc avg v(xdut.c) from=80u to=100u
+  let vdc = v(xdut.d)-v(xdut.c)
+  meas tran vosv avg vdc from=80u to=100u
   let {$table}.temp[{$table}.row] = $t
   let {$table}.iptat[{$table}.row] = ip
   let {$table}.iref[{$table}.row] = ir
   let {$table}.vos_p[{$table}.row] = vos
+  let {$table}.dveb[{$table}.row] = dv
+  let {$table}.veb3[{$table}.row] = vc
+  let {$table}.vos_v[{$table}.row] = vosv
   let {$table}.row = {$table}.row + 1
   destroy $curplot
 end
 
 setplot $table
 setscale temp
-wrdata tempco.dat iptat iref vos_p
+wrdata tempco.dat iptat iref vos_p dveb veb3 vos_v
 .endc
 .end
