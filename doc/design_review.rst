@@ -121,10 +121,15 @@ later-work plan, made after the first circuit.
        -40 C, beyond the model's 0.5 %.
      - serious
      - The offset is brought under 0.11 mV at every corner (see L2). The
-       model's vos_p(T), vos_v(T) and a(T) belong to the model, which is
-       not built yet.
-     - function (vos_p row); the model bench is not yet covered, because
-       the model is not built
+       model carries vos_p(T), vos_v(T), a(T) and the two mirror factors
+       as quadratics, fitted at each corner from block runs. The op-amps
+       are run with their outputs held at the loop's gate-line level,
+       because in unity gain their offsets differ from the loop's by up to
+       0.18 mV. model_ratio is 0.005 to 0.035 % at the five corners (model
+       bench, extracted core), and the fit's residual term by term is in
+       the design notes.
+     - function (vos_p row); model bench, row model_ratio at every corner;
+       fault veb_loop_on_eb
    * - L2
      - The spreads the yield record was to draw change only the gain and
        offset that the two-point fit removes; OTA-P's offset is what
@@ -145,8 +150,10 @@ later-work plan, made after the first circuit.
        bench naming two cells would read the drawn pair from its
        schematic.
      - medium
-     - The model bench will list all seven leaves.
-     - not yet covered: the model bench is not built
+     - The model bench lists all seven leaves in its cell key, so the
+       drawn pair, array and resistors are read from their extracted
+       layouts in its whole-circuit and block runs.
+     - model bench (cell key of the configuration)
    * - L4
      - A reset released through two TCK flops also holds the shift
        register, so the first command after power-up is lost.
