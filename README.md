@@ -51,13 +51,23 @@ extracted layouts and the other blocks from their schematics.
 | phase margin, ptat loop | at least 45 deg | 63.6 deg | slow_rclow | extracted core |
 | phase margin, veb loop | at least 45 deg | 70.0 deg | slow_rclow | extracted core |
 
+Further rows of the same run:
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| model ratio against the transistors, -40 to 125 C | at most 0.5 % | 0.035 % | fast_rchigh | model against extracted core |
+| controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
+| setup and hold slack, 100 ns TCK, 5 % derate | at least 0 ns | 75.81 ns, 0.116 ns | ss 100 C and ff -40 C | routed controller |
+| routing violations | 0 | 0 | detailed route | routed controller |
+| test pin against its own output, with the controller | at most 1 % | 0.023 % | slow, -40 C | extracted core, controller in d_cosim |
+| reference settled 20 us after the release of RST | at most 1 % | 0.0042 % | slow, 125 C | extracted core, controller in d_cosim |
+
 The PTAT slope misses its window only at the two kept crossings, where the resistors go against the
 transistors; it is listed in `signoff/pending` with the analysis of the crossings record. The stretch rows are
-missed: the drift is 76 to 82 ppm/C against 60, and the temperature error 1.15 to 1.23 C against 1 C. The
-model and the test-mode controller are not built yet, so their rows stand open in `signoff/pending`. Each
+missed: the drift is 76 to 82 ppm/C against 60, and the temperature error 1.15 to 1.23 C against 1 C. Each
 drawn cell also signs off alone (`signoff run signoff/CELL.toml`: zero DRC errors, an LVS match and one row).
-Curves of the same run are in `doc/output_currents.png` and `doc/startup_slow.png`, written by `make plots`,
-and the drawn core is in `doc/core_layout.png`.
+The datasheet, `doc/datasheet.rst`, gives every characteristic with its minimum, typical and maximum over the
+corners and the main curves.
 
 ## Ports
 
@@ -71,36 +81,47 @@ and the drawn core is in `doc/core_layout.png`.
 | TM_PTAT | input | 1 routes the PTAT current to TEST |
 | TM_REF | input | 1 routes the reference current to TEST |
 | RST | input | 1 holds the core off; its falling edge fires the kick |
-| PORN | output | low during the power-up pulse only, resets the test controller |
+| PORN | output | low until the power-up pulse has ended, resets the test controller |
+
+The test-mode controller `rtl/pg_test_ctrl.sv` takes TCK, TDI, TLD, TRST_N and PORN and drives TM_PTAT, TM_REF
+and RST; its word format and modes are in the datasheet.
 
 ## Use
 
-The project needs ngspice, Magic, Netgen and KLayout with the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with
-`venv`, GNU make, patch, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line
-reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`.
+The project needs ngspice, OpenVAF, Magic, Netgen and KLayout with the SKY130 PDK under `$PDK_ROOT`, Icarus
+Verilog, Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with `venv`, GNU make, patch, and
+`signoff`, the project's sign-off tool. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed
+off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
     make function      # the main job: power-up from zero and the output currents at typical
-    make test          # the tests of the measurement module
+    make test          # the tests of the measurement module and the model's fit
 
-`make layout` draws the core into `build/layout`, which every sign-off run reads, and `make layout-plot`
-redraws `doc/core_layout.png` from it. `make signoff` runs the whole sign-off, `make devices` the
-single-device threshold check, and `make plots` redraws the curves from the last sign-off run. Two records
-run outside CI and write their pages into `doc/`: `make crossings` runs each block's shortest bench at the
-crossings of the ranges, and `make brownout` takes the circuit through supply dips. `.ci/run` installs what
-it uses, runs `make test` and `make layout`, and runs `signoff run` on every configuration in `signoff/`.
+`make layout` draws the core into `build/layout`, `make model` compiles the Verilog-A model into
+`build/polar_gauge.osdi`, `make cosim` compiles the controller for ngspice's d_cosim, `make ctrl` runs the
+controller's Icarus testbench, and `make flow` takes the controller through the stock OpenROAD flow into
+`build/flow`. The sign-off reads all of these, so they come before `make signoff`, which runs the whole
+sign-off. `make devices` runs the single-device threshold check, `make plots` redraws the curves from the last
+sign-off run, and `make layout-plot` redraws `doc/core_layout.png`. Four records run outside CI and write their
+pages into `doc/`: `make crossings` runs each block's shortest bench at the crossings of the ranges,
+`make brownout` takes the circuit through supply dips, `make yield` gives the temperature error of 500 model
+samples over mismatch, and `make tempco-mismatch` sets the tempco bench's 30 mismatch samples beside the
+model. `.ci/run` installs what it uses, runs `make test`, builds the layout, model, co-simulation, controller
+bench and flow, and runs `signoff run` on every configuration in `signoff/`.
 
 ## Contents
 
 | path | content |
 |---|---|
 | `spice/` | one subcircuit a block; `pg_res.spice` is written by `gen_pg_res.py` |
+| `rtl/pg_test_ctrl.sv` | the test-mode controller |
+| `model/` | the Verilog-A model, its fit, the model bench and the scripts of the yield records |
+| `flow/` | the controller's flow configuration, constraints and the script that reads its reports |
 | `layout/core.tcl` | the Magic script that draws pg_pnp_array, pg_ota_pair and pg_res from the PDK's device generators |
-| `benches/` | one ngspice deck a bench; `devices/` holds the device check |
+| `benches/` | one ngspice deck a bench, the co-simulation wrapper of the controller; `devices/` holds the device check |
 | `measure/pgmeasure.py` | settling, start-up path, box drift and two-point fits, run after the decks |
-| `tests/` | pytest cases of known answer, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest cases of known answer, their inputs in `tests/cases/`, planted faults in `tests/faults/`, the controller's testbench in `tests/ctrl/` |
 | `signoff/` | the models configuration, one analog configuration a drawn cell, the locked limits and the pending list |
 | `crossings/` | the scripts behind `make crossings` and `make brownout`, which write scratch configurations into `build/` |
-| `doc/` | design notes, design review, the crossings and supply-dip records, plots |
+| `doc/` | datasheet, design notes, design review, the crossings, supply-dip and yield records, plots and their scripts |
