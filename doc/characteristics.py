@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Writes doc/characteristics.rst, the datasheet's tables, from a sign-off run's spec/values.csv."""
+"""Writes the datasheet's tables of characteristics and model parameters from a sign-off run's spec folder."""
 
 import argparse
 import csv
+import json
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -103,11 +104,46 @@ def table_lines(title, entries, values, units):
     return lines + [""]
 
 
+# model parameter, meaning, scale, unit
+MODEL_PARAMETERS = [
+    ("vg0", "VG0, extrapolated bandgap of VEB3", 1, "V"),
+    ("veb0", "VEB0, VEB3 at 300.15 K", 1, "V"),
+    ("eta", "eta, curvature of VEB3", 1, ""),
+    ("n_f0", "n_f at 300.15 K", 1, ""),
+    ("r1_0", "R1 at 300.15 K", 1e-3, "kOhm"),
+    ("r2_0", "R2 at 300.15 K", 1e-3, "kOhm"),
+    ("r1_tc1", "tc1 of both resistors", 1e6, "ppm/K"),
+    ("r1_tc2", "tc2 of both resistors", 1e6, "ppm/K2"),
+    ("vos_p0", "vos_p at 300.15 K", 1e3, "mV"),
+    ("vos_v0", "vos_v at 300.15 K", 1e3, "mV"),
+    ("a0", "a at 300.15 K", 1, ""),
+    ("m_p0", "m_p at 300.15 K", 1, ""),
+    ("m_v0", "m_v at 300.15 K", 1, ""),
+]
+MODEL_CORNERS = ("tt", "slow", "fast")
+
+
+def model_lines(runs):
+    fitted = {}
+    for corner in MODEL_CORNERS:
+        path = runs / "model" / corner / "model_params.json"
+        if not path.is_file():
+            sys.exit(f"characteristics: {path} is missing")
+        fitted[corner] = json.loads(path.read_text())["parameters"]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines += ["   * - parameter", "     - unit"] + [f"     - {corner}" for corner in MODEL_CORNERS]
+    for name, meaning, scale, unit in MODEL_PARAMETERS:
+        lines += [f"   * - {meaning}", f"     - {unit}"]
+        lines += [f"     - {fitted[corner][name] * scale:.5g}" for corner in MODEL_CORNERS]
+    return lines + [""]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values", type=Path)
     parser.add_argument("--run", required=True, help="the command that made the values, for the caption")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/characteristics.rst")
+    parser.add_argument("--model-out", type=Path, default=ROOT / "doc/model_parameters.rst")
     arguments = parser.parse_args()
 
     values, units = read_values(arguments.values)
@@ -115,6 +151,8 @@ def main():
     for title, entries in TABLES:
         lines += table_lines(title, entries, values, units)
     arguments.out.write_text("\n".join(lines))
+    header = [f".. written by doc/characteristics.py from the run: {arguments.run}", ""]
+    arguments.model_out.write_text("\n".join(header + model_lines(arguments.values.parent)))
 
 
 if __name__ == "__main__":

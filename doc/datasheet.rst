@@ -273,8 +273,45 @@ PORN stays high through it, so the controller keeps its mode.
 Verilog-A model
 ---------------
 
+``model/polar_gauge.va`` is a continuous-time Verilog-A model of the IP for
+system simulation, compiled by OpenVAF (``make model``) into
+``build/polar_gauge.osdi``. In ngspice it is loaded with ``pre_osdi`` and
+placed as ``N1 iptat iref vss pgmodel`` with a ``.model pgmodel
+polar_gauge`` card. It drives both output currents into its pins, with T
+from the simulator's temperature and dT = T - 300.15 K::
+
+    I_P   = (n_f VT ln 8 + vos_p) / R1        R(T) = R(T0) (1 + tc1 dT + tc2 dT^2)
+    VEB3  = VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0)
+    IPTAT = m_p I_P
+    IREF  = a I_P + m_v (VEB3 + vos_v) / R2
+
+n_f, vos_p, vos_v, a, m_p and m_v are quadratics in dT. The model bench
+fits every parameter at each corner from block runs of the same netlists
+(the drawn core extracted): the pnp array at its operating currents, the
+resistors, each op-amp with its output held at its gate-line level, and
+pg_mirrors with its nodes held at the settled voltages. The fitted
+values at the three locked corners are below, written by the model bench
+into ``model_params.json`` of each run.
+
+.. include:: model_parameters.rst
+
+The model's ratio IREF/IPTAT agrees with the whole circuit within the
+model_ratio figure of the electrical characteristics at -40, -20, 0, 27,
+50, 75, 100 and 125 C at each of the five corners. The model has no supply
+input, so a fit holds at the supply it was made at.
+
 Yield over mismatch
 ~~~~~~~~~~~~~~~~~~~
+
+.. image:: yield_histogram.png
+
+The worst temperature error of 500 model samples at the slow corner, over
+1.62 and 1.98 V, from ``make yield``. The draws and the full distribution
+are in the yield record (yield.rst). Only the offset of the PTAT loop
+survives the two-point fit, so the spread of the model samples comes from
+the op-amp's own 30-sample run. The tempco bench over the same corner's 30
+mismatch samples (tempco_mismatch.rst, ``make tempco-mismatch``) spreads
+wider than the model.
 
 Layout
 ------
