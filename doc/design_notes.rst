@@ -704,3 +704,35 @@ op-amp to EB, the emitters of Q2, instead of C. R2 then carries Q2's
 emitter voltage, which no block run sees, and model_ratio reads 4.85 to
 4.89 % at the five corners in the fault's own run
 (``signoff run signoff/polar_gauge.toml --only faults``).
+
+Temperature error over mismatch
+-------------------------------
+
+``make yield`` fits the model at slow at 1.62 and 1.98 V (model bench),
+draws 500 samples from the spreads of 30-sample block runs at slow
+(op-amp offsets from the ota bench, R2/R1 from the pg_res bench, VEB3 and
+delta VEB from the pg_pnp_array bench), and writes the yield record. With
+vos_p drawn at 0.568 mV sigma, the worst error of a sample has a median of
+1.22 C and a largest value of 1.92 C, and every sample lies within 2 C.
+
+``make tempco-mismatch`` checks that spread against the transistors: the
+tempco bench on the 30 slow samples at 1.62 V reads a sigma of 0.544 C and
+a largest error of 2.56 C (sample 8), so one sample in 30 misses 2 C. The
+model, given each sample's own loop offset V(B) - V(A) (0.59 mV sigma),
+predicts a sigma of 0.350 C and follows the transistors with a correlation
+of only 0.67.
+
+Offset from the delta VEB branch.
+  The plan held that only OTA-P's offset survives the two-point fit. The
+  tempco bench also writes delta VEB (V(A) - V(EB)) for each sample. Its
+  change from the nominal run is a line in absolute temperature with an
+  intercept of 0.557 mV sigma, which acts on the fit exactly like an
+  offset. It comes from the Q1 and Q2 branch. Mp1 and Mp2 run near 0.2 V of
+  overdrive, where their current mismatch falls with temperature, so VT
+  times that mismatch is close to a constant voltage. With the intercept
+  added, the model follows the transistors with a correlation of 0.84 and
+  0.30 C of scatter. The yield record does not draw this term, because the
+  model has no mirror-pair factor and the project has no 30-sample block
+  run of pg_mirrors, so its yield is optimistic. A larger Mp1 and Mp2 or
+  more overdrive would shrink the term. Neither was tried here, and
+  temp_error itself is judged on the nominal circuit at each corner.

@@ -140,11 +140,15 @@ later-work plan, made after the first circuit.
        under 0.11 mV at every corner and 0.568 mV sigma at slow
        (sign-off run of ``.ci/run``, extracted pair). The
        temperature error at tt fell from 1.56 to 1.64 C to 1.17 to 1.21 C
-       (tempco bench at tt, both supplies, extracted core). The 500-sample
-       record belongs to the model, which is not built yet.
+       (tempco bench at tt, both supplies, extracted core). The yield
+       record draws vos_p from the ota bench's 30-sample run and fails
+       when its spread is zero. The 30-sample tempco at slow spreads wider
+       than the model (0.544 C against 0.350 C sigma, one sample of 30 at
+       2.56 C), because the Q1 and Q2 branch adds an offset-like term of
+       0.557 mV sigma that the record does not draw (design notes).
      - function (vos_p, every corner); ota with 30 samples at slow
-       (vos_p_sigma); tempco (temp_error); the yield record is not yet
-       covered
+       (vos_p_sigma); tempco (temp_error); ``make yield`` and
+       ``make tempco-mismatch`` (outside CI)
    * - L3
      - A command bench sees only the cells in its cell key, so a model
        bench naming two cells would read the drawn pair from its
