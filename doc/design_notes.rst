@@ -727,9 +727,10 @@ Offset from the delta VEB branch.
   tempco bench also writes delta VEB (V(A) - V(EB)) for each sample. Its
   change from the nominal run is a line in absolute temperature with an
   intercept of 0.557 mV sigma, which acts on the fit exactly like an
-  offset. It comes from the Q1 and Q2 branch. Mp1 and Mp2 run near 0.2 V of
-  overdrive, where their current mismatch falls with temperature, so VT
-  times that mismatch is close to a constant voltage. With the intercept
+  offset. It comes from the Q1 and Q2 branch, the mirror devices Mp1 and Mp2
+  or the pnps. Mp1 and Mp2 run near 0.2 V of overdrive, where a current
+  mismatch falls with temperature, so VT times it is close to a constant
+  voltage; the runs here do not separate the two sources. With the intercept
   added, the model follows the transistors with a correlation of 0.84 and
   0.30 C of scatter. The yield record does not draw this term, because the
   model has no mirror-pair factor and the project has no 30-sample block
