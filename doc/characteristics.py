@@ -8,12 +8,15 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 
 EXTRACTED = "extracted core"
 MODEL = "model against extracted core"
 RTL = "RTL, Icarus"
 ROUTED = "routed netlist, OpenSTA in the flow"
+COSIM = "extracted core, controller in d_cosim"
 
 # row, parameter, conditions, source
 ELECTRICAL = [
@@ -39,19 +42,26 @@ STARTUP = [
     ("startup_path", "start-up path current once settled", "slow, -40 and 125 C, both ramps, 30 samples", EXTRACTED),
     ("startup_live", "final reference current after power-up", "slow, -40 and 125 C, both ramps, 30 samples", EXTRACTED),
     ("startup_dip", "least reference current after the kick, of final", "slow, -40 and 125 C, both ramps, 30 samples", EXTRACTED),
-    ("por_trip", "power-on trip level", "200 us ramp, -40 and 125 C, 30 samples", EXTRACTED),
-    ("por_pulse", "power-up kick", "every corner, -40 and 125 C, 30 samples", EXTRACTED),
-    ("por_rst_pulse", "kick after the release of RST", "every corner, -40 and 125 C, 30 samples", EXTRACTED),
+    ("por_trip", "power-on trip level", "tt, slow and fast, 200 us ramp, -40 and 125 C, 30 samples", EXTRACTED),
+    ("por_pulse", "power-up kick", "tt, -40 and 125 C, 30 samples", EXTRACTED),
+    ("por_rst_pulse", "kick after the release of RST", "tt, -40 and 125 C, 30 samples", EXTRACTED),
     ("por_idle", "pg_por supply current after the pulse", "every corner, -40 and 125 C", EXTRACTED),
     ("rst_release_settle", "settling error 20 us after the release of RST", "slow, -40 and 125 C, after a 100 ms hold", EXTRACTED),
 ]
 
 TEST_MODE = [
-    ("ctrl_bench", "failures of the controller's self-checking bench", "every case", RTL),
-    ("ctrl_reset", "outputs unknown after reset", "every case", RTL),
-    ("flow_setup", "setup slack, 100 ns TCK, 5 % derate", "ss 100 C 1.60 V and ff -40 C 1.95 V", ROUTED),
-    ("flow_hold", "hold slack, 5 % derate", "ss 100 C 1.60 V and ff -40 C 1.95 V", ROUTED),
-    ("flow_drc", "routing violations", "after detailed routing", ROUTED),
+    ("ctrl_bench", "failures of the controller's self-checking bench", "every case", RTL, "max"),
+    ("ctrl_reset", "outputs unknown after reset", "every case", RTL, "max"),
+    ("flow_setup", "setup slack, 100 ns TCK, 5 % derate", "worse of ss 100 C 1.60 V and ff -40 C 1.95 V", ROUTED,
+     "min"),
+    ("flow_hold", "hold slack, 5 % derate", "worse of ss 100 C 1.60 V and ff -40 C 1.95 V", ROUTED, "min"),
+    ("flow_drc", "routing violations", "after detailed routing", ROUTED, "max"),
+    ("test_mode_rst_low", "RST during power-up with TRST_N high", "slow, -40 and 125 C", COSIM),
+    ("test_mode_ptat_match", "PTAT current on TEST against its own pin", "slow, -40 and 125 C", COSIM),
+    ("test_mode_ref_match", "reference current on TEST against its own pin", "slow, -40 and 125 C", COSIM),
+    ("test_mode_hold", "output current in the hold mode", "slow, -40 and 125 C", COSIM),
+    ("release_settle", "settling error from 20 us after the release word", "slow, -40 and 125 C", COSIM),
+    ("release_tm_ref", "lowest TM_REF through the release", "slow, -40 and 125 C", COSIM),
 ]
 
 TABLES = [
@@ -83,18 +93,23 @@ def table_lines(title, entries, values, units):
     lines = [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", ""]
     lines += ["   * - parameter", "     - conditions", "     - min", "     - typ", "     - max",
               "     - unit", "     - source"]
-    for row, parameter, conditions, source in entries:
+    for row, parameter, conditions, source, *bound in entries:
         readings = values.get(row)
         if not readings:
             sys.exit(f"characteristics: row {row} has no value in the run")
         numbers = [value for _, value in readings]
         typical = [value for where, value in readings if where == "tt" or where.startswith("tt ")]
-        typ = typical[0] if len(typical) == 1 else None
-        if len(numbers) == 1:
-            low = high = None
-            typ = numbers[0] if typ is None else typ
-        else:
+        typ = float(np.median(typical)) if typical else None
+        low = high = None
+        if len(numbers) > 1:
             low, high = min(numbers), max(numbers)
+        elif typ is None or bound:
+            # a lone figure from another corner, such as a sigma over samples, is a bound
+            if bound == ["min"]:
+                low = numbers[0]
+            else:
+                high = numbers[0]
+            typ = None
         unit = units[row]
         if unit == "" and row == "iref_sigma":
             low, typ, high = (None if x is None else 100 * x for x in (low, typ, high))

@@ -145,7 +145,8 @@ Sources and runs
 
 Every figure in the tables above comes from one sign-off run,
 ``signoff run signoff/polar_gauge.toml`` made by ``.ci/run`` on a fresh
-clone. "Extracted core" means that pg_pnp_array, pg_ota_pair and pg_res are
+clone of commit b82f9fd, and is written into the tables by
+``doc/characteristics.py``. "Extracted core" means that pg_pnp_array, pg_ota_pair and pg_res are
 simulated from their layouts, extracted with capacitance only, and every
 other block from its schematic with junction areas and estimated wire
 loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
@@ -177,21 +178,23 @@ The temperature read back through the reciprocal two-point fit, made and
 checked at each supply. What remains is the curvature of VEB, which the
 two-point fit cannot remove, and it peaks near 50 C.
 
-Mismatch in the PTAT loop's op-amp does not cancel in the fit. Every
-millivolt of offset moves the error by about 0.6 C at slow. The
-distribution over mismatch is in the section on the model.
+An offset in the PTAT loop does not cancel in the fit. Every millivolt of
+it moves the error by about 0.4 C, so mismatch spreads the error from part
+to part. The distribution is in the section on the model.
 
 Start-up
 --------
 
-pg_por watches VDDS. When it passes its trip level (1.37 to 1.43 V over
-corners, temperature and mismatch), a timer of RC ln 2 pulls both gate
-lines low for 2.3 to 4.7 us, and the pull then fades over about 4 us, so
-the loops take over without a step. The same kick fires on each falling
+pg_por watches VDDS. When it passes its trip level, a timer of RC ln 2
+pulls both gate lines low, and the pull then fades over about 4 us, so the
+loops take over without a large step. The same kick fires on each falling
 edge of RST. After the pulse the sensing branch is off, and pg_por draws
-at most a few nA. When VDDS dips under about 1.0 to 1.15 V, pg_por re-arms
-from the supply level it stored at its last pulse, and the next rise gives
-a whole pulse.
+at most a few nA. The pulse is held to 2.3 to 4.7 us. Over 30 samples at
+each of the five corners, -40 and 125 C, it lies in 2.33 to 4.63 us (por
+bench run with 30 samples outside the sign-off, pg_por schematic). When
+VDDS dips under about 1.0 to 1.15 V, pg_por re-arms from the supply level
+it stored at its last pulse, and the next rise gives a whole pulse
+(supply-dip record).
 
 .. image:: startup_slow.png
 
@@ -256,14 +259,19 @@ Timing
      - value
    * - TCK period
      - at least 100 ns
-   * - TDI and TLD valid before the rising edge of TCK
-     - 80 ns (input delay of 20 ns in a 100 ns period)
-   * - outputs valid after the rising edge of TCK
-     - 80 ns at most
+   * - TDI and TLD change after the rising edge of TCK
+     - 20 ns or later
+   * - outputs required before the next rising edge of TCK
+     - 20 ns
    * - word length
      - 8 shift edges and one load edge
    * - reference settled within 1 % after the load that lets RST fall
      - 20 us
+
+The flow closes these constraints at ss, 100 C, 1.60 V and at ff, -40 C,
+1.95 V with a 5 % derate, and the slacks are in the characteristics above.
+In the co-simulated release at slow and -40 C the reference on TEST was
+back within 1 % 0.7 us after RST fell.
 
 The load that releases the hold goes to "reference current to TEST", so
 RST falls while TM_REF stays high and the tester watches the start-up on
@@ -307,11 +315,17 @@ Yield over mismatch
 
 The worst temperature error of 500 model samples at the slow corner, over
 1.62 and 1.98 V, from ``make yield``. The draws and the full distribution
-are in the yield record (yield.rst). Only the offset of the PTAT loop
-survives the two-point fit, so the spread of the model samples comes from
-the op-amp's own 30-sample run. The tempco bench over the same corner's 30
-mismatch samples (tempco_mismatch.rst, ``make tempco-mismatch``) spreads
-wider than the model.
+are in the yield record (yield.rst). An offset in the PTAT loop is what
+survives the two-point fit, and the model samples draw it from the
+op-amp's own 30-sample run, so every one of them lies within 2 C.
+
+The transistors spread wider. The tempco bench over the 30 mismatch samples
+of the same corner at 1.62 V (tempco_mismatch.rst, ``make
+tempco-mismatch``) gives 0.544 C of sigma against the model's 0.350 C for
+the same op-amp offsets, and one sample of the 30 reads 2.56 C. The rest of
+the spread comes from the Q1 and Q2 branch, whose mismatch acts on the fit
+like a further offset of 0.56 mV sigma, which the model samples do not
+draw. The yield figure of the model is therefore optimistic.
 
 Layout
 ------
