@@ -25,7 +25,7 @@ the reciprocal two-point fit 1/T = A (IREF / IPTAT) + B.
 ## Results
 
 Every figure below comes from the whole sign-off run `signoff run signoff/polar_gauge.toml`, made by `.ci/run` on
-a fresh clone. The drawn core cells (pg_pnp_array, pg_ota_pair and pg_res) are simulated from their extracted
+a fresh clone of commit b82f9fd, the run the datasheet's tables come from. The drawn core cells (pg_pnp_array, pg_ota_pair and pg_res) are simulated from their extracted
 layouts, capacitance only; every other block is its schematic, with junction areas and estimated wire loads.
 Each output drives the ADC input of 10 kOhm into 0.6 V with 2 pF at the pin. The corners are tt (1.8 V, 27 C),
 slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), and two crossings kept
@@ -67,7 +67,9 @@ transistors; it is listed in `signoff/pending` with the analysis of the crossing
 missed: the drift is 76 to 82 ppm/C against 60, and the temperature error 1.15 to 1.23 C against 1 C. Each
 drawn cell also signs off alone (`signoff run signoff/CELL.toml`: zero DRC errors, an LVS match and one row).
 The datasheet, `doc/datasheet.rst`, gives every characteristic with its minimum, typical and maximum over the
-corners and the main curves.
+corners and the main curves. Over mismatch at slow, the 500 model samples of `make yield` all lie within 2 C,
+but the transistors spread wider: one of the 30 samples of `make tempco-mismatch` reads 2.56 C at 1.62 V, and
+the design notes give the cause.
 
 ## Ports
 
