@@ -459,7 +459,8 @@ makes 38958 comparisons in 0.2 s of CPU time. ``make ctrl`` ends in
 counts alone carry the verdict.
 
 The deliberate test bug ``key_compare_dropped`` loads every word, whatever its key.
-The ctrl bench gives 7421 failures under it (Icarus on a patched copy).
+The ctrl bench gives 7421 failures under it (signoff fault run of
+``.ci/run`` at b82f9fd, row ctrl_bench).
 
 Flow
 ~~~~
@@ -697,13 +698,14 @@ Unity-gain offsets.
   vos_v are fitted from that run. The unity-gain readings stay in the
   bench's report. A yield record that takes OTA-P's spread from the
   unity-gain ota bench should take the systematic part at the gate-line
-  level.
+  level, and ``make yield`` does so: it takes only the spread from the ota
+  bench and keeps the fitted vos_p of the model bench.
 
 The fault ``veb_loop_on_eb`` wires the inverting input of the veb loop's
 op-amp to EB, the emitters of Q2, instead of C. R2 then carries Q2's
 emitter voltage, which no block run sees, and model_ratio reads 4.85 to
-4.89 % at the five corners in the fault's own run
-(``signoff run signoff/polar_gauge.toml --only faults``).
+4.89 % at the five corners in the fault's own run (signoff fault run of
+``.ci/run`` at b82f9fd).
 
 Temperature error over mismatch
 -------------------------------
