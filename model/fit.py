@@ -6,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "measure"))
+import pgmeasure  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN_OFFSET = 273.15
@@ -48,40 +51,10 @@ def thermal_voltage(temp_c):
 # tables
 
 def read_table(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise FitError(f"{path}: {error}") from None
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise FitError(f"{path}: empty file")
-
-    names = lines[0].split()
-    if len(set(names)) != len(names):
-        raise FitError(f"{path}: repeated column name in {names}")
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise FitError(f"{path}: missing column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise FitError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise FitError(f"{path}:{number}: cannot parse {line.strip()!r}") from None
-
-    data = np.array(rows, dtype=float).reshape(len(rows), len(names))
-    if not np.all(np.isfinite(data)):
-        row = int(np.argwhere(~np.isfinite(data))[0][0])
-        raise FitError(f"{path}:{row + 2}: value is not finite")
-    table = {name: data[:, names.index(name)] for name in columns}
+        table = pgmeasure.read_table(path, columns)
+    except pgmeasure.MeasureError as error:
+        raise FitError(str(error)) from None
     check_temperatures(table["temp"], str(path))
     return table
 

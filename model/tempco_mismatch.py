@@ -153,8 +153,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RecordError, fit.FitError, pgmeasure.MeasureError) as error:
-        print(f"tempco-mismatch: {error}", file=sys.stderr)
-        sys.exit(1)
+    record.entry(main, "tempco-mismatch")

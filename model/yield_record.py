@@ -296,9 +296,13 @@ def main(argv=None):
     return 0
 
 
-if __name__ == "__main__":
+def entry(main, name):
     try:
         sys.exit(main())
     except (RecordError, fit.FitError, pgmeasure.MeasureError) as error:
-        print(f"yield: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    entry(main, "yield")
