@@ -95,7 +95,7 @@ if t_release < trelease_word or t_release > trelease_word + late
   quit 1
 end
 
-* the hold must have stopped the core
+* test-pin current while rst holds the core, printed for the record (test_mode_run judges the hold)
 let t_held = trelease_word - 10u
 meas tran held_a avg i(vtester) from=$&t_held to=$&trelease_word
 
