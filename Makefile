@@ -7,7 +7,7 @@ CROSSINGS_CORES ?= 2
 BROWNOUT := build/brownout/brownout.toml
 BROWNOUT_CORES ?= 2
 
-.PHONY: setup function test signoff devices resistors layout layout-plot crossings brownout plots clean
+.PHONY: setup function test signoff devices slope-terms resistors layout layout-plot crossings brownout plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -30,6 +30,11 @@ signoff: $(PY) layout model
 # single-device threshold check at ss, -40 C and 125 C (plain ngspice, outside the sign-off)
 devices:
 	cd benches/devices && ngspice -b device_check.sp
+
+# the r1 unit's spread at each drawable width and the pnp pair's delta veb term by term (plain ngspice)
+slope-terms:
+	$(PYTHON) benches/devices/res_spread.py
+	$(PYTHON) benches/devices/pnp_delta_veb.py
 
 # the drawn core into build/layout; signoff builds nothing, so this runs before it
 layout:

@@ -50,4 +50,8 @@ xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
 .meas tran vos_v_v avg par('v(xdut.d)-v(xdut.c)') from=80u to=100u
 .meas tran emitter_a_v avg v(xdut.a) from=80u to=100u
 .meas tran vos_p_mv param='abs(vos_p_v)*1e3'
+
+* pnp pair and r1 voltages, for the ptat slope against k ln 8 / (q r1)
+.meas tran dveb_v avg par('v(xdut.a)-v(xdut.eb)') from=80u to=100u
+.meas tran vr1_v avg par('v(xdut.b)-v(xdut.eb)') from=80u to=100u
 .end

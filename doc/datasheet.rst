@@ -159,8 +159,10 @@ where the row runs at tt.
 
 The PTAT current over absolute temperature misses its 7 to 10 nA/K window
 at the two corners that set the resistors against the transistors
-(slow_rclow and fast_rchigh), because R1 alone sets it and res_high_po
-spreads about 12 %. The ratio, which the ADC reads, does not depend on it.
+(slow_rclow and fast_rchigh), because R1 sets it and the R1 unit moves by
+-15.3 % at ss with the resistors low and +14.7 % at ff with them high, on
+top of its +514 ppm/K drift. The ratio, which the ADC reads, does not
+depend on it.
 
 Temperature readout
 -------------------

@@ -385,13 +385,69 @@ first run found the core dead at ff, 1.98 V and -40 C with the passives
 nominal or high (mended by the kick fade above), a release-of-RST pulse of
 1.97 us at ss with the passives low (mended by the timer comparator), and
 the PTAT slope outside 7 to 10 nA/K where the passives go against the
-transistors. The slope is k ln 8 / (q R1(T)) to within 1 %, and res_high_po
-spreads about 12 % with a +514 ppm/K body, so at -40 C with the resistors
-low it reads 10.18 nA/K, and at 125 C with them high 6.92 nA/K. No change of
-the circuit moves that without trim or a second resistor type in R1, which
-would undo the cancellation of R1/R2 in the readout. Two crossings are kept
-as sign-off corners, ``slow_rclow`` and ``fast_rchigh``, so CI prints the
-slope there, and the row stands pending with these figures.
+transistors. The slope is F k ln 8 / (q R1(T)), with F = 1.013 at
+slow_rclow and 1.016 at fast_rchigh. The extracted R1 unit,
+res_high_po_1p41 in the kit's combined models, moves by -15.3 % at ss with
+the resistors low and +14.7 % at ff with them high, and its body drifts by
++514 ppm/K and +1.22 ppm/K². R1 at 125 C with the resistors high is then
+1.475 times R1 at -40 C with them low, against the window's 10/7 = 1.429,
+and at best 1.463 at the widest drawable unit. The slope reads 10.18 nA/K
+at slow_rclow and 6.92 nA/K at fast_rchigh. The analysis, with the spread
+at each width and F term by term, is in the crossings record. Two
+crossings are kept as sign-off corners, ``slow_rclow`` and
+``fast_rchigh``, so CI prints the slope there, and the row stands pending
+with these figures.
+
+Attempts on the PTAT slope at the crossings
+-------------------------------------------
+
+Each attempt is a function run at slow_rclow and fast_rchigh on a scratch
+copy of the project (``build/scratch``, not kept), on the present PTAT pair
+and mirrors of ``pg_mirrors``, which are being resized separately. Each
+command is ``signoff sim signoff/polar_gauge.toml function --corner
+slow_rclow,fast_rchigh --samples 0`` in the scratch copy, with
+``--schematic`` where noted, and tt was run beside it. The present circuit
+gives 10.180 and 6.925 nA/K extracted, and 10.177 and 6.923 nA/K from the
+schematic (``--schematic``), the reference for the schematic attempts.
+
+1. Wider resistor unit. ``gen_pg_res.py`` with w = 5.73 um and
+   l = 94.29 um, the same 5.41 kOhm a unit at tt and 27 C, so R1 keeps four
+   units and R2 54. The layout script draws the 1.41 um row only, and
+   redrawing it was left out, so this run is of the schematic
+   (``--schematic``). slow_rclow 10.135 nA/K, fast_rchigh 6.950 nA/K, tt
+   8.390 nA/K. Both ends move by 0.4 % towards the window, as the spread of
+   1.463 against 1.475 predicts. Missed at slow_rclow.
+
+2. R1 recentred. The unit lengthened from 22.3 to 22.38 um in
+   ``gen_pg_res.py`` and ``layout/core.tcl``, which raises R1 by 0.35 %
+   and puts the two crossings at the same relative distance from 10 and 7.
+   R2 grows with it, and no change of unit count could move R1 by less than
+   one unit (25 %). Extracted core, LVS matched. slow_rclow 10.145 nA/K,
+   fast_rchigh 6.901 nA/K, tt 8.363 nA/K (2.510 uA). Both ends now miss by
+   1.45 %. The same recentring on the 5.73 um unit of attempt 1
+   (l = 94.59 um, schematic) gives 10.104 and 6.928 nA/K, tt 8.363 nA/K,
+   a miss of 1.0 % at both ends, the best figure of the three attempts.
+
+3. Transistor-side part removed. The part of F that depends on current
+   density (high injection and the difference in base current) was
+   removed by doubling both sides of the pnp pair, two units for Q1 and 16
+   for Q2 from the dummy ring (ratio still 8, R1 unchanged). Schematic
+   (``--schematic``), with ``dveb_v`` printed. The delta VEB fell from
+   1.14 % to 1.11 % above VT ln 8 at slow_rclow and from 1.51 % to 1.36 %
+   at fast_rchigh. slow_rclow 10.173 nA/K, fast_rchigh 6.913 nA/K, tt
+   8.382 nA/K. Missed at both ends, and fast_rchigh moved away from the
+   window. F rises from the cold crossing to the hot one, so removing it
+   widens the spread. The largest term, the reverse Early voltage of the
+   kit's only pnp (0.61 % and 0.92 %), and OTA-P's offset (0.12 % and
+   0.14 %) act the same way. The step at slow_rclow beyond the resistor
+   corner (10.103 at tt and -40 C with the resistors low, against 10.18) is
+   the ss poly width on R1, not a transistor effect.
+
+The window needs R1's spread times F's cancelled at 1.429 or less. The best
+attempt gives 1.458, so none of the three meets the row, and no circuit
+change is committed. Meeting it would take about 2 % more, for example a
+term in F that rises by about 2 % more from -40 to 125 C than the present
+one, or an R1 with a smaller temperature coefficient that R2 shares.
 
 Open points
 -----------
