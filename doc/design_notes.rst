@@ -428,10 +428,10 @@ schematic (``--schematic``), the reference for the schematic attempts.
    (l = 94.59 um, schematic) gives 10.104 and 6.928 nA/K, tt 8.363 nA/K,
    a miss of 1.0 % at both ends, the best figure of the three attempts.
 
-3. Transistor-side part removed. The part of F that depends on current
+3. Transistor-side part reduced. The part of F that depends on current
    density (high injection and the difference in base current) was
-   removed by doubling both sides of the pnp pair, two units for Q1 and 16
-   for Q2 from the dummy ring (ratio still 8, R1 unchanged). Schematic
+   roughly halved by doubling both sides of the pnp pair, two units for Q1
+   and 16 for Q2 from the dummy ring (ratio still 8, R1 unchanged). Schematic
    (``--schematic``), with ``dveb_v`` printed. The delta VEB fell from
    1.14 % to 1.11 % above VT ln 8 at slow_rclow and from 1.51 % to 1.36 %
    at fast_rchigh. slow_rclow 10.173 nA/K, fast_rchigh 6.913 nA/K, tt
@@ -458,7 +458,8 @@ These were seen in the runs above and are not yet mended.
   (scratch runs of the por block with the same loads). The kick is still
   held until the supply has passed 1.40 V.
 - The PTAT slope misses its 7 to 10 nA/K window at the crossings of the
-  passives against the transistors (see Crossings).
+  passives against the transistors, by 1.0 % at both ends in the best
+  attempt (see Attempts on the PTAT slope at the crossings).
 - The supply-dip re-arm trips at 1.0 to 1.15 V against the plan's 1.2 V,
   and its levels have not been run over mismatch (see Supply dips).
 - The pulse margins are 0.03 us at the low end and 0.07 us at the high end
