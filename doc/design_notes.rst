@@ -416,7 +416,7 @@ schematic (``--schematic``), the reference for the schematic attempts.
    redrawing it was left out, so this run is of the schematic
    (``--schematic``). slow_rclow 10.135 nA/K, fast_rchigh 6.950 nA/K, tt
    8.390 nA/K. Both ends move by 0.4 % towards the window, as the spread of
-   1.463 against 1.475 predicts. Missed at slow_rclow.
+   1.463 against 1.475 predicts. Missed at both ends.
 
 2. R1 recentred. The unit lengthened from 22.3 to 22.38 um in
    ``gen_pg_res.py`` and ``layout/core.tcl``, which raises R1 by 0.35 %
@@ -438,13 +438,13 @@ schematic (``--schematic``), the reference for the schematic attempts.
    8.382 nA/K. Missed at both ends, and fast_rchigh moved away from the
    window. F rises from the cold crossing to the hot one, so removing it
    widens the spread. The largest term, the reverse Early voltage of the
-   kit's only pnp (0.61 % and 0.92 %), and OTA-P's offset (0.12 % and
+   pnp (0.61 % and 0.92 %), and OTA-P's offset (0.12 % and
    0.14 %) act the same way. The step at slow_rclow beyond the resistor
    corner (10.103 at tt and -40 C with the resistors low, against 10.18) is
    the ss poly width on R1, not a transistor effect.
 
-The window needs R1's spread times F's cancelled at 1.429 or less. The best
-attempt gives 1.458, so none of the three meets the row, and no circuit
+The window needs the ratio of the two crossings, R1's spread less F's rise,
+at 1.429 or less. The best attempt gives 1.458, so none of the three meets the row, and no circuit
 change is committed. Meeting it would take about 2 % more, for example a
 term in F that rises by about 2 % more from -40 to 125 C than the present
 one, or an R1 with a smaller temperature coefficient that R2 shares.
