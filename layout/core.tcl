@@ -114,7 +114,7 @@ proc draw_pg_pnp_array {} {
 proc draw_pg_ota_pair {} {
     # one half of each input device
     # nf must stay even, so every group of fingers starts and ends on a source strip
-    set w 5
+    set w 10
     set l 5
     set nf 6
 

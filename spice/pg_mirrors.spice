@@ -4,16 +4,16 @@
 * ptat mirror, gate line gp
 * l = 6 and 72 um^2 for about 1.3 % current match a device at vov near 0.2 v; 20 fingers of 0.6 um,
 * the unit that the ptat weight is counted in
-xm1 n1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm2 n2 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm3 n3 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmo no GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm1 n1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=18 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2 n2 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=18 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm3 n3 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=18 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmo no GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=18 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * ptat weight a = 21/20 of the reference, one unit finger more than the ptat output, to flatten iref over the box
-xma na GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.6 l=6 nf=21 ad=3.654 as=3.654 pd=25.78 ps=25.78
+xma na GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.6 l=18 nf=21 ad=3.654 as=3.654 pd=25.78 ps=25.78
 
 * veb/r mirror, gate line gv
-xmv nv GV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmvo nvo GV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmv nv GV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=18 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmvo nvo GV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=18 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * cascodes, w/l = 12 keeps their vsg near vth
 xc1 A VCP n1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -26,13 +26,13 @@ xcvo IREFO VCP nvo VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=2
 
 * op-amp bias from a ptat copy of half weight
 * left uncascoded so that a kick on gp alone restarts it after a long hold, with vcp at vdd
-xmb nb GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 nf=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmb nb GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=18 nf=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * about 300 kohm; with gp pulled low it holds the bias to three times its live value, which the op-amps' loads can carry
 xrb nb BIAS VSS sky130_fd_pr__res_high_po w=0.5 l=460
 xnb BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * wide-swing cascode bias: the diode runs at four times the mirrors' current density, for about twice their overdrive
-xpcb VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpcb VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xncb VCP BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * wire loads, estimated until drawn

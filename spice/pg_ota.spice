@@ -7,11 +7,11 @@ xcore D1 D2 S OUT BIAS VDD VSS pg_ota_core tail_w={tail_w} cc_side={cc_side} rz_
 
 * ptat loop: feedback factor near 0.7 (gm of the mirror times r1), 5 pF miller
 .subckt pg_ota_ptat INP INN OUT BIAS VDD VSS
-xota INP INN OUT BIAS VDD VSS pg_ota tail_w=8 cc_side=50 rz_l=130 ab_w=32 bias_w=0.42
+xota INP INN OUT BIAS VDD VSS pg_ota tail_w=16 cc_side=60 rz_l=130 ab_w=32 bias_w=0.42
 .ends pg_ota_ptat
 
 * veb loop: feedback factor near 9 (gm of the mirror times r2) and a pole near 1 MHz at node d,
 * so a quarter of the tail current and 16 pF
 .subckt pg_ota_veb INP INN OUT BIAS VDD VSS
-xota INP INN OUT BIAS VDD VSS pg_ota tail_w=2 cc_side=90 rz_l=200 ab_w=0.84 bias_w=16
+xota INP INN OUT BIAS VDD VSS pg_ota tail_w=2 cc_side=110 rz_l=200 ab_w=0.84 bias_w=16
 .ends pg_ota_veb

@@ -3,13 +3,13 @@
 .subckt pg_ota_pair INP INN D1 D2 S VSS
 * 2 x 30/5 a side: 300 um^2 puts the pair's share of sigma(vos) near 0.3 mV; w/l = 12 keeps vgs low for the hot 0.45 v input
 * l = 5 raises the first-stage gain, which divides what is left of the systematic offset
-xm1a D1 INN S VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm2a D2 INP S VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm2b D2 INP S VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm1b D1 INN S VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm1a D1 INN S VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm2a D2 INP S VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm2b D2 INP S VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm1b D1 INN S VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * end dummies
-xdl S VSS S VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xdr S VSS S VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xdl S VSS S VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xdr S VSS S VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 .ends pg_ota_pair
