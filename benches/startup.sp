@@ -38,7 +38,7 @@ vt0 t0 0 {ramp}
 xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
 
 .tran 50n {tstop} 0 100n uic
-.save i(vadc_ptat) i(vadc_ref) i(vdds) i(vsss) v(t0) v(vdds) v(xdut.xpor.kick)
+.save i(vadc_ptat) i(vadc_ref) i(vdds) i(vsss) i(vsup) v(t0) v(vdds) v(xdut.xpor.kick)
 
 .control
 set wr_singlescale
@@ -48,7 +48,8 @@ let iptat = i(vadc_ptat)
 let iref = i(vadc_ref)
 let ivdds = i(vdds)
 let ivsss = i(vsss)
-wrdata startup.dat iptat iref ivdds ivsss v(t0)
+let isup = -i(vsup)
+wrdata startup.dat iptat iref ivdds ivsss v(t0) isup
 
 * least reference current once the kick has let go, against its final value
 let kick_edge = v(xdut.xpor.kick) - 0.5*v(vdds)

@@ -157,11 +157,15 @@ def startup_figures(table, temp_c):
         (table["iref"], iref_final, REF_LIVE_A),
     ]
 
+    # peaks over the whole power-up; output current into the adc and supply current drawn are positive
     return {
         "iptat_ua": 1e6 * iptat_final,
         "iref_ua": 1e6 * iref_final,
         "settle_err_pct": settle_error_pct(time, outputs, settle_start, stop),
         "kick_na": 1e9 * largest_abs_sum(time, table["ivdds"], table["ivsss"], settle_start, stop),
+        "iptat_peak_ua": 1e6 * np.max(table["iptat"]),
+        "iref_peak_ua": 1e6 * np.max(table["iref"]),
+        "supply_peak_ua": 1e6 * np.max(table["isup"]),
     }
 
 
@@ -277,7 +281,7 @@ def main(argv=None):
         folder = Path(environment("SIGNOFF_DIR", args.dir))
         if args.bench == "startup":
             temp_c = temperature(environment("SIGNOFF_TEMP", args.temp))
-            table = read_table(folder / "startup.dat", ["time", "iptat", "iref", "ivdds", "ivsss", "v(t0)"])
+            table = read_table(folder / "startup.dat", ["time", "iptat", "iref", "ivdds", "ivsss", "v(t0)", "isup"])
             figures = startup_figures(table, temp_c)
         else:
             table = read_table(folder / "tempco.dat", ["temp", "iptat", "iref"])

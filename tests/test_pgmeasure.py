@@ -20,14 +20,15 @@ NA = 1e-9
 T0 = 30 * US
 PTAT_27 = 2.5e-6
 REF = 5e-6
+SUPPLY = 27e-6
 
 
 # waveform builders
 
-def startup_table(points, t0=T0, iptat=PTAT_27, iref=REF, ivdds=0.0, ivsss=0.0):
+def startup_table(points, t0=T0, iptat=PTAT_27, iref=REF, ivdds=0.0, ivsss=0.0, isup=SUPPLY):
     # points in us after t0, each signal a constant or a function of the time after t0
     after = np.asarray(points, dtype=float) * US
-    columns = {"iptat": iptat, "iref": iref, "ivdds": ivdds, "ivsss": ivsss}
+    columns = {"iptat": iptat, "iref": iref, "ivdds": ivdds, "ivsss": ivsss, "isup": isup}
     table = {"time": t0 + after, "v(t0)": np.full(len(after), t0)}
     for name, signal in columns.items():
         table[name] = signal(after) if callable(signal) else np.full(len(after), float(signal))
@@ -173,6 +174,56 @@ def test_kick_interpolates_window_start():
     decay = lambda after: np.where(after < 20 * US, -100 * NA, -2 * NA)
     table = startup_table(points, ivdds=decay, ivsss=1 * NA)
     assert pgmeasure.startup_figures(table, 27.0)["kick_na"] == pytest.approx(52.0, rel=1e-9)
+
+
+# power-up peaks
+
+def test_peaks_known():
+    table = startup_table(grid(), iptat=pulse(PTAT_27, 9.5e-6, -12.0), iref=pulse(REF, 22.7e-6, -10.0),
+                          isup=pulse(SUPPLY, 86e-6, -8.0))
+    result = pgmeasure.startup_figures(table, 27.0)
+    assert result["iptat_peak_ua"] == pytest.approx(9.5, rel=1e-12)
+    assert result["iref_peak_ua"] == pytest.approx(22.7, rel=1e-12)
+    assert result["supply_peak_ua"] == pytest.approx(86.0, rel=1e-12)
+
+
+def test_peaks_flat_are_final_values():
+    result = pgmeasure.startup_figures(startup_table(grid()), 27.0)
+    assert result["iptat_peak_ua"] == pytest.approx(2.5, rel=1e-12)
+    assert result["iref_peak_ua"] == pytest.approx(5.0, rel=1e-12)
+    assert result["supply_peak_ua"] == pytest.approx(27.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, figure, lower, higher", [
+    ("iptat", "iptat_peak_ua", 7e-6, 9.5e-6),
+    ("iref", "iref_peak_ua", 14e-6, 22.7e-6),
+    ("isup", "supply_peak_ua", 60e-6, 86e-6),
+])
+@pytest.mark.parametrize("higher_first", [True, False])
+def test_peaks_pick_larger_of_two(name, figure, lower, higher, higher_first):
+    first, second = (higher, lower) if higher_first else (lower, higher)
+    base = {"iptat": PTAT_27, "iref": REF, "isup": SUPPLY}[name]
+    two = lambda after: np.maximum(pulse(base, first, -14.0)(after), pulse(base, second, 60.0)(after))
+    table = startup_table(grid(), **{name: two})
+    assert pgmeasure.startup_figures(table, 27.0)[figure] == pytest.approx(1e6 * higher, rel=1e-12)
+
+
+def test_peaks_ignore_reverse_current():
+    # the adc inputs drive the pins backwards while the supply is still at zero
+    table = startup_table(grid(), iptat=pulse(PTAT_27, -60e-6, -18.0), iref=pulse(REF, -60e-6, -18.0),
+                          isup=pulse(SUPPLY, -40e-6, -18.0))
+    result = pgmeasure.startup_figures(table, 27.0)
+    assert result["iptat_peak_ua"] == pytest.approx(2.5, rel=1e-12)
+    assert result["iref_peak_ua"] == pytest.approx(5.0, rel=1e-12)
+    assert result["supply_peak_ua"] == pytest.approx(27.0, rel=1e-12)
+
+
+def test_peaks_dead_start():
+    table = startup_table(grid(), iptat=0.0, iref=0.0, isup=0.0)
+    result = pgmeasure.startup_figures(table, 27.0)
+    assert result["iptat_peak_ua"] == 0.0
+    assert result["iref_peak_ua"] == 0.0
+    assert result["supply_peak_ua"] == 0.0
 
 
 # start-up input faults
@@ -413,7 +464,8 @@ def test_startup_entry_point_live():
     result = run("startup", env={"SIGNOFF_DIR": str(CASES / "startup_live")})
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == pytest.approx(
-        {"iptat_ua": 2.5, "iref_ua": 5.0, "settle_err_pct": 4.0, "kick_na": 4.0}, rel=1e-9)
+        {"iptat_ua": 2.5, "iref_ua": 5.0, "settle_err_pct": 4.0, "kick_na": 4.0,
+         "iptat_peak_ua": 2.5, "iref_peak_ua": 5.1, "supply_peak_ua": 84.0}, rel=1e-9)
 
 
 def test_startup_entry_point_arguments():
@@ -465,6 +517,7 @@ def assert_fails(result):
 @pytest.mark.parametrize("case, message", [
     ("startup_empty", "empty file"),
     ("startup_no_column", "missing column ivsss"),
+    ("startup_no_supply", "missing column isup"),
     ("startup_garbled", "cannot parse"),
     ("startup_nan", "not finite"),
     ("startup_short", "outside data"),
