@@ -182,6 +182,84 @@ An offset in the PTAT loop does not cancel in the fit. Every millivolt of
 it moves the error by about 0.4 C, so mismatch spreads the error from part
 to part. The distribution is in the section on the model.
 
+Fixed curvature term
+~~~~~~~~~~~~~~~~~~~~
+
+The bow left by the two-point fit is the curvature of VEB. It depends on
+the design and hardly on the die: at the five corners it peaks at -1.15 to
+-1.23 C near 50 C, and the corners lie within 0.1 C of each other. The
+readout therefore subtracts one fixed polynomial in the fitted temperature
+t (in C) from every reading:
+
+.. math::
+
+   T = t - (t + 40)(t - 125)\left(c_0 + c_1 (t - 42.5) + \dots\right)
+
+The term is zero at both fit points, so each die's own calibration stays
+the two-point fit at -40 and 125 C. Its coefficients are the same for every
+die, corner, supply and test mode. One coefficient is enough at present:
+
+.. list-table::
+   :header-rows: 1
+
+   * - coefficient
+     - value
+   * - c0
+     - 1.715650e-4 /C
+   * - c1 and higher
+     - 0
+
+It comes from the tempco bench at tt, 1.8 V, without mismatch, core
+extracted. ``make curvature`` runs that bench (``signoff sim
+signoff/polar_gauge.toml tempco --corner tt --samples 0 --at vdd=1.8``),
+fits the fewest coefficients that leave at most 0.1 C on it, and prints
+them as ``measure/pgmeasure.py`` holds them. On that run the term takes the
+error from 1.191 C to 0.072 C.
+
+The tempco bench prints the error after the term as temp_err_fixed_c,
+beside the plain temp_err_c that the locked rows judge. Each figure below
+is one run of ``signoff sim signoff/polar_gauge.toml tempco --corner CORNER
+--samples 0 --at vdd=1.62,1.98`` (extracted core, no mismatch); the project
+row temp_error_fixed holds it to 0.3 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temp_err_c, 1.62 V
+     - temp_err_fixed_c, 1.62 V
+     - temp_err_c, 1.98 V
+     - temp_err_fixed_c, 1.98 V
+   * - tt
+     - 1.174 C
+     - 0.081 C
+     - 1.205 C
+     - 0.083 C
+   * - slow
+     - 1.185 C
+     - 0.078 C
+     - 1.218 C
+     - 0.094 C
+   * - fast
+     - 1.159 C
+     - 0.086 C
+     - 1.190 C
+     - 0.067 C
+   * - slow_rclow
+     - 1.149 C
+     - 0.099 C
+     - 1.179 C
+     - 0.072 C
+   * - fast_rchigh
+     - 1.196 C
+     - 0.075 C
+     - 1.228 C
+     - 0.098 C
+
+The term removes the bow of the nominal die only. The spread over mismatch,
+mostly the offset of the PTAT loop, passes through it unchanged, and the
+corrected error over mismatch has not been run.
+
 Start-up
 --------
 
@@ -199,10 +277,70 @@ it stored at its last pulse, and the next rise gives a whole pulse
 .. image:: startup_slow.png
 
 Power-up from zero at the slow corner on the 10 us and 1 ms ramps, at -40
-and 125 C (startup bench, extracted core, mismatch sample 1). On the 1 ms
-ramp the core starts through junction leakage before the trip, and runs
-high until the supply gives the loops their headroom. The kick at the trip
+and 125 C (startup bench, extracted core, mismatch sample 1). The kick is
+asserted from the first supply until the pulse ends, so on the 1 ms ramp it
+starts the core at about 1.0 V, before the trip. Until about 1.25 V the
+op-amps have no headroom to regulate, and the outputs run at what the
+mirror devices carry with their gate lines near VSS. The end of the pulse
 then leaves a small step.
+
+Peak currents during power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench prints the largest current into each ADC input
+(iptat_peak_ua, iref_peak_ua) and the largest supply current drawn from the
+source (supply_peak_ua) over the whole power-up, from zero to 120 us after
+the ramp. The figures below are from the slow corner at 1.62 V and -40 C,
+extracted core, made by ``signoff sim signoff/polar_gauge.toml startup
+--corner slow --samples 0 --at temp=-40 --at ramp=10u,1m`` (nominal) and
+the same command with ``--samples 30`` (fixed seeds 1 to 30).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ramp
+     - nominal
+     - 30 samples, least
+     - 30 samples, largest
+   * - IPTAT peak
+     - 10 us
+     - 3.40 uA
+     - 3.31 uA
+     - 3.59 uA
+   * - IPTAT peak
+     - 1 ms
+     - 8.79 uA
+     - 7.57 uA
+     - 9.54 uA
+   * - IREF peak
+     - 10 us
+     - 13.27 uA
+     - 12.19 uA
+     - 14.08 uA
+   * - IREF peak
+     - 1 ms
+     - 21.43 uA
+     - 19.42 uA
+     - 22.68 uA
+   * - supply peak
+     - 10 us
+     - 157.5 uA
+     - 94.7 uA
+     - 163.7 uA
+   * - supply peak
+     - 1 ms
+     - 86.4 uA
+     - 82.5 uA
+     - 94.7 uA
+
+The final values are 1.78 uA (IPTAT) and 4.43 uA (IREF) at this corner
+without mismatch, and 1.69 to 1.87 uA and 4.30 to 4.52 uA over the samples.
+The output peaks last about 150 us on the 1 ms ramp and about 1.3 us on the
+10 us ramp. The largest supply peaks are spikes of a few nanoseconds in
+pg_por as its pulse ends. Away from them the nominal supply current peaks
+at 84 uA during the output peak of the 1 ms ramp. The design notes give the
+cause.
 
 Test mode
 ---------

@@ -201,6 +201,59 @@ Zero-current state.
   slow ramp. The kick is still needed for a fast ramp, a cold die and the
   release of RST.
 
+Outputs above their final value during the ramp.
+  Found in the startup bench at slow and -40 C (``signoff sim
+  signoff/polar_gauge.toml startup --corner slow --samples 0 --at temp=-40
+  --at ramp=1m``, core extracted) and read from a copy of that run's deck that
+  saves the inner nodes and device currents. On the 1 ms ramp IREF exceeds
+  twice its final 4.43 uA from 635 to 792 us, while VDD passes 1.03 to
+  1.28 V, and peaks at 21.4 uA near 1.21 V. IPTAT peaks at 8.8 uA and the
+  supply current at 84 uA there.
+
+  The kick starts it. The kick is asserted while done is low, which is from
+  the first supply until the end of the pulse, so on a slow ramp the kick
+  devices pull GP and GV from about 1.0 V, where VDDS on their gates passes
+  the threshold of nfet_01v8 at ss and -40 C. The trip at 1.40 V comes
+  later. In a scratch copy with the kick devices' gates tied to VSSS the
+  outputs stay at 36 pA through the whole ramp.
+
+  Below about 1.25 V the op-amps cannot hold the loops. Each load of OTA-P
+  needs about 0.9 V of VSG to carry half the tail current, so D1 and D2 sit
+  at 0.17 to 0.26 V while the inputs A and B are at 0.84 to 0.97 V. The
+  input devices are then in triode with about 5 mV across them and tie D1
+  to D2 through the tail node, and the op-amp has no differential gain left
+  although B is 50 to 140 mV above A. Its output rests where the pull-up M5
+  (3.5 to 5.5 uA) meets the sink M6a (3.2 to 4.9 uA) and the kick (0.25 to
+  0.55 uA), with GP at 0.09 to 0.15 V. OTA-V, with node D at its input,
+  leaves GV at 0.01 to 0.02 V.
+
+  Nothing but the mirror devices then limits the current. At VSG of about
+  VDD - 0.1 V, Mo carries 4.9 to 8.7 uA and Mvo 6.6 to 12.5 uA. Mv carries
+  only 3.0 to 3.6 uA, because R2 holds node D at 0.98 to 1.16 V, within
+  70 mV of VDD, which puts Mv and its cascode in triode. Mvo drives the
+  output pin and stays in saturation, so IREF gets the whole of it.
+
+  The peak ends at about 1.25 V. D1 and D2 of OTA-P reach 0.37 to 0.41 V
+  against a tail node at 0.31 V, the input pair leaves triode, and OTA-P
+  lifts GP to 0.45 V (IPTAT 1.85 uA at 790 us). OTA-V lifts GV after it,
+  and IREF is back to 4.47 uA at 1.34 V, before the trip. The kick stays on
+  against the live op-amps (1.3 to 1.7 uA a line) until the pulse ends.
+
+  On a 10 us ramp the kick's gate rises through its RC behind the supply, so
+  the core starts near 1.43 V, where the op-amps already have gain. The peak
+  (13.3 uA of IREF at 10.1 us, at the end of the ramp) comes from the VEB
+  loop: node D overshoots to 1.37 to 1.49 V while OTA-V, the slower loop,
+  brings GV back up, and Mvo carries up to 10.1 uA meanwhile. IPTAT peaks at
+  3.4 uA.
+
+  The highest supply current on either ramp is a spike of a few
+  nanoseconds in pg_por when done rises (86 uA on the 1 ms ramp, 157 uA on
+  the 10 us ramp, of which 56 and 124 uA flow through VDDS). No row is
+  missed: over 30 samples at slow and -40 C both outputs are within
+  0.0005 % of their final values 20 us after either ramp (same command with
+  ``--samples 30``), and the circuit was not changed. A kick that waits for the trip might avoid the
+  peak on slow ramps, but it was not tried.
+
 Power-on reset timers
 ---------------------
 
@@ -739,3 +792,28 @@ Offset from the delta VEB branch.
   run of pg_mirrors, so its yield is optimistic. A larger Mp1 and Mp2 or
   more overdrive would shrink the term. Neither was tried here, and
   temp_error itself is judged on the nominal circuit at each corner.
+
+Readout curvature term
+----------------------
+
+After the reciprocal fit every corner keeps the same bow, the curvature of
+VEB, (eta - 1) VT ln(T/T0), which the fit's two points cannot follow: 1.15
+to 1.23 C at the five corners and both supplies, largest near 50 C, with
+the corners within 0.08 C of each other (tempco bench, extracted core, no
+mismatch). Because the bow belongs to the design, the readout subtracts one
+fixed polynomial in the fitted temperature, zero at -40 and 125 C, with the
+same coefficients for every die, corner, supply and mode. The formula and
+the coefficient are in the datasheet; ``measure/pgmeasure.py`` holds them
+and prints the corrected error as temp_err_fixed_c.
+
+``make curvature`` fits the term to the tempco bench at tt and 1.8 V by
+least squares on the fitted temperature, and keeps the fewest coefficients
+that leave at most 0.1 C there. On the present circuit one coefficient
+leaves 0.072 C, and the corners read 0.067 to 0.099 C at 1.62 and 1.98 V
+(row temp_error_fixed, limit 0.3 C). A second coefficient, c1 =
+3.24e-7 /C^2 with c0 = 1.733e-4 /C, would take the typical run to 0.006 C
+and the corners to 0.010 to 0.043 C (worked out from the same runs'
+tempco.dat files, not run through the bench); the row does not need it, so
+the term keeps one. The coefficient must be derived again with ``make
+curvature`` whenever the core changes, and the constant in
+``measure/pgmeasure.py`` replaced.
