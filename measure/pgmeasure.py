@@ -26,7 +26,7 @@ MIN_TEMPERATURES = 14
 # readout's fixed curvature term, subtracted from the fitted temperature t in C:
 # (t - TEMP_LOW_C) (t - TEMP_HIGH_C) (c0 + c1 (t - CURVATURE_MID_C) + ...), with CURVATURE_PER_C = (c0, c1, ...)
 # from the tempco bench at tt, 1.8 V, no mismatch, extracted core:
-# signoff sim signoff/polar_gauge.toml tempco --corner tt --samples 0 (make curvature prints these again)
+# signoff sim signoff/polar_gauge.toml tempco --corner tt --samples 0 --at vdd=1.8 (make curvature prints these again)
 CURVATURE_MID_C = 42.5
 CURVATURE_PER_C = (1.715650e-04,)
 
