@@ -1,13 +1,13 @@
 * pg_ota: two-stage miller op-amp, pair and core
 
-.subckt pg_ota INP INN OUT BIAS VDD VSS tail_w=8 cc_side=30 rz_l=20 ab_w=32 bias_w=0.42
+.subckt pg_ota INP INN OUT BIAS VDD VSS tail_w=8 cc_side=30 rz_l=20 ab_w=32 bias_w=0.42 stage_w=18
 xpair INP INN D1 D2 S VSS pg_ota_pair
-xcore D1 D2 S OUT BIAS VDD VSS pg_ota_core tail_w={tail_w} cc_side={cc_side} rz_l={rz_l} ab_w={ab_w} bias_w={bias_w}
+xcore D1 D2 S OUT BIAS VDD VSS pg_ota_core tail_w={tail_w} cc_side={cc_side} rz_l={rz_l} ab_w={ab_w} bias_w={bias_w} stage_w={stage_w}
 .ends pg_ota
 
 * ptat loop: feedback factor near 0.7 (gm of the mirror times r1), 5 pF miller
 .subckt pg_ota_ptat INP INN OUT BIAS VDD VSS
-xota INP INN OUT BIAS VDD VSS pg_ota tail_w=16 cc_side=60 rz_l=130 ab_w=32 bias_w=0.42
+xota INP INN OUT BIAS VDD VSS pg_ota tail_w=16 cc_side=60 rz_l=130 ab_w=32 bias_w=0.42 stage_w=20
 .ends pg_ota_ptat
 
 * veb loop: feedback factor near 9 (gm of the mirror times r2) and a pole near 1 MHz at node d,

@@ -1,6 +1,6 @@
 * pg_ota_core: load, tail, second stage and miller compensation of the core op-amps
 
-.subckt pg_ota_core D1 D2 S OUT BIAS VDD VSS tail_w=8 cc_side=30 rz_l=20 ab_w=32 bias_w=0.42
+.subckt pg_ota_core D1 D2 S OUT BIAS VDD VSS tail_w=8 cc_side=30 rz_l=20 ab_w=32 bias_w=0.42 stage_w=18
 * load mirror, 96 um^2 a device; w/l = 2/3 lowers its gm against the pair's, so its share of sigma(vos) is about 0.4 mV
 xml1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xml2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -21,7 +21,7 @@ xm6b OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w} l=2 ad={0.29*bias_w} as
 
 * second stage at four times the load's current; l = 6 rather than the load's 12 keeps its gate small for the
 * second pole, and w/l = 3 rather than 4 x 2/3 makes up for the shorter l, so d2 sits at d1 within 0.1 mV of input offset
-xm5 OUT D2 n5 VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xm5 OUT D2 n5 VDD sky130_fd_pr__pfet_01v8_lvt w={stage_w} l=6 ad={0.29*stage_w} as={0.29*stage_w} pd={2*(stage_w+0.29)} ps={2*(stage_w+0.29)}
 
 * pull-up limit, ten times the live second-stage current, taken from the bias line
 * with every current of the op-amp following the core, a dip in the core current cannot outrun the op-amp and collapse the loop
