@@ -111,3 +111,12 @@ curvature: $(PY) layout
 model:
 	mkdir -p build
 	openvaf model/polar_gauge.va -o build/polar_gauge.osdi
+
+# the temperature error over mismatch taken apart term by term, from the tempco bench's 30 samples; outside CI
+.PHONY: budget
+BUDGET_CORNER ?= slow
+BUDGET_SEED ?= 1
+budget: $(PY) layout
+	signoff sim $(CONFIG) tempco --corner $(BUDGET_CORNER) --samples 30 --seed $(BUDGET_SEED) --at vdd=1.62 \
+		-j $(CROSSINGS_CORES) --out build/budget_$(BUDGET_CORNER)_$(BUDGET_SEED) || test $$? -eq 1
+	$(PY) model/error_budget.py build/budget_$(BUDGET_CORNER)_$(BUDGET_SEED) --corner $(BUDGET_CORNER)

@@ -372,8 +372,9 @@ Mirrors
 -------
 
 The PTAT weight a = 21/20 is one unit finger more than the PTAT output: every
-mirror device on GP and GV is 20 fingers of 0.6/6 (``nf = 20``), the weight
-device 21, and the bias copy 10. The kit's mismatch term goes with the total
+mirror device on GP and GV is 20 fingers of 0.6/18 (``nf = 20``; 0.6/6 until
+the resize under Temperature error over mismatch), the weight device 21, and
+the bias copy 10. The kit's mismatch term goes with the total
 W L, so the fingers change no figure: the function bench gives iref_sigma of
 1.28 % at slow over 30 samples, against 1.38 % with the single W = 12.6
 device and the same op-amp (``signoff sim signoff/polar_gauge.toml function
@@ -820,35 +821,126 @@ emitter voltage, which no block run sees, and model_ratio reads 4.85 to
 Temperature error over mismatch
 -------------------------------
 
-``make yield`` fits the model at slow at 1.62 and 1.98 V (model bench),
-draws 500 samples from the spreads of 30-sample block runs at slow
-(op-amp offsets from the ota bench, R2/R1 from the pg_res bench, VEB3 and
-delta VEB from the pg_pnp_array bench), and writes the yield record. With
-vos_p drawn at 0.568 mV sigma, the worst error of a sample has a median of
-1.22 C and a largest value of 1.92 C, and every sample lies within 2 C.
+The nominal die reads 1.15 to 1.23 C after the reciprocal fit, but the
+landed circuit spread 0.544 C sigma over the 30 samples of seeds 1 to 30
+at slow and 1.62 V, with one sample (8) at 2.56 C, and 0.705 C sigma with
+4 of 30 beyond 2 C on a second draw (``--seed 2``). The model's yield had
+drawn OTA-P's offset alone and reported every sample within 2 C.
 
-``make tempco-mismatch`` checks that spread against the transistors: the
-tempco bench on the 30 slow samples at 1.62 V reads a sigma of 0.544 C and
-a largest error of 2.56 C (sample 8), so one sample in 30 misses 2 C. The
-model, given each sample's own loop offset V(B) - V(A) (0.59 mV sigma),
-predicts a sigma of 0.350 C and follows the transistors with a correlation
-of only 0.67.
+Error budget
+~~~~~~~~~~~~
 
-Offset from the delta VEB branch.
-  The plan held that only OTA-P's offset survives the two-point fit. The
-  tempco bench also writes delta VEB (V(A) - V(EB)) for each sample. Its
-  change from the nominal run is a line in absolute temperature with an
-  intercept of 0.557 mV sigma, which acts on the fit exactly like an
-  offset. It comes from the Q1 and Q2 branch, the mirror devices Mp1 and Mp2
-  or the pnps. Mp1 and Mp2 run near 0.2 V of overdrive, where a current
-  mismatch falls with temperature, so VT times it is close to a constant
-  voltage; the runs here do not separate the two sources. With the intercept
-  added, the model follows the transistors with a correlation of 0.84 and
-  0.30 C of scatter. The yield record does not draw this term, because the
-  model has no mirror-pair factor and the project has no 30-sample block
-  run of pg_mirrors, so its yield is optimistic. A larger Mp1 and Mp2 or
-  more overdrive would shrink the term. Neither was tried here, and
-  temp_error itself is judged on the nominal circuit at each corner.
+The tempco bench writes, at each of its 14 temperatures, V(B) - V(A),
+delta VEB (V(A) - V(EB)), V(C), V(D) and the drain currents of Mp1, Mp2,
+Mp3, Mpo, Mpa, Mv and Mvo. ``model/error_budget.py`` (``make budget``)
+rebuilds each sample's ratio from them as
+
+::
+
+    rho = (IREF / (I_a + I_vo)) (I_2 / IPTAT) (a + m_v (R1/R2) (VEB3 + vos_v) / (dVEB_0 + VT ln(I_1/I_2) + vos_p))
+
+which reproduces the bench's own ratio to its printed digits. Each term is
+then put alone into the nominal run, and the change of the signed error at
+the bow's peak (50 C) after the two-point fit is its share. A least-squares
+fit of the whole change on the terms gives weights of 1.00 (largest terms)
+and leaves 0.002 C, so the terms add. They are correlated through Mp2,
+which appears in the pair, the weight and the IPTAT copy, so the whole
+spread is about 10 % above their root sum of squares.
+
+Sigma of each term in C, 30 samples at slow and 1.62 V, extracted core
+(``signoff sim signoff/polar_gauge.toml tempco --corner slow --samples 30
+--at vdd=1.62``, and ``--seed 2`` for the second draw):
+
+==========================================  ========  ========  ========  ========
+term                                        landed    landed    final     final
+                                            seed 1    seed 2    seed 1    tt
+==========================================  ========  ========  ========  ========
+OTA-P offset, V(B) - V(A)                   0.351     0.389     0.260     0.230
+IPTAT copy, IPTAT / I(Mp2)                  0.281     0.455     0.106     0.090
+VEB/R copy, I(Mvo) / I(Mv)                  0.151     0.170     0.053     0.042
+PTAT pair, VT ln(I(Mp1) / I(Mp2))           0.150     0.174     0.057     0.049
+Q1 and Q2 at equal currents                 0.112     0.081     0.112     0.112
+weight a, I(Mpa) / I(Mp2)                   0.040     0.055     0.015     0.011
+OTA-V offset, V(D) - V(C)                   0.010     0.008     0.007     0.007
+VEB of Q3, R1/R2, output path               0.004     0.005     0.003     0.003
+root sum of squares                         0.511     0.654     0.312     0.279
+all terms together, at the bow              0.562     0.754     0.340     0.306
+worst error after the fit, sigma            0.544     0.705     0.340     0.306
+worst error after the fit, largest          2.559     2.908     2.149     2.049
+samples beyond 2 C                          1         4         1         1
+==========================================  ========  ========  ========  ========
+
+The final tt column is the same bench at tt and 1.62 V. On the landed
+circuit, once OTA-P's offset and the delta VEB intercept (the pair and the
+pnps) are taken out, 0.32 C (seed 1) and 0.49 C (seed 2) remain, and almost
+all of it is the output copies, the IPTAT copy first. A constant copy
+ratio is a gain that the fit removes, but the copy's mismatch is
+(gm/I) dVth, and gm/I of a device near 0.2 V of overdrive changes by about
+a third from -40 to 125 C as its PTAT current and its mobility move, so the
+error follows the ratio and not the gain.
+
+Resizing
+~~~~~~~~
+
+For a mirror device at a fixed current in strong inversion, (gm/I) dVth
+goes as 1/L whatever W is, because the overdrive grows with sqrt(L/W)
+while dVth falls with sqrt(W L). The attempts, each run with the tempco
+bench at slow, 1.62 V and 30 samples (seeds 1 to 30), extracted core:
+
+1. Every device on GP and GV moved from 0.6/6 to 0.6/18 fingers (the same
+   20, 21 and 10 finger counts, so a stays 21/20), and the cascode bias
+   diode to 1.5/18 to keep its four times the mirrors' current density.
+   The copies' and the pair's terms fell 2.7 to 2.8 times. Sigma 0.420 C,
+   largest 2.271 C. The ptat loop's unity-gain frequency fell from 247 to
+   167 kHz at slow, because the mirror's gm fell with its gm/I.
+2. OTA-P's pair doubled (2 x 60/5 a side, redrawn) and the load moved
+   from 8/12 to 8/20. The offset's sigma fell from 0.568 to 0.361 mV (ota
+   bench at slow), but the load's larger gate lowered the mirror pole and
+   the phase margins fell to 48.8 deg (ptat, fast) and 43.5 deg (veb,
+   slow_rclow), below the locked 45 deg. Rejected before the tempco run.
+3. The doubled pair kept, the load back at 8/12, and OTA-P's tail doubled
+   (tail_w 16) with its Miller capacitor at 60 um a side. In weak inversion
+   the pair's gm follows its current and the load's its square root, so
+   the load's share falls by sqrt(2). The offset's sigma is 0.407 mV, the
+   ptat loop crosses at 246 to 349 kHz with 55 to 66 deg, and the veb loop,
+   which the larger pair slowed, takes 110 um a side and rz_l = 200 for
+   69 to 87 deg. Sigma 0.333 C, largest 2.154 C, but the systematic offset
+   rose to 0.11 to 0.12 mV.
+4. The tail doubled again (tail_w 32, capacitor 100 um a side) and the pair
+   at 2 x 120/5. Phase margins held (62 to 75 deg where the loop bench
+   found its point), but the systematic offset rose to 0.32 to 0.41 mV
+   against the row vos_p's 0.3 mV, power reached 106 uW at tt, and the loop
+   bench found no operating point at slow_rclow. Rejected on the function
+   bench.
+5. Attempt 3 with OTA-P's second stage widened from 18/6 to 20/6
+   (stage_w, a parameter of pg_ota_core for the ptat loop alone), which
+   takes the systematic offset to 0.0004 to 0.027 mV at the five corners.
+   This is the final circuit: sigma 0.340 C, largest 2.149 C at slow;
+   0.306 C and 2.049 C at tt (same bench at tt).
+
+The sigma rows are met, and the row on every sample stays open. Sample 8
+reads 2.149 C at slow: its OTA-P offset gives -0.39 C and its pnps -0.28 C
+at the bow, a 2.5 sigma draw of the Q1 and Q2 term, which comes from the
+single Q1 and cannot shrink without a larger array. The pnp term acts
+through the pnps' beta and high-injection terms, which are not PTAT, and is
+0.112 C sigma in every column. Chopping removes OTA-P's offset and the
+pair, which together are three quarters of the final budget.
+
+Failures behind this section:
+
+Yield drawn from one term.
+  ``make yield`` drew OTA-P's offset as a constant and every other spread
+  as a constant gain or shift, which the two-point fit removes, so it gave
+  every sample within 2 C while the transistors did not. The tempco bench
+  then showed an intercept of delta VEB of 0.557 mV sigma that the model
+  did not carry, and the budget above splits it into the pair (0.150 C)
+  and the pnps (0.112 C), with the copies as a third term of the same
+  size. Fix: the mirrors were resized as above, and the model now draws
+  each term as a function of temperature (see the yield record).
+
+The resize costs power (65.0 to 78.1 uW at tt, function bench) and area:
+the GP and GV devices triple their gate area (about 2,100 um^2 in all) and
+the veb loop's capacitor grows from 90 to 110 um a side.
 
 Readout curvature term
 ----------------------

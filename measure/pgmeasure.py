@@ -28,7 +28,7 @@ MIN_TEMPERATURES = 14
 # from the tempco bench at tt, 1.8 V, no mismatch, extracted core:
 # signoff sim signoff/polar_gauge.toml tempco --corner tt --samples 0 --at vdd=1.8 (make curvature prints these again)
 CURVATURE_MID_C = 42.5
-CURVATURE_PER_C = (1.715650e-04,)
+CURVATURE_PER_C = (1.786650e-04,)
 
 
 class MeasureError(Exception):

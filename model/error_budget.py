@@ -102,9 +102,13 @@ def budget(nominal, samples):
 
 
 def sample_folders(run, corner, vdd, count):
+    # another draw (signoff sim --seed) numbers its samples from another base, so they are found by name
     base = Path(run) / "spec" / "tempco"
     nominal = base / f"{corner}_vdd_{vdd}"
-    samples = [base / f"{corner}_vdd_{vdd}_sample_{index}" for index in range(1, count + 1)]
+    prefix = f"{corner}_vdd_{vdd}_sample_"
+    samples = sorted(base.glob(prefix + "*"), key=lambda folder: int(folder.name[len(prefix):]))
+    if len(samples) != count:
+        raise BudgetError(f"{base}: {len(samples)} samples, expected {count}")
     missing = [str(folder) for folder in [nominal, *samples] if not (folder / "tempco.dat").is_file()]
     if missing:
         raise BudgetError(f"no tempco.dat in {', '.join(missing[:3])}")

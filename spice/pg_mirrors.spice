@@ -2,8 +2,9 @@
 
 .subckt pg_mirrors GP GV A B C D IPO IREFO BIAS VDD VSS
 * ptat mirror, gate line gp
-* l = 6 and 72 um^2 for about 1.3 % current match a device at vov near 0.2 v; 20 fingers of 0.6 um,
-* the unit that the ptat weight is counted in
+* at a fixed current the copy error (gm/I) dvth falls as 1/l, so l = 18 (vov near 0.35 v) cuts the
+* copies' and the pair's share of the temperature error about three times against l = 6;
+* 20 fingers of 0.6 um, the unit that the ptat weight is counted in
 xm1 n1 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=18 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm2 n2 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=18 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm3 n3 GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=18 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -31,7 +32,8 @@ xmb nb GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=18 nf=10 ad=1.74 as=1.74 pd=
 xrb nb BIAS VSS sky130_fd_pr__res_high_po w=0.5 l=460
 xnb BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* wide-swing cascode bias: the diode runs at four times the mirrors' current density, for about twice their overdrive
+* wide-swing cascode bias: the diode runs at four times the mirrors' current density, for about twice their overdrive,
+* so its l follows theirs
 xpcb VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xncb VCP BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

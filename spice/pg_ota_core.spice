@@ -20,7 +20,8 @@ xm6a OUT n7 VSS VSS sky130_fd_pr__nfet_01v8 w={ab_w} l=4 ad={0.29*ab_w} as={0.29
 xm6b OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w} l=2 ad={0.29*bias_w} as={0.29*bias_w} pd={2*(bias_w+0.29)} ps={2*(bias_w+0.29)}
 
 * second stage at four times the load's current; l = 6 rather than the load's 12 keeps its gate small for the
-* second pole, and w/l = 3 rather than 4 x 2/3 makes up for the shorter l, so d2 sits at d1 within 0.1 mV of input offset
+* second pole, and w/l near 3 rather than 4 x 2/3 makes up for the shorter l; stage_w trims the systematic offset
+* of each loop's op-amp (18 leaves about 0.1 mV at the ptat loop's doubled tail, 20 about 0.02 mV)
 xm5 OUT D2 n5 VDD sky130_fd_pr__pfet_01v8_lvt w={stage_w} l=6 ad={0.29*stage_w} as={0.29*stage_w} pd={2*(stage_w+0.29)} ps={2*(stage_w+0.29)}
 
 * pull-up limit, ten times the live second-stage current, taken from the bias line
