@@ -27,6 +27,8 @@ ELECTRICAL = [
     ("power", "supply power", "tt, 1.8 V, 27 C", EXTRACTED),
     ("iref_drift", "reference drift, box method, -40 to 125 C", "every corner", EXTRACTED),
     ("temp_error", "temperature error, reciprocal two-point fit", "every corner, 1.62 and 1.98 V", EXTRACTED),
+    ("temp_error_fixed", "temperature error, with the fixed curvature term", "every corner, 1.62 and 1.98 V",
+     EXTRACTED),
     ("iref_sigma", "reference mismatch, sigma over mean", "slow, 30 samples", EXTRACTED),
     ("iref_line", "reference change from 1.62 to 1.98 V", "every corner's process and temperature", EXTRACTED),
     ("testpin_match", "test-pin current against its own output", "TEST at 0.3 to 1.0 V, every corner", EXTRACTED),
@@ -64,8 +66,16 @@ TEST_MODE = [
     ("release_tm_ref", "lowest TM_REF through the release", "slow, -40 and 125 C", COSIM),
 ]
 
+MISMATCH = [
+    ("temp_error_samples", "temperature error, reciprocal two-point fit", "tt and slow, 1.62 V, 30 samples", EXTRACTED),
+    ("temp_error_sigma", "temperature error, sigma over the samples", "tt and slow, 1.62 V, 30 samples", EXTRACTED),
+    ("temp_error_fixed_samples", "temperature error, with the fixed curvature term", "slow, 1.62 V, 30 samples",
+     EXTRACTED),
+]
+
 TABLES = [
     ("Electrical characteristics", ELECTRICAL),
+    ("Temperature error over mismatch", MISMATCH),
     ("Start-up", STARTUP),
     ("Test mode", TEST_MODE),
 ]

@@ -207,7 +207,7 @@ die, corner, supply and test mode. One coefficient is enough at present:
    * - coefficient
      - value
    * - c0
-     - 1.715650e-4 /C
+     - 1.786650e-4 /C
    * - c1 and higher
      - 0
 
@@ -216,51 +216,21 @@ extracted. ``make curvature`` runs that bench (``signoff sim
 signoff/polar_gauge.toml tempco --corner tt --samples 0 --at vdd=1.8``),
 fits the fewest coefficients that leave at most 0.1 C on it, and prints
 them as ``measure/pgmeasure.py`` holds them. On that run the term takes the
-error from 1.191 C to 0.072 C.
+error from 1.233 C to 0.061 C.
 
 The tempco bench prints the error after the term as temp_err_fixed_c,
-beside the plain temp_err_c that the locked rows judge. Each figure below
-is one run of ``signoff sim signoff/polar_gauge.toml tempco --corner CORNER
---samples 0 --at vdd=1.62,1.98`` (extracted core, no mismatch); the project
-row temp_error_fixed holds it to 0.3 C.
+beside the plain temp_err_c that the locked rows judge. Both are in the
+tables of characteristics at every corner and both supplies, and the
+project row temp_error_fixed holds the corrected error to 0.3 C.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - temp_err_c, 1.62 V
-     - temp_err_fixed_c, 1.62 V
-     - temp_err_c, 1.98 V
-     - temp_err_fixed_c, 1.98 V
-   * - tt
-     - 1.174 C
-     - 0.081 C
-     - 1.205 C
-     - 0.083 C
-   * - slow
-     - 1.185 C
-     - 0.078 C
-     - 1.218 C
-     - 0.094 C
-   * - fast
-     - 1.159 C
-     - 0.086 C
-     - 1.190 C
-     - 0.067 C
-   * - slow_rclow
-     - 1.149 C
-     - 0.099 C
-     - 1.179 C
-     - 0.072 C
-   * - fast_rchigh
-     - 1.196 C
-     - 0.075 C
-     - 1.228 C
-     - 0.098 C
-
-The term removes the bow of the nominal die only. The spread over mismatch,
-mostly the offset of the PTAT loop, passes through it unchanged, and the
-corrected error over mismatch has not been run.
+Over mismatch the term leaves the spread as it is and removes the bow
+under it. On the 30 samples of the sign-off run at slow and 1.62 V the
+corrected error stays within 1 C on every sample (row
+temp_error_fixed_samples). A second draw of 30 samples (``signoff sim
+signoff/polar_gauge.toml tempco --corner slow --samples 30 --seed 2 --at
+vdd=1.62``, extracted core) reads up to 1.14 C at slow and 1.02 C at tt,
+so 1 C is not reached on every die. The spread and its terms are in the
+section on mismatch below.
 
 Start-up
 --------
@@ -307,42 +277,39 @@ the same command with ``--samples 30`` (fixed seeds 1 to 30).
      - 30 samples, largest
    * - IPTAT peak
      - 10 us
-     - 3.40 uA
-     - 3.31 uA
-     - 3.59 uA
+     - 2.73 uA
+     - 2.54 uA
+     - 2.89 uA
    * - IPTAT peak
      - 1 ms
-     - 8.79 uA
-     - 7.57 uA
-     - 9.54 uA
+     - 4.32 uA
+     - 3.37 uA
+     - 5.36 uA
    * - IREF peak
      - 10 us
-     - 13.27 uA
-     - 12.19 uA
-     - 14.08 uA
+     - 5.90 uA
+     - 5.36 uA
+     - 6.34 uA
    * - IREF peak
      - 1 ms
-     - 21.43 uA
-     - 19.42 uA
-     - 22.68 uA
+     - 11.29 uA
+     - 10.12 uA
+     - 12.59 uA
    * - supply peak
      - 10 us
-     - 157.5 uA
-     - 94.7 uA
-     - 163.7 uA
+     - 162.1 uA
+     - 100.3 uA
+     - 167.0 uA
    * - supply peak
      - 1 ms
-     - 86.4 uA
-     - 82.5 uA
-     - 94.7 uA
+     - 91.3 uA
+     - 83.3 uA
+     - 103.7 uA
 
-The final values are 1.78 uA (IPTAT) and 4.43 uA (IREF) at this corner
-without mismatch, and 1.69 to 1.87 uA and 4.30 to 4.52 uA over the samples.
-The output peaks last about 150 us on the 1 ms ramp and about 1.3 us on the
-10 us ramp. The largest supply peaks are spikes of a few nanoseconds in
-pg_por as its pulse ends. Away from them the nominal supply current peaks
-at 84 uA during the output peak of the 1 ms ramp. The design notes give the
-cause.
+The final values are 1.78 uA (IPTAT) and 4.42 uA (IREF) at this corner
+without mismatch, and 1.73 to 1.83 uA and 4.36 to 4.47 uA over the samples.
+The largest supply peaks are spikes of a few nanoseconds in pg_por as its
+pulse ends. The design notes give the cause of the output peaks.
 
 Test mode
 ---------
