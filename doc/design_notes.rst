@@ -254,6 +254,15 @@ Outputs above their final value during the ramp.
   ``--samples 30``), and the circuit was not changed. A kick that waits for the trip might avoid the
   peak on slow ramps, but it was not tried.
 
+  The figures above are from the circuit before the mirror resize under
+  Temperature error over mismatch. With every GP and GV device on 0.6/18
+  fingers, a mirror device with its gate near VSS carries about half as
+  much, and the 1 ms ramp's peaks fall to 3.4 to 5.4 uA (IPTAT) and 10.1 to
+  12.6 uA (IREF) over the same 30 samples; on the 10 us ramp IREF peaks at
+  5.4 to 6.3 uA (``signoff sim signoff/polar_gauge.toml startup --corner
+  slow --samples 30``, extracted core). The datasheet gives the final
+  figures.
+
 Power-on reset timers
 ---------------------
 
@@ -870,7 +879,14 @@ worst error after the fit, largest          2.559     2.908     2.149     2.049
 samples beyond 2 C                          1         4         1         1
 ==========================================  ========  ========  ========  ========
 
-The final tt column is the same bench at tt and 1.62 V. On the landed
+The final tt column is the same bench at tt and 1.62 V. The final circuit
+on the second draw (``--seed 2``) reads, at slow and at tt: OTA-P 0.278
+and 0.252 C, IPTAT copy 0.174 and 0.147 C, pnps 0.081 and 0.084 C, pair
+0.066 and 0.057 C, VEB/R copy 0.063 and 0.050 C; worst error 0.392 and
+0.349 C sigma, largest 2.351 and 2.232 C, one sample of 30 beyond 2 C at
+each; with the fixed curvature term, largest 1.140 and 1.021 C. So the
+sigma row (0.35 C), met on seeds 1 to 30, is not met at slow on the second
+draw, and 1 C with the fixed term is not reached on every die. On the landed
 circuit, once OTA-P's offset and the delta VEB intercept (the pair and the
 pnps) are taken out, 0.32 C (seed 1) and 0.49 C (seed 2) remain, and almost
 all of it is the output copies, the IPTAT copy first. A constant copy
