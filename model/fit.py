@@ -27,12 +27,21 @@ BLOCK_TABLES = {
 }
 
 # quadratics in dT = T - tnom
-POLYNOMIALS = ("n_f", "vos_p", "vos_v", "a", "m_p", "m_v")
+POLYNOMIALS = ("n_f", "v_12", "vos_p", "vos_v", "a", "m_p", "m_v")
+
+# zero in the fitted model; only a mismatch draw gives them a value
+DRAWN_ONLY = ("v_12",)
+
+
+def coefficient_name(name, power):
+    # v_12 takes a separator, so its coefficients read v_12_0, not v_120
+    return f"{name}_{power}" if name[-1].isdigit() else f"{name}{power}"
+
 
 PARAMETERS = (
     "tnom", "n_emitter", "vg0", "veb0", "eta",
     "r1_0", "r1_tc1", "r1_tc2", "r2_0", "r2_tc1", "r2_tc2",
-    *(f"{name}{power}" for name in POLYNOMIALS for power in range(POLYNOMIAL_ORDER + 1)),
+    *(coefficient_name(name, power) for name in POLYNOMIALS for power in range(POLYNOMIAL_ORDER + 1)),
 )
 
 
@@ -90,7 +99,7 @@ def polynomial(temp_c, coefficients, tnom=T0_KELVIN):
 
 
 def coefficients(params, name):
-    return [params[f"{name}{power}"] for power in range(POLYNOMIAL_ORDER + 1)]
+    return [params[coefficient_name(name, power)] for power in range(POLYNOMIAL_ORDER + 1)]
 
 
 def model_terms(params, temp_c):
@@ -108,7 +117,7 @@ def model_terms(params, temp_c):
 
 def currents(terms):
     # same equations as model/polar_gauge.va
-    i_p = (terms["dveb"] + terms["vos_p"]) / terms["r1"]
+    i_p = (terms["dveb"] + terms["v_12"] + terms["vos_p"]) / terms["r1"]
     i_v = (terms["veb3"] + terms["vos_v"]) / terms["r2"]
     iptat = terms["m_p"] * i_p
     iref = terms["a"] * i_p + terms["m_v"] * i_v
@@ -181,6 +190,9 @@ def fit_model(blocks, tnom=T0_KELVIN, n_emitter=EMITTER_RATIO):
     for name, table in (("vos_p", ota), ("vos_v", ota), ("a", mirrors), ("m_p", mirrors), ("m_v", mirrors)):
         for power, value in enumerate(fit_polynomial(table["temp"], table[name], POLYNOMIAL_ORDER, tnom)):
             params[f"{name}{power}"] = value
+    for name in DRAWN_ONLY:
+        for power in range(POLYNOMIAL_ORDER + 1):
+            params[coefficient_name(name, power)] = 0.0
 
     check_params(params)
     return params
@@ -195,6 +207,7 @@ def measured_terms(blocks, temp_c):
         "veb3": pick(pnp, "veb_q3"),
         "r1": pick(res, "r1"),
         "r2": pick(res, "r2"),
+        "v_12": np.zeros_like(pick(ota, "vos_p")),
         "vos_p": pick(ota, "vos_p"),
         "vos_v": pick(ota, "vos_v"),
         "a": pick(mirrors, "a"),
@@ -209,7 +222,7 @@ def term_residuals_pct(params, blocks, temp_c):
     measured = measured_terms(blocks, temp_c)
     base = currents(fitted)[2]
     result = {}
-    for name in fitted:
+    for name in measured:
         swapped = dict(fitted, **{name: measured[name]})
         result[name] = float(np.max(np.abs(currents(swapped)[2] / base - 1.0)) * 100.0)
     result["all"] = float(np.max(np.abs(currents(measured)[2] / base - 1.0)) * 100.0)

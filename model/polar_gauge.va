@@ -32,6 +32,11 @@ module polar_gauge(iptat, iref, vss);
     parameter real n_f1 = 0;
     parameter real n_f2 = 0;
 
+    // delta veb added by a mismatch of the ptat pair mp1, mp2, V
+    parameter real v_12_0 = 0;
+    parameter real v_12_1 = 0;
+    parameter real v_12_2 = 0;
+
     // op-amp input offsets, V
     parameter real vos_p0 = 0;
     parameter real vos_p1 = 0;
@@ -54,7 +59,7 @@ module polar_gauge(iptat, iref, vss);
     parameter real m_v2 = 0;
 
     real t, dt, vt;
-    real r1, r2, n_f, vos_p, vos_v, a, m_p, m_v;
+    real r1, r2, n_f, v_12, vos_p, vos_v, a, m_p, m_v;
     real veb3, i_p, i_v;
 
     analog begin
@@ -65,6 +70,7 @@ module polar_gauge(iptat, iref, vss);
         r1 = r1_0 * (1 + r1_tc1 * dt + r1_tc2 * dt * dt);
         r2 = r2_0 * (1 + r2_tc1 * dt + r2_tc2 * dt * dt);
         n_f = n_f0 + n_f1 * dt + n_f2 * dt * dt;
+        v_12 = v_12_0 + v_12_1 * dt + v_12_2 * dt * dt;
         vos_p = vos_p0 + vos_p1 * dt + vos_p2 * dt * dt;
         vos_v = vos_v0 + vos_v1 * dt + vos_v2 * dt * dt;
         a = a0 + a1 * dt + a2 * dt * dt;
@@ -72,7 +78,7 @@ module polar_gauge(iptat, iref, vss);
         m_v = m_v0 + m_v1 * dt + m_v2 * dt * dt;
 
         // loop currents
-        i_p = (n_f * vt * ln(n_emitter) + vos_p) / r1;
+        i_p = (n_f * vt * ln(n_emitter) + v_12 + vos_p) / r1;
         veb3 = vg0 - (vg0 - veb0) * t / tnom - (eta - 1) * vt * ln(t / tnom);
         i_v = (veb3 + vos_v) / r2;
 

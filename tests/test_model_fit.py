@@ -35,7 +35,7 @@ def run(*args):
 
 
 def known_params():
-    return dict(KNOWN, tnom=fit.T0_KELVIN, n_emitter=fit.EMITTER_RATIO)
+    return dict(KNOWN, tnom=fit.T0_KELVIN, n_emitter=fit.EMITTER_RATIO, v_12_0=0.0, v_12_1=0.0, v_12_2=0.0)
 
 
 # emitter voltage
