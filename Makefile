@@ -96,6 +96,11 @@ yield: $(PY) layout model
 tempco-mismatch: $(PY) layout model
 	$(PY) model/tempco_mismatch.py --cores 2
 
+# the readout's fixed curvature term from the tempco bench at tt, 1.8 V, in the form measure/pgmeasure.py holds it
+.PHONY: curvature
+curvature: $(PY) layout
+	$(PY) measure/curvature.py
+
 # the verilog-a model, compiled for the model bench
 .PHONY: model
 model:

@@ -23,6 +23,13 @@ TEMP_MID_C = 27.0
 TEMP_MATCH_C = 1e-3
 MIN_TEMPERATURES = 14
 
+# readout's fixed curvature term, subtracted from the fitted temperature t in C:
+# (t - TEMP_LOW_C) (t - TEMP_HIGH_C) (c0 + c1 (t - CURVATURE_MID_C) + ...), with CURVATURE_PER_C = (c0, c1, ...)
+# from the tempco bench at tt, 1.8 V, no mismatch, extracted core:
+# signoff sim signoff/polar_gauge.toml tempco --corner tt --samples 0 (make curvature prints these again)
+CURVATURE_MID_C = 42.5
+CURVATURE_PER_C = (1.715650e-04,)
+
 
 class MeasureError(Exception):
     pass
@@ -194,12 +201,29 @@ def two_point_line(x, y):
     return slope, y[0] - slope * x[0]
 
 
-def reciprocal_fit_error(temp, iptat, iref):
+def reciprocal_fit(temp, iptat, iref):
     kelvin = temp + KELVIN_OFFSET
     rho = iref / iptat
     slope, offset = two_point_line(rho, 1.0 / kelvin)
-    fitted = 1.0 / (slope * rho + offset)
-    return np.max(np.abs(fitted - kelvin))
+    return 1.0 / (slope * rho + offset)
+
+
+def reciprocal_fit_error(temp, iptat, iref):
+    fitted = reciprocal_fit(temp, iptat, iref)
+    return np.max(np.abs(fitted - (temp + KELVIN_OFFSET)))
+
+
+def curvature(fitted_c, terms=CURVATURE_PER_C):
+    if len(terms) == 0:
+        raise MeasureError("no curvature coefficients")
+    ends = (fitted_c - TEMP_LOW_C) * (fitted_c - TEMP_HIGH_C)
+    return ends * np.polyval(np.asarray(terms, float)[::-1], fitted_c - CURVATURE_MID_C)
+
+
+def fixed_fit_error(temp, iptat, iref, terms=CURVATURE_PER_C):
+    fitted_c = reciprocal_fit(temp, iptat, iref) - KELVIN_OFFSET
+    corrected = fitted_c - curvature(fitted_c, terms)
+    return np.max(np.abs(corrected - temp))
 
 
 def linear_fit_error(temp, iptat, iref):
@@ -216,6 +240,7 @@ def tempco_figures(table):
     return {
         "iref_box_ppm": box_drift_ppm(temp, iref),
         "temp_err_c": reciprocal_fit_error(temp, iptat, iref),
+        "temp_err_fixed_c": fixed_fit_error(temp, iptat, iref),
         "temp_err_lin_c": linear_fit_error(temp, iptat, iref),
     }
 

@@ -303,6 +303,86 @@ def test_fits_use_the_two_ends():
     assert result["temp_err_c"] == pytest.approx(abs(fitted_27 - 300.15), rel=1e-9)
 
 
+# fixed curvature term
+
+def term_c(fitted_c, terms):
+    # written out apart from the module, so a slip in either shows
+    ends = (fitted_c + 40.0) * (fitted_c - 125.0)
+    return ends * sum(coefficient * (fitted_c - 42.5) ** power for power, coefficient in enumerate(terms))
+
+
+def reading_rho(readout_c):
+    # ratio whose reciprocal fit at -40 and 125 C reads readout_c exactly
+    return 1.05 + 285.0 / (readout_c + 273.15)
+
+
+def fitted_for(target_c, terms):
+    # solves fitted - term(fitted) = target, a contraction since the term's slope stays below 0.1
+    fitted = np.array(target_c, dtype=float)
+    for _ in range(200):
+        fitted = target_c + term_c(fitted, terms)
+    return fitted
+
+
+def bowed_table(terms, error_c=0.0, order="ascending"):
+    iptat = 2.5e-6 * KELVIN / 300.15
+    return tempco_table(iptat, iptat * reading_rho(fitted_for(TEMPS + error_c, terms)), order)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("terms, expected", [
+    ((1e-4,), 0.680625),
+    ((0.0, 1e-6), 0.212625),
+    ((-1e-4,), 0.680625),
+])
+def test_fixed_term_known_value(order, terms, expected):
+    # a straight reading gets the term's own bow, largest at 42.5 C, or at -10 and 95 C for the odd part
+    iptat = 2.5e-6 * KELVIN / 300.15
+    table = tempco_table(iptat, iptat * reading_rho(TEMPS), order)
+    table = pgmeasure.sorted_by_temperature(table)
+    error = pgmeasure.fixed_fit_error(table["temp"], table["iptat"], table["iref"], terms)
+    assert error == pytest.approx(expected, rel=1e-9)
+
+
+def test_fixed_term_is_zero_at_fit_points():
+    for terms in [(1e-4,), (1.7e-4, 3e-7, -8e-10)]:
+        assert pgmeasure.curvature(np.array([-40.0, 125.0]), terms) == pytest.approx([0.0, 0.0], abs=1e-12)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_fixed_term_removes_its_bow(order):
+    table = bowed_table(pgmeasure.CURVATURE_PER_C, order=order)
+    result = pgmeasure.tempco_figures(table)
+
+    fitted = fitted_for(TEMPS, pgmeasure.CURVATURE_PER_C)
+    assert result["temp_err_c"] == pytest.approx(np.max(np.abs(fitted - TEMPS)), rel=1e-6)
+    assert result["temp_err_c"] > 1.0
+    assert result["temp_err_fixed_c"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_fixed_term_wrong_scale_leaves_bow(scale):
+    # a term off by a factor of 2 or of the wrong sign leaves most of the bow
+    table = pgmeasure.sorted_by_temperature(bowed_table(pgmeasure.CURVATURE_PER_C))
+    wrong = tuple(scale * term for term in pgmeasure.CURVATURE_PER_C)
+    error = pgmeasure.fixed_fit_error(table["temp"], table["iptat"], table["iref"], wrong)
+    assert error > 0.5
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("cold, hot", [(0.2, -0.35), (-0.35, 0.2), (0.35, -0.2), (-0.2, 0.35)])
+def test_fixed_error_picks_larger_of_two(order, cold, hot):
+    error_c = np.where(TEMPS == 10.0, cold, np.where(TEMPS == 80.0, hot, 0.0))
+    table = bowed_table(pgmeasure.CURVATURE_PER_C, error_c, order)
+    assert pgmeasure.tempco_figures(table)["temp_err_fixed_c"] == pytest.approx(0.35, rel=1e-6)
+
+
+def test_fixed_term_without_coefficients_fails():
+    table = pgmeasure.sorted_by_temperature(live_tempco())
+    with pytest.raises(MeasureError, match="no curvature coefficients"):
+        pgmeasure.fixed_fit_error(table["temp"], table["iptat"], table["iref"], ())
+
+
 def drop(table, temp):
     keep = table["temp"] != temp
     return {name: column[keep] for name, column in table.items()}
@@ -361,6 +441,19 @@ def test_tempco_entry_point_live():
     assert printed["temp_err_c"] == pytest.approx(0.75, abs=1e-5)
     assert printed["temp_err_lin_c"] == pytest.approx(
         pgmeasure.linear_fit_error(table["temp"], table["iptat"], table["iref"]), rel=1e-8)
+    assert printed["temp_err_fixed_c"] == pytest.approx(
+        pgmeasure.fixed_fit_error(table["temp"], table["iptat"], table["iref"]), rel=1e-8)
+
+
+def test_tempco_entry_point_removes_bow(tmp_path):
+    table = bowed_table(pgmeasure.CURVATURE_PER_C)
+    rows = ["temp iptat iref"] + [f"{t:.9e} {p:.9e} {r:.9e}" for t, p, r in zip(table["temp"], table["iptat"], table["iref"])]
+    (tmp_path / "tempco.dat").write_text("\n".join(rows) + "\n")
+    result = run("tempco", env={"SIGNOFF_DIR": str(tmp_path)}, temp=None)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["temp_err_c"] > 1.0
+    assert printed["temp_err_fixed_c"] == pytest.approx(0.0, abs=1e-5)
 
 
 def assert_fails(result):
@@ -429,8 +522,16 @@ def test_non_finite_before_windows_fails(tmp_path, token):
 @pytest.mark.parametrize("case, message", [
     ("tempco_duplicate", "repeated temperature"),
     ("tempco_no_27", "no row at 27"),
+    ("tempco_garbled", "cannot parse"),
+    ("tempco_no_column", "missing column iref"),
 ])
 def test_tempco_bad_input_fails(case, message):
     result = run("tempco", env={"SIGNOFF_DIR": str(CASES / case)}, temp=None)
     assert_fails(result)
     assert message in result.stderr
+
+
+def test_tempco_missing_file_fails(tmp_path):
+    result = run("tempco", env={"SIGNOFF_DIR": str(tmp_path)}, temp=None)
+    assert_fails(result)
+    assert "no such file" in result.stderr
