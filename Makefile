@@ -87,14 +87,15 @@ cosim:
 	mkdir -p build
 	iverilog -g2012 -o build/pg_test_ctrl.vvp -s pg_test_ctrl_cosim benches/pg_test_ctrl_cosim.sv rtl/pg_test_ctrl.sv
 
-# the 500-sample temperature-error yield of the model at slow, outside CI
+# the 500-sample temperature-error yield of the model at slow, outside CI;
+# it is judged against the transistor runs that make tempco-mismatch leaves in build/tempco_mismatch
 .PHONY: yield tempco-mismatch
 yield: $(PY) layout model
 	$(PY) model/yield_record.py --samples 500 --seed 1 --cores 2
 
-# the tempco bench on the 30 slow samples at 1.62 V beside the model, outside CI
+# the tempco bench on the 30 slow samples at 1.62 V, and on a second draw, beside the model, outside CI
 tempco-mismatch: $(PY) layout model
-	$(PY) model/tempco_mismatch.py --cores 2
+	$(PY) model/tempco_mismatch.py --cores 2 --seed 2
 
 # the readout's fixed curvature term from the tempco bench at tt, 1.8 V, in the form measure/pgmeasure.py holds it
 .PHONY: curvature

@@ -20,11 +20,35 @@ xotav inp_v out_v out_v bias vdd 0 pg_ota_veb
 cload_v out_v vdd 2p
 
 .control
+set num_threads=1
 op
 let vos_p_mv = 1e3*(v(inp_p)-v(out_p))
 let vos_v_mv = 1e3*(v(inp_v)-v(out_v))
 let vcm_v = v(cm)
 set numdgt=8
 print vos_p_mv vos_v_mv vcm_v
+
+* the same offsets over temperature into ota_temp.dat, for the yield record; this comes after the
+* figures above because option temp overrides the corner's temperature for the rest of the run
+set wr_singlescale
+set wr_vecnames
+setplot new
+set table = $curplot
+let temp = vector(14)
+let vos_p = vector(14)
+let vos_v = vector(14)
+let row = 0
+foreach t -40 -25 -10 0 10 20 27 35 50 65 80 95 110 125
+  option temp=$t
+  op
+  let {$table}.temp[{$table}.row] = $t
+  let {$table}.vos_p[{$table}.row] = v(inp_p) - v(out_p)
+  let {$table}.vos_v[{$table}.row] = v(inp_v) - v(out_v)
+  let {$table}.row = {$table}.row + 1
+  destroy $curplot
+end
+setplot $table
+setscale temp
+wrdata ota_temp.dat vos_p vos_v
 .endc
 .end

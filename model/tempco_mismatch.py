@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The tempco bench over 30 mismatch samples at slow and 1.62 V, beside the model's error for the same offsets.
+"""The tempco bench over 30 mismatch samples at slow and 1.62 V, beside the model with each sample's own terms.
 
 Writes doc/tempco_mismatch.rst. Run by make tempco-mismatch, outside CI.
 """
@@ -17,20 +17,25 @@ from yield_record import RecordError, fit, pgmeasure  # noqa: E402
 ROOT = record.ROOT
 SAMPLES = 30
 VDD = "1.62"
-COLUMNS = ("temp", "iptat", "iref", "vos_p", "dveb")
+COLUMNS = ("temp", "iptat", "iref", "vos_p", "vos_v", "dveb", "i1", "i2", "io", "ia", "iv", "ivo")
+LOOP_TERMS = ("vos_p", "vos_v")
+MIRROR_TERMS = ("v_12", "a", "m_p", "m_v")
 
 
-def transistor_runs(work, cores, again):
-    out = work / "tempco"
+def transistor_runs(out, log, cores, seed, again):
     if again:
-        record.run(["signoff", "sim", record.CONFIG, "tempco", "--corner", "slow", "--samples", str(SAMPLES),
-                    "--at", f"vdd={VDD}", "-j", str(cores), "--out", str(out)], work / "tempco.log")
-    runs = []
-    for index in range(1, SAMPLES + 1):
-        path = out / "spec" / "tempco" / f"slow_vdd_{VDD}_sample_{index}" / "tempco.dat"
-        runs.append(pgmeasure.sorted_by_temperature(pgmeasure.read_table(path, COLUMNS)))
-    nominal = out / "spec" / "tempco" / f"slow_vdd_{VDD}" / "tempco.dat"
-    return runs, pgmeasure.sorted_by_temperature(pgmeasure.read_table(nominal, COLUMNS))
+        command = ["signoff", "sim", record.CONFIG, "tempco", "--corner", "slow", "--samples", str(SAMPLES),
+                   "--at", f"vdd={VDD}", "-j", str(cores), "--out", str(out)]
+        if seed is not None:
+            command += ["--seed", str(seed)]
+        record.run(command, log)
+    bench = out / "spec" / "tempco"
+    runs = [pgmeasure.sorted_by_temperature(pgmeasure.read_table(
+        bench / f"slow_vdd_{VDD}_sample_{index}" / "tempco.dat", COLUMNS)) for index in range(1, SAMPLES + 1)]
+    nominal = pgmeasure.sorted_by_temperature(pgmeasure.read_table(bench / f"slow_vdd_{VDD}" / "tempco.dat", COLUMNS))
+    if any(not np.allclose(table["temp"], record.TEMPS_C) for table in [nominal, *runs]):
+        raise RecordError(f"{bench}: the tempco bench ran at other temperatures than the model")
+    return runs, nominal
 
 
 def model_parameters(work, cores, again):
@@ -44,80 +49,128 @@ def model_parameters(work, cores, again):
     return fit.load_params(found[0])
 
 
-def dveb_intercept(table, nominal):
-    # the part of the sample's delta VEB change that is not proportional to T acts as an offset
-    kelvin = table["temp"] + pgmeasure.KELVIN_OFFSET
-    change = table["dveb"] - nominal["dveb"]
-    slope, _ = np.polyfit(kelvin, change, 1)
-    return change - slope * kelvin
+def mirror_terms(table):
+    vt = fit.thermal_voltage(table["temp"])
+    return {
+        "v_12": vt * np.log(table["i1"] / table["i2"]),
+        "a": table["ia"] / table["i2"],
+        "m_p": table["io"] / table["i2"],
+        "m_v": table["ivo"] / table["iv"],
+    }
 
 
-def with_offset(params, table, extra=0.0):
-    # the loop's own V(B) - V(A) stands in for the op-amp's fitted offset
+def intercept_mv(temp_c, values):
+    # value at 0 K of the least-squares line against absolute temperature, as the mirrors bench prints it
+    slope, offset = np.polyfit(fit.kelvin(temp_c), values, 1)
+    return offset * 1e3
+
+
+def own_terms(params, table, nominal):
+    # the loop's own offsets replace the fitted ones; the mirror terms add their change from the nominal run
     sample = dict(params)
-    delta = table["temp"] + pgmeasure.KELVIN_OFFSET - params["tnom"]
-    coefficients = np.polyfit(delta, table["vos_p"] + extra, fit.POLYNOMIAL_ORDER)[::-1]
-    for power, value in enumerate(coefficients):
-        sample[f"vos_p{power}"] = float(value)
+    fitted = {name: table[name] for name in LOOP_TERMS}
+    own, reference = mirror_terms(table), mirror_terms(nominal)
+    temp = table["temp"]
+    for name in MIRROR_TERMS:
+        change = fit.fit_polynomial(temp, own[name] - reference[name], fit.POLYNOMIAL_ORDER, params["tnom"])
+        for power, value in enumerate(change):
+            sample[fit.coefficient_name(name, power)] += value
+    for name, values in fitted.items():
+        for power, value in enumerate(fit.fit_polynomial(temp, values, fit.POLYNOMIAL_ORDER, params["tnom"])):
+            sample[fit.coefficient_name(name, power)] = value
+    fit.check_params(sample)
     return sample
 
 
-def write_record(path, command, rows):
-    transistor = np.array([row[4] for row in rows])
-    model = np.array([row[5] for row in rows])
-    whole = np.array([row[6] for row in rows])
-    intercept = np.array([row[3] for row in rows])
+def draw_rows(work, osdi, params, runs, nominal, label):
+    samples = [own_terms(params, table, nominal) for table in runs]
+    iptat, iref = record.model_currents(work, osdi, samples, f"{VDD}_{label}")
+    model = record.temperature_errors(iptat, iref)
+    rows = []
+    for index, table in enumerate(runs):
+        terms = mirror_terms(table)
+        reference = mirror_terms(nominal)
+        rows.append({
+            "sample": index + 1,
+            "vos_p_mv": np.mean(table["vos_p"]) * 1e3,
+            "v_12_mv": intercept_mv(table["temp"], terms["v_12"] - reference["v_12"]),
+            "dveb_mv": intercept_mv(table["temp"], table["dveb"] - nominal["dveb"]),
+            "plain": pgmeasure.reciprocal_fit_error(table["temp"], table["iptat"], table["iref"]),
+            "model_plain": model["plain"][index],
+            "fixed": pgmeasure.fixed_fit_error(table["temp"], table["iptat"], table["iref"]),
+            "model_fixed": model["fixed"][index],
+        })
+    return rows
+
+
+def summary(rows):
+    lines = []
+    for name, label in (("plain", "Reciprocal fit"), ("fixed", "With the fixed curvature term")):
+        transistor = np.array([row[name] for row in rows])
+        model = np.array([row[f"model_{name}"] for row in rows])
+        sigma_t, sigma_m = np.std(transistor, ddof=1), np.std(model, ddof=1)
+        holds, allowed = record.agreement(sigma_m, sigma_t)
+        lines += [
+            f"{label}: transistors mean {np.mean(transistor):.3f} C, sigma {sigma_t:.3f} C, largest "
+            f"{np.max(transistor):.3f} C, {int(np.sum(transistor > 2.0))} of {len(rows)} above 2 C and "
+            f"{int(np.sum(transistor > 1.0))} above 1 C. Model mean {np.mean(model):.3f} C, sigma {sigma_m:.3f} C, "
+            f"largest {np.max(model):.3f} C. Model less transistors: mean {np.mean(model - transistor):+.3f} C, "
+            f"sigma {np.std(model - transistor, ddof=1):.3f} C, correlation {np.corrcoef(transistor, model)[0, 1]:.3f}. "
+            f"The sigmas differ by {sigma_m - sigma_t:+.3f} C against {allowed:.3f} C allowed: "
+            f"{'holds' if holds else 'does not hold'}.",
+            "",
+        ]
+    for name, label in (("v_12_mv", "pair's delta VEB intercept"), ("dveb_mv", "delta VEB change intercept"),
+                        ("vos_p_mv", "loop offset")):
+        values = np.array([row[name] for row in rows])
+        lines.append(f"Sigma of the {label}: {np.std(values, ddof=1):.3f} mV.")
+    return lines + [""]
+
+
+def section(title, source, rows):
+    lines = [title, "-" * len(title), "", source, "", ".. list-table::", "   :header-rows: 1", ""]
+    header = ("sample", "V(B) - V(A), mean, mV", "pair's delta VEB intercept, mV", "delta VEB change intercept, mV",
+              "transistors, C", "model, C", "transistors, fixed term, C", "model, fixed term, C")
+    lines.append(f"   * - {header[0]}")
+    lines += [f"     - {cell}" for cell in header[1:]]
+    for row in rows:
+        lines.append(f"   * - {row['sample']}")
+        lines += [f"     - {row[name]:.3f}" for name in ("vos_p_mv", "v_12_mv", "dveb_mv", "plain", "model_plain",
+                                                         "fixed", "model_fixed")]
+    return lines + [""] + summary(rows)
+
+
+def write_record(path, command, draws):
     lines = [
         ".. written by model/tempco_mismatch.py; do not edit",
         "",
         "Temperature error over mismatch: transistors against the model",
         "==============================================================",
         "",
-        f"Made by ``{command}``. The tempco bench ran on the 30 fixed-seed mismatch samples of",
-        f"the slow corner at {VDD} V (ngspice seed = sample number, extracted core), and each",
-        "sample's error after the reciprocal two-point fit is set beside the model's for the same",
-        "op-amp offset. The model is the one the model bench fits at slow, with its vos_p(T)",
-        "replaced by a quadratic through the sample's own V(B) - V(A) over temperature.",
+        f"Made by ``{command}``. The tempco bench runs on 30 mismatch samples of the slow corner at",
+        f"{VDD} V (extracted core), and each sample's error after the reciprocal two-point fit, and",
+        "after the same fit less the readout's fixed curvature term, is set beside the model's with",
+        "that sample's own terms. The model is the one the model bench fits at slow and 1.62 V.",
+        "Its vos_p(T) and vos_v(T) are replaced by quadratics through the sample's own V(B) - V(A)",
+        "and V(D) - V(C), and v_12(T), a(T), m_p(T) and m_v(T) get the quadratic of their change from",
+        "the nominal run, from the mirror currents that the bench writes: v_12 = VT ln(I(Mp1)/I(Mp2)),",
+        "a = I(Mpa)/I(Mp2), m_p = I(Mpo)/I(Mp2) and m_v = I(Mvo)/I(Mv). The resistors and the pnps keep",
+        "their fitted values.",
         "",
-        "The last model column also adds the sample's change of delta VEB (V(A) - V(EB)) from the",
-        "nominal run, less its part proportional to absolute temperature, which the two-point fit",
-        "removes. What is left comes from the Q1 and Q2 branch (their mirror devices and the pnps),",
-        "is nearly constant over temperature, and acts on the fit like an offset. Its mean over",
-        "temperature is listed as the delta VEB intercept.",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - sample",
-        "     - V(B) - V(A) at -40 C, mV",
-        "     - at 125 C, mV",
-        "     - delta VEB intercept, mV",
-        "     - transistors, C",
-        "     - model, C",
-        "     - model with the intercept, C",
-    ]
-    for sample, low, high, offset, measured, predicted, both in rows:
-        lines += [f"   * - {sample}", f"     - {low:.3f}", f"     - {high:.3f}", f"     - {offset:.3f}",
-                  f"     - {measured:.3f}", f"     - {predicted:.3f}", f"     - {both:.3f}"]
-    difference = model - transistor
-    lines += [
-        "",
-        f"Transistors: mean {np.mean(transistor):.3f} C, sigma {np.std(transistor, ddof=1):.3f} C, "
-        f"largest {np.max(transistor):.3f} C, {int(np.sum(transistor > 2.0))} of {len(rows)} above 2 C.",
-        f"Model: mean {np.mean(model):.3f} C, sigma {np.std(model, ddof=1):.3f} C, largest {np.max(model):.3f} C.",
-        f"Model less transistors: mean {np.mean(difference):+.3f} C, sigma {np.std(difference, ddof=1):.3f} C, "
-        f"correlation {np.corrcoef(transistor, model)[0, 1]:.3f}.",
-        f"Delta VEB intercept: sigma {np.std(intercept, ddof=1):.3f} mV. Model with it less transistors: "
-        f"mean {np.mean(whole - transistor):+.3f} C, sigma {np.std(whole - transistor, ddof=1):.3f} C, "
-        f"correlation {np.corrcoef(transistor, whole)[0, 1]:.3f}.",
+        "An intercept is the value at 0 K of the least-squares line of a sample's change against",
+        "absolute temperature. It is the part that the two-point fit cannot take out as a gain. The",
+        "delta VEB change is that of V(A) - V(EB), the pair's and the pnps' share together.",
         "",
     ]
+    for title, source, rows in draws:
+        lines += section(title, source, rows)
     path.write_text("\n".join(lines))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--seed", type=int, default=None, help="also read a second draw, signoff sim's --seed")
     parser.add_argument("--work", type=Path, default=ROOT / "build/tempco_mismatch")
     parser.add_argument("--record", type=Path, default=ROOT / "doc/tempco_mismatch.rst")
     parser.add_argument("--command", default="make tempco-mismatch")
@@ -129,26 +182,22 @@ def main(argv=None):
         raise RecordError(f"{osdi} missing: run make model")
     args.work.mkdir(parents=True, exist_ok=True)
 
-    runs, nominal = transistor_runs(args.work, args.cores, not args.reread)
     params = model_parameters(args.work, args.cores, not args.reread)
-    intercepts = [dveb_intercept(table, nominal) for table in runs]
-    samples = [with_offset(params, table) for table in runs]
-    samples += [with_offset(params, table, extra) for table, extra in zip(runs, intercepts)]
-    iptat, iref = record.model_currents(args.work, osdi, samples, VDD)
-    record_temps = record.TEMPS_C
-    if any(not np.allclose(table["temp"], record_temps) for table in runs):
-        raise RecordError("the tempco bench ran at other temperatures than the model")
-
-    rows = []
-    for index, table in enumerate(runs):
-        measured = pgmeasure.reciprocal_fit_error(table["temp"], table["iptat"], table["iref"])
-        predicted = pgmeasure.reciprocal_fit_error(record_temps, iptat[index], iref[index])
-        both = pgmeasure.reciprocal_fit_error(record_temps, iptat[index + SAMPLES], iref[index + SAMPLES])
-        offset = np.mean(intercepts[index]) * 1e3
-        rows.append((index + 1, table["vos_p"][0] * 1e3, table["vos_p"][-1] * 1e3, offset, measured, predicted,
-                     both))
-    write_record(args.record, args.command, rows)
-    print(f"tempco-mismatch: {len(rows)} samples written to {args.record}")
+    draws = []
+    picks = [(None, "tempco", "Fixed seeds", "The 30 fixed-seed samples (ngspice seed = sample number).")]
+    if args.seed is not None:
+        picks.append((args.seed, f"tempco_seed{args.seed}", f"Draw of seed {args.seed}",
+                      f"Another 30 samples, from ``signoff sim ... --seed {args.seed}``."))
+    for seed, name, title, source in picks:
+        runs, nominal = transistor_runs(args.work / name, args.work / f"{name}.log", args.cores, seed, not args.reread)
+        source += f" Run folder ``{args.work / name}``."
+        draws.append((title, source, draw_rows(args.work, osdi, params, runs, nominal, name)))
+    write_record(args.record, args.command, draws)
+    for title, _, rows in draws:
+        for name in ("plain", "fixed"):
+            transistor = np.std([row[name] for row in rows], ddof=1)
+            model = np.std([row[f"model_{name}"] for row in rows], ddof=1)
+            print(f"tempco-mismatch {title.lower()}, {name}: sigma transistors {transistor:.3f} C, model {model:.3f} C")
     return 0
 
 

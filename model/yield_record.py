@@ -30,15 +30,27 @@ BLOCK_SAMPLES = 30
 TEMPS_C = np.array([-40.0, -25, -10, 0, 10, 20, 27, 35, 50, 65, 80, 95, 110, 125])
 SWEEP_C = np.arange(-40.0, 125.1, 1.0)
 BOUNDS_C = (2.0, 1.0)
+READOUTS = {"plain": pgmeasure.reciprocal_fit_error, "fixed": pgmeasure.fixed_fit_error}
+TRANSISTOR_VDD = "1.62"
 
-# block runs at slow: configuration, bench, figure
-SPREADS = {
-    "vos_p": (CONFIG, "ota", "vos_p_mv"),
-    "vos_v": (CONFIG, "ota", "vos_v_mv"),
+# one-temperature block runs at slow: configuration, bench, figure
+SCALARS = {
     "r2_r1": ("signoff/pg_res.toml", "pg_res", "r2_r1"),
     "veb_q3": ("signoff/pg_pnp_array.toml", "pg_pnp_array", "veb_q3_mv"),
     "dveb": ("signoff/pg_pnp_array.toml", "pg_pnp_array", "dveb_mv"),
 }
+
+# block runs over temperature at slow: bench, the table it writes, and model term against column;
+# the terms of one block are drawn together, because they share devices (Mp2 in v_12, a and m_p)
+CURVES = {
+    "mirrors": ("mirrors.dat", {"v_12": "v12", "a": "a", "m_p": "m_p", "m_v": "m_v"}),
+    "ota": ("ota_temp.dat", {"vos_p": "vos_p", "vos_v": "vos_v"}),
+}
+
+# the transistors' spread that the model's must follow
+SIGMA_SHARE = 0.2
+SIGMA_FLOOR_C = 0.25
+SIGMA_SLACK_C = 0.05
 
 
 class RecordError(Exception):
@@ -65,18 +77,88 @@ def printed(path, name):
         raise RecordError(f"{path}: {name} = {found[0]!r} is not a number") from None
 
 
-def block_spreads(work, cores):
+def sample_folders(out, bench):
+    return [out / "spec" / bench / f"slow_sample_{index}" for index in range(1, BLOCK_SAMPLES + 1)]
+
+
+def block_runs(work, cores):
+    # every block once with its 30 samples, and the curves' benches once more without mismatch
     runs = {}
-    for name, (config, bench, figure) in SPREADS.items():
+    benches = {(config, bench) for config, bench, _ in SCALARS.values()}
+    benches |= {(CONFIG, bench) for bench in CURVES}
+    for config, bench in sorted(benches):
         out = work / f"{bench}_samples"
-        if (config, bench) not in runs:
-            run(["signoff", "sim", config, bench, "--corner", "slow", "--samples", str(BLOCK_SAMPLES),
-                 "-j", str(cores), "--out", str(out)], work / f"{bench}_samples.log")
-            runs[(config, bench)] = out
-        folders = [out / "spec" / bench / f"slow_sample_{index}" for index in range(1, BLOCK_SAMPLES + 1)]
-        values = np.array([printed(folder / "run.log", figure) for folder in folders])
-        runs[name] = values
-    return {name: runs[name] for name in SPREADS}
+        run(["signoff", "sim", config, bench, "--corner", "slow", "--samples", str(BLOCK_SAMPLES),
+             "-j", str(cores), "--out", str(out)], work / f"{bench}_samples.log")
+        runs[bench] = out
+    for bench in CURVES:
+        out = work / f"{bench}_nominal"
+        run(["signoff", "sim", CONFIG, bench, "--corner", "slow", "--samples", "0", "-j", str(cores),
+             "--out", str(out)], work / f"{bench}_nominal.log")
+        runs[f"{bench}_nominal"] = out
+    return runs
+
+
+def scalar_spreads(runs):
+    spreads = {}
+    for name, (_, bench, figure) in SCALARS.items():
+        spreads[name] = np.array([printed(folder / "run.log", figure) for folder in sample_folders(runs[bench], bench)])
+        if np.std(spreads[name]) <= 0.0:
+            raise RecordError(f"{bench}: {figure} is the same in every sample")
+    return spreads
+
+
+def curve_coefficients(path, columns, tnom=fit.T0_KELVIN):
+    table = fit.read_table(path, ("temp", *columns.values()))
+    if not np.allclose(table["temp"], TEMPS_C):
+        raise RecordError(f"{path}: temperatures {table['temp']} against {TEMPS_C}")
+    return np.concatenate([fit.fit_polynomial(table["temp"], table[column], fit.POLYNOMIAL_ORDER, tnom)
+                           for column in columns.values()])
+
+
+def curve_spreads(runs):
+    # per block: each sample's coefficients less the nominal run's, in the order of its terms
+    spreads = {}
+    for bench, (table, columns) in CURVES.items():
+        nominal = curve_coefficients(runs[f"{bench}_nominal"] / "spec" / bench / "slow" / table, columns)
+        deviations = np.array([curve_coefficients(folder / table, columns) - nominal
+                               for folder in sample_folders(runs[bench], bench)])
+        check_spread(bench, columns, deviations)
+        spreads[bench] = deviations
+    return spreads
+
+
+def check_spread(bench, columns, deviations):
+    width = fit.POLYNOMIAL_ORDER + 1
+    for index, term in enumerate(columns):
+        if np.all(np.std(deviations[:, index * width:(index + 1) * width], axis=0) <= 0.0):
+            raise RecordError(f"{bench}: {term} shows no spread over {len(deviations)} samples")
+
+
+def term_sigma(deviations, term_index, temp_c):
+    # spread of one term at each temperature, from its coefficients
+    width = fit.POLYNOMIAL_ORDER + 1
+    block = deviations[:, term_index * width:(term_index + 1) * width]
+    delta = np.asarray(temp_c, float) + fit.KELVIN_OFFSET - fit.T0_KELVIN
+    values = block @ np.array([delta**power for power in range(width)])
+    return np.mean(values, axis=0), np.std(values, axis=0, ddof=1)
+
+
+def draw_curves(deviations, count, rng, joint=True):
+    # normal draws with the samples' mean deviation and covariance; each coordinate is scaled to unit
+    # spread first, because the coefficients of dT^2 are six decades below those of 1
+    mean = np.mean(deviations, axis=0)
+    scale = np.std(deviations, axis=0, ddof=1)
+    scale[scale <= 0.0] = 1.0
+    correlation = np.cov((deviations - mean) / scale, rowvar=False, ddof=1)
+    if not joint:
+        width = fit.POLYNOMIAL_ORDER + 1
+        mask = np.zeros_like(correlation)
+        for start in range(0, correlation.shape[0], width):
+            mask[start:start + width, start:start + width] = 1.0
+        correlation = correlation * mask
+    unit = rng.multivariate_normal(np.zeros(len(mean)), correlation, size=count, method="eigh")
+    return mean + unit * scale
 
 
 def fitted_parameters(work, cores):
@@ -95,30 +177,36 @@ def fitted_parameters(work, cores):
     return params
 
 
-def draw(params, spreads, count, seed):
-    sigma = {name: float(np.std(values, ddof=1)) for name, values in spreads.items()}
-    if sigma["vos_p"] <= 0.0:
-        raise RecordError("the op-amp run shows no spread of vos_p")
+def draw(params, scalars, curves, count, seed, joint=True):
     rng = np.random.default_rng(seed)
     shifts = {
-        "vos_p0": rng.normal(0.0, sigma["vos_p"] * 1e-3, count),
-        "vos_v0": rng.normal(0.0, sigma["vos_v"] * 1e-3, count),
-        "r2_scale": 1.0 + rng.normal(0.0, sigma["r2_r1"] / np.mean(spreads["r2_r1"]), count),
-        "veb0": rng.normal(0.0, sigma["veb_q3"] * 1e-3, count),
-        "n_f_scale": 1.0 + rng.normal(0.0, sigma["dveb"] / np.mean(spreads["dveb"]), count),
+        "r2_scale": 1.0 + rng.normal(0.0, np.std(scalars["r2_r1"], ddof=1) / np.mean(scalars["r2_r1"]), count),
+        "veb0": rng.normal(0.0, np.std(scalars["veb_q3"], ddof=1) * 1e-3, count),
+        "n_f_scale": 1.0 + rng.normal(0.0, np.std(scalars["dveb"], ddof=1) / np.mean(scalars["dveb"]), count),
     }
+    width = fit.POLYNOMIAL_ORDER + 1
+    for bench, (_, columns) in CURVES.items():
+        drawn = draw_curves(curves[bench], count, rng, joint)
+        for index, term in enumerate(columns):
+            for power in range(width):
+                shifts[fit.coefficient_name(term, power)] = drawn[:, index * width + power]
+
     samples = {vdd: [] for vdd in params}
     for index in range(count):
         for vdd, nominal in params.items():
             sample = dict(nominal)
-            sample["vos_p0"] += shifts["vos_p0"][index]
-            sample["vos_v0"] += shifts["vos_v0"][index]
             sample["r2_0"] *= shifts["r2_scale"][index]
             sample["veb0"] += shifts["veb0"][index]
-            for power in range(fit.POLYNOMIAL_ORDER + 1):
+            for power in range(width):
                 sample[f"n_f{power}"] *= shifts["n_f_scale"][index]
+            for bench, (_, columns) in CURVES.items():
+                for term in columns:
+                    for power in range(width):
+                        name = fit.coefficient_name(term, power)
+                        sample[name] += shifts[name][index]
+            fit.check_params(sample)
             samples[vdd].append(sample)
-    return samples, sigma, shifts
+    return samples
 
 
 def model_deck(osdi, samples):
@@ -140,8 +228,8 @@ def model_deck(osdi, samples):
     return "\n".join(lines), len(names)
 
 
-def model_currents(work, osdi, samples, vdd):
-    folder = work / f"samples_{vdd}"
+def model_currents(work, osdi, samples, label):
+    folder = work / f"samples_{label}"
     folder.mkdir(parents=True, exist_ok=True)
     text, count = model_deck(osdi, samples)
     (folder / "yield.sp").write_text(text)
@@ -161,29 +249,103 @@ def model_currents(work, osdi, samples, vdd):
     return currents[0::2], currents[1::2]
 
 
-def temperature_errors(iptat, iref):
-    errors = np.empty(len(iptat))
-    for index in range(len(iptat)):
-        errors[index] = pgmeasure.reciprocal_fit_error(TEMPS_C, iptat[index], iref[index])
+def temperature_errors(iptat, iref, temp_c=TEMPS_C):
+    errors = {name: np.empty(len(iptat)) for name in READOUTS}
+    for name, readout in READOUTS.items():
+        for index in range(len(iptat)):
+            errors[name][index] = readout(temp_c, iptat[index], iref[index])
     return errors
+
+
+def transistor_errors(folder):
+    # the tempco bench's 30 slow samples at 1.62 V, as make tempco-mismatch leaves them
+    bench = folder / "spec" / "tempco"
+    tables = []
+    for index in range(1, BLOCK_SAMPLES + 1):
+        path = bench / f"slow_vdd_{TRANSISTOR_VDD}_sample_{index}" / "tempco.dat"
+        tables.append(pgmeasure.sorted_by_temperature(pgmeasure.read_table(path, ("temp", "iptat", "iref"))))
+    errors = {name: np.array([readout(table["temp"], table["iptat"], table["iref"]) for table in tables])
+              for name, readout in READOUTS.items()}
+    for name, values in errors.items():
+        if np.std(values) <= 0.0:
+            raise RecordError(f"{bench}: every transistor sample gives the same {name} error")
+    return errors
+
+
+def agreement(model_sigma, transistor_sigma):
+    if transistor_sigma < SIGMA_FLOOR_C:
+        allowed = SIGMA_SLACK_C
+    else:
+        allowed = SIGMA_SHARE * transistor_sigma
+    return abs(model_sigma - transistor_sigma) <= allowed, allowed
 
 
 def histogram(worst, path, command):
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
-    axis.hist(worst, bins=40, color="C0")
+    bins = np.linspace(0.0, max(np.max(values) for values in worst.values()) * 1.02, 50)
+    for (name, values), colour in zip(worst.items(), ("C0", "C1")):
+        label = "reciprocal fit" if name == "plain" else "with the fixed curvature term"
+        axis.hist(values, bins=bins, color=colour, alpha=0.7, label=label)
     for bound in BOUNDS_C:
         axis.axvline(bound, color="C3", linestyle="--", linewidth=1)
     axis.set_xlabel("worst temperature error of a part, 1.62 and 1.98 V (C)")
     axis.set_ylabel("parts")
-    axis.set_title(f"{len(worst)} model samples at slow, {command}", fontsize=8)
+    axis.set_title(f"{len(worst['plain'])} model samples at slow, {command}", fontsize=8)
+    axis.legend(fontsize=7)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
 
 
-def write_record(path, command, seed, sigma, spreads, errors, worst):
-    share = {bound: float(np.mean(worst <= bound)) * 100.0 for bound in BOUNDS_C}
-    percentiles = np.percentile(worst, (50, 90, 99))
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def write_record(path, command, seed, transistor_folder, scalars, curves, errors, worst, independent, comparison):
+    rows = [
+        ("R2/R1, scaled", "pg_res bench, r2_r1",
+         f"{np.std(scalars['r2_r1'], ddof=1) / np.mean(scalars['r2_r1']) * 100:.4f} %", "-", "-"),
+        ("VEB0, added", "pg_pnp_array bench, veb_q3_mv", f"{np.std(scalars['veb_q3'], ddof=1):.4f} mV", "-", "-"),
+        ("n_f, scaled", "pg_pnp_array bench, dveb_mv",
+         f"{np.std(scalars['dveb'], ddof=1) / np.mean(scalars['dveb']) * 100:.4f} %", "-", "-"),
+    ]
+    units = {"v_12": (1e3, "mV"), "vos_p": (1e3, "mV"), "vos_v": (1e3, "mV"), "a": (1e2, "%"), "m_p": (1e2, "%"),
+             "m_v": (1e2, "%")}
+    for bench, (table_name, columns) in CURVES.items():
+        for index, term in enumerate(columns):
+            mean, sigma = term_sigma(curves[bench], index, (TEMPS_C[0], TEMPS_C[-1]))
+            factor, unit = units[term]
+            rows.append((f"{term}(T), added", f"{bench} bench, {table_name}",
+                         f"{sigma[0] * factor:.4f} {unit}, {sigma[1] * factor:.4f} {unit}",
+                         f"{mean[0] * factor:+.4f} {unit}, {mean[1] * factor:+.4f} {unit}", "joint"))
+
+    def spread(values):
+        return f"{np.mean(values):.3f} C, {np.std(values, ddof=1):.3f} C"
+
+    results = []
+    for name, label in (("plain", "reciprocal fit"), ("fixed", "fixed curvature term")):
+        percentiles = np.percentile(worst[name], (50, 90, 99))
+        results += [
+            (f"{label}: error at 1.62 V, mean and sigma", spread(errors["1.62"][name])),
+            (f"{label}: error at 1.98 V, mean and sigma", spread(errors["1.98"][name])),
+            (f"{label}: worst of both, median, 90th and 99th percentile",
+             f"{percentiles[0]:.3f} C, {percentiles[1]:.3f} C, {percentiles[2]:.3f} C"),
+            (f"{label}: worst of both, largest", f"{np.max(worst[name]):.3f} C"),
+            (f"{label}: parts within 2 C and within 1 C",
+             f"{np.mean(worst[name] <= 2.0) * 100:.1f} %, {np.mean(worst[name] <= 1.0) * 100:.1f} %"),
+        ]
+
+    compared = []
+    for name, label in (("plain", "reciprocal fit"), ("fixed", "fixed curvature term")):
+        model_sigma, transistor_sigma, holds, allowed = comparison[name]
+        compared.append((label, f"{transistor_sigma:.3f} C", f"{model_sigma:.3f} C",
+                         f"{model_sigma - transistor_sigma:+.3f} C (at most {allowed:.3f})",
+                         "holds" if holds else "does not hold"))
+
     lines = [
         ".. written by model/yield_record.py; do not edit",
         "",
@@ -191,73 +353,48 @@ def write_record(path, command, seed, sigma, spreads, errors, worst):
         "=======================",
         "",
         f"Made by ``{command}`` with numpy's default generator at seed {seed}. Each of the",
-        f"{len(worst)} samples is the model fitted by the model bench at the slow corner (ss, -40 C,",
+        f"{len(worst['plain'])} samples is the model fitted by the model bench at the slow corner (ss, -40 C,",
         "passives high, extracted core) at 1.62 V and at 1.98 V, with the draws below added to the",
-        "fitted parameters. The same draws serve both supplies of a sample. Each sample gets the",
-        "reciprocal two-point fit at -40 and 125 C at each supply, and its worst error is the larger",
-        f"of the two over {len(TEMPS_C)} temperatures from -40 to 125 C.",
+        "fitted parameters. The same draws serve both supplies of a sample. Each sample is read at",
+        f"{len(TEMPS_C)} temperatures from -40 to 125 C through the reciprocal two-point fit at -40 and",
+        "125 C, and through the same fit less the readout's fixed curvature term, and its worst error",
+        "is the larger of the two supplies.",
         "",
         "Draws",
         "-----",
         "",
-        "Each spread is the sample sigma of a 30-sample run of one block at slow",
-        "(``signoff sim ... --corner slow --samples 30``), drawn as a normal distribution.",
+        f"Every spread comes from a {BLOCK_SAMPLES}-sample run of one block at slow",
+        f"(``signoff sim ... --corner slow --samples {BLOCK_SAMPLES}``). The one-temperature runs give a",
+        "normal draw of a constant. The runs over temperature give, for each sample, a quadratic in",
+        "dT through each term, and the draw is a multivariate normal of the coefficients with the",
+        "samples' mean deviation from the same bench without mismatch and their covariance. The terms",
+        "of one block are drawn together, since v_12, a and m_p share Mp2; the blocks are drawn",
+        "independently. The columns give the spread and the mean deviation at -40 and 125 C.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - model parameter",
-        "     - block run",
-        "     - sigma",
-        "   * - vos_p0, added",
-        "     - ota bench, vos_p_mv",
-        f"     - {sigma['vos_p']:.4f} mV",
-        "   * - vos_v0, added",
-        "     - ota bench, vos_v_mv",
-        f"     - {sigma['vos_v']:.4f} mV",
-        "   * - r2_0, scaled",
-        "     - pg_res bench, r2_r1",
-        f"     - {sigma['r2_r1'] / np.mean(spreads['r2_r1']) * 100:.4f} %",
-        "   * - veb0, added",
-        "     - pg_pnp_array bench, veb_q3_mv",
-        f"     - {sigma['veb_q3']:.4f} mV",
-        "   * - n_f, scaled",
-        "     - pg_pnp_array bench, dveb_mv",
-        f"     - {sigma['dveb'] / np.mean(spreads['dveb']) * 100:.4f} %",
-        "",
-        "The mirror weights a, m_p and m_v are not drawn. A change in a adds a constant to the",
-        "ratio and a change in m_p or m_v scales a term of it, and the two-point fit removes both",
-        "exactly. The project has no 30-sample run of pg_mirrors alone.",
+        *table(("model term", "block run", "sigma at -40, 125 C", "mean deviation", "draw"), rows),
+        "A constant current ratio of the pair adds a delta VEB proportional to T, and a constant",
+        "change of a, m_p, m_v or R2/R1 an affine change of the ratio; the two-point fit removes",
+        "both. Only the parts of these terms that change with temperature otherwise reach the error.",
         "",
         "Result",
         "------",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - figure",
-        "     - value",
-        "   * - worst error, median",
-        f"     - {percentiles[0]:.3f} C",
-        "   * - worst error, 90th percentile",
-        f"     - {percentiles[1]:.3f} C",
-        "   * - worst error, 99th percentile",
-        f"     - {percentiles[2]:.3f} C",
-        "   * - worst error, largest",
-        f"     - {np.max(worst):.3f} C",
-        "   * - worst error, least",
-        f"     - {np.min(worst):.3f} C",
-        "   * - error at 1.62 V, mean and sigma",
-        f"     - {np.mean(errors['1.62']):.3f} C, {np.std(errors['1.62']):.3f} C",
-        "   * - error at 1.98 V, mean and sigma",
-        f"     - {np.mean(errors['1.98']):.3f} C, {np.std(errors['1.98']):.3f} C",
-        "   * - parts within 2 C",
-        f"     - {share[2.0]:.1f} %",
-        "   * - parts within 1 C",
-        f"     - {share[1.0]:.1f} %",
+        *table(("figure", "value"), results),
+        f"With the terms of each block drawn independently (no covariance between terms), the error at",
+        f"1.62 V has a sigma of {np.std(independent['plain'], ddof=1):.3f} C (reciprocal fit) and "
+        f"{np.std(independent['fixed'], ddof=1):.3f} C (fixed curvature term).",
         "",
         ".. image:: yield_histogram.png",
         "",
+        "Model against the transistors",
+        "-----------------------------",
+        "",
+        f"The tempco bench on the {BLOCK_SAMPLES} fixed-seed samples at slow and {TRANSISTOR_VDD} V (extracted",
+        f"core, run folder ``{transistor_folder}``) gives the transistors' sigma of the error. The model's",
+        f"sigma at {TRANSISTOR_VDD} V must lie within {SIGMA_SHARE * 100:.0f} % of it, or within "
+        f"{SIGMA_SLACK_C:.2f} C where the transistors' sigma is below {SIGMA_FLOOR_C:.2f} C.",
+        "",
+        *table(("readout", "transistors", "model", "model less transistors", "comparison"), compared),
     ]
     path.write_text("\n".join(lines))
 
@@ -268,6 +405,8 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--work", type=Path, default=ROOT / "build/yield")
+    parser.add_argument("--transistors", type=Path, default=ROOT / "build/tempco_mismatch/tempco",
+                        help="the tempco bench's 30 slow samples, as make tempco-mismatch leaves them")
     parser.add_argument("--record", type=Path, default=ROOT / "doc/yield.rst")
     parser.add_argument("--histogram", type=Path, default=ROOT / "doc/yield_histogram.png")
     parser.add_argument("--command", default="make yield")
@@ -276,23 +415,43 @@ def main(argv=None):
     osdi = ROOT / "build/polar_gauge.osdi"
     if not osdi.is_file():
         raise RecordError(f"{osdi} missing: run make model")
+    transistors = transistor_errors(args.transistors)
     args.work.mkdir(parents=True, exist_ok=True)
 
-    spreads = block_spreads(args.work, args.cores)
+    runs = block_runs(args.work, args.cores)
+    scalars = scalar_spreads(runs)
+    curves = curve_spreads(runs)
     params = fitted_parameters(args.work, args.cores)
-    samples, sigma, _ = draw(params, spreads, args.samples, args.seed)
 
     errors = {}
+    samples = draw(params, scalars, curves, args.samples, args.seed)
     for vdd in SUPPLIES:
-        iptat, iref = model_currents(args.work, osdi, samples[vdd], vdd)
-        errors[vdd] = temperature_errors(iptat, iref)
-    worst = np.maximum(errors["1.62"], errors["1.98"])
-    if np.std(worst) <= 0.0:
-        raise RecordError("every sample gives the same error")
+        errors[vdd] = temperature_errors(*model_currents(args.work, osdi, samples[vdd], vdd))
+    samples = draw(params, scalars, curves, args.samples, args.seed, joint=False)[TRANSISTOR_VDD]
+    independent = temperature_errors(*model_currents(args.work, osdi, samples, f"{TRANSISTOR_VDD}_independent"))
+
+    worst = {name: np.maximum(errors["1.62"][name], errors["1.98"][name]) for name in READOUTS}
+    for name, values in worst.items():
+        if np.std(values) <= 0.0:
+            raise RecordError(f"every sample gives the same {name} error")
+
+    comparison = {}
+    for name in READOUTS:
+        model_sigma = float(np.std(errors[TRANSISTOR_VDD][name], ddof=1))
+        transistor_sigma = float(np.std(transistors[name], ddof=1))
+        holds, allowed = agreement(model_sigma, transistor_sigma)
+        comparison[name] = (model_sigma, transistor_sigma, holds, allowed)
 
     histogram(worst, args.histogram, args.command)
-    write_record(args.record, args.command, args.seed, sigma, spreads, errors, worst)
-    print(f"yield: {np.mean(worst <= 2.0) * 100:.1f} % within 2 C, largest {np.max(worst):.3f} C")
+    write_record(args.record, args.command, args.seed, args.transistors, scalars, curves, errors, worst, independent,
+                 comparison)
+    for name in READOUTS:
+        print(f"yield {name}: {np.mean(worst[name] <= 2.0) * 100:.1f} % within 2 C, "
+              f"{np.mean(worst[name] <= 1.0) * 100:.1f} % within 1 C, largest {np.max(worst[name]):.3f} C")
+    for name, (model_sigma, transistor_sigma, holds, allowed) in comparison.items():
+        verdict = "holds" if holds else "does not hold"
+        print(f"sigma at {TRANSISTOR_VDD} V, {name}: model {model_sigma:.3f} C, transistors {transistor_sigma:.3f} C, "
+              f"difference {model_sigma - transistor_sigma:+.3f} C against {allowed:.3f} C: {verdict}")
     return 0
 
 
