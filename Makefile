@@ -91,7 +91,7 @@ cosim:
 # it is judged against the transistor runs that make tempco-mismatch leaves in build/tempco_mismatch
 .PHONY: yield tempco-mismatch
 yield: $(PY) layout model
-	$(PY) model/yield_record.py --samples 500 --seed 1 --cores 2
+	$(PY) model/yield_record.py --samples 500 --seed 1 --cores 2 --also build/tempco_mismatch/tempco_seed2
 
 # the tempco bench on the 30 slow samples at 1.62 V, and on a second draw, beside the model, outside CI
 tempco-mismatch: $(PY) layout model

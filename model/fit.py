@@ -222,7 +222,7 @@ def term_residuals_pct(params, blocks, temp_c):
     measured = measured_terms(blocks, temp_c)
     base = currents(fitted)[2]
     result = {}
-    for name in measured:
+    for name in (name for name in measured if name not in DRAWN_ONLY):
         swapped = dict(fitted, **{name: measured[name]})
         result[name] = float(np.max(np.abs(currents(swapped)[2] / base - 1.0)) * 100.0)
     result["all"] = float(np.max(np.abs(currents(measured)[2] / base - 1.0)) * 100.0)

@@ -30,8 +30,8 @@ def transistor_runs(out, log, cores, seed, again):
             command += ["--seed", str(seed)]
         record.run(command, log)
     bench = out / "spec" / "tempco"
-    runs = [pgmeasure.sorted_by_temperature(pgmeasure.read_table(
-        bench / f"slow_vdd_{VDD}_sample_{index}" / "tempco.dat", COLUMNS)) for index in range(1, SAMPLES + 1)]
+    runs = [pgmeasure.sorted_by_temperature(pgmeasure.read_table(folder / "tempco.dat", COLUMNS))
+            for folder in record.sample_folders(out, "tempco", f"slow_vdd_{VDD}")]
     nominal = pgmeasure.sorted_by_temperature(pgmeasure.read_table(bench / f"slow_vdd_{VDD}" / "tempco.dat", COLUMNS))
     if any(not np.allclose(table["temp"], record.TEMPS_C) for table in [nominal, *runs]):
         raise RecordError(f"{bench}: the tempco bench ran at other temperatures than the model")
@@ -140,14 +140,16 @@ def section(title, source, rows):
     return lines + [""] + summary(rows)
 
 
-def write_record(path, command, draws):
+def write_record(path, command, draws, reread):
+    again = ("With --reread it reads the tempco and model runs that the same signoff sim commands had left in "
+             "its work folder. ") if reread else ""
     lines = [
         ".. written by model/tempco_mismatch.py; do not edit",
         "",
         "Temperature error over mismatch: transistors against the model",
         "==============================================================",
         "",
-        f"Made by ``{command}``. The tempco bench runs on 30 mismatch samples of the slow corner at",
+        f"Made by ``{command}``. {again}The tempco bench runs on 30 mismatch samples of the slow corner at",
         f"{VDD} V (extracted core), and each sample's error after the reciprocal two-point fit, and",
         "after the same fit less the readout's fixed curvature term, is set beside the model's with",
         "that sample's own terms. The model is the one the model bench fits at slow and 1.62 V.",
@@ -190,9 +192,9 @@ def main(argv=None):
                       f"Another 30 samples, from ``signoff sim ... --seed {args.seed}``."))
     for seed, name, title, source in picks:
         runs, nominal = transistor_runs(args.work / name, args.work / f"{name}.log", args.cores, seed, not args.reread)
-        source += f" Run folder ``{args.work / name}``."
+        source += f" Run folder ``{record.shown(args.work / name)}``."
         draws.append((title, source, draw_rows(args.work, osdi, params, runs, nominal, name)))
-    write_record(args.record, args.command, draws)
+    write_record(args.record, args.command, draws, args.reread)
     for title, _, rows in draws:
         for name in ("plain", "fixed"):
             transistor = np.std([row[name] for row in rows], ddof=1)

@@ -77,8 +77,13 @@ def printed(path, name):
         raise RecordError(f"{path}: {name} = {found[0]!r} is not a number") from None
 
 
-def sample_folders(out, bench):
-    return [out / "spec" / bench / f"slow_sample_{index}" for index in range(1, BLOCK_SAMPLES + 1)]
+def sample_folders(out, bench, prefix="slow"):
+    # sample folders are numbered by their ngspice seed, 1 to 30, or from 20001 under --seed 2
+    folder = out / "spec" / bench
+    found = sorted(folder.glob(f"{prefix}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(found) != BLOCK_SAMPLES:
+        raise RecordError(f"{folder}: {len(found)} sample folders of {prefix}, {BLOCK_SAMPLES} expected")
+    return found
 
 
 def block_runs(work, cores):
@@ -260,10 +265,8 @@ def temperature_errors(iptat, iref, temp_c=TEMPS_C):
 def transistor_errors(folder):
     # the tempco bench's 30 slow samples at 1.62 V, as make tempco-mismatch leaves them
     bench = folder / "spec" / "tempco"
-    tables = []
-    for index in range(1, BLOCK_SAMPLES + 1):
-        path = bench / f"slow_vdd_{TRANSISTOR_VDD}_sample_{index}" / "tempco.dat"
-        tables.append(pgmeasure.sorted_by_temperature(pgmeasure.read_table(path, ("temp", "iptat", "iref"))))
+    tables = [pgmeasure.sorted_by_temperature(pgmeasure.read_table(sample / "tempco.dat", ("temp", "iptat", "iref")))
+              for sample in sample_folders(folder, "tempco", f"slow_vdd_{TRANSISTOR_VDD}")]
     errors = {name: np.array([readout(table["temp"], table["iptat"], table["iref"]) for table in tables])
               for name, readout in READOUTS.items()}
     for name, values in errors.items():
@@ -280,7 +283,7 @@ def agreement(model_sigma, transistor_sigma):
     return abs(model_sigma - transistor_sigma) <= allowed, allowed
 
 
-def histogram(worst, path, command):
+def histogram(worst, path, seed):
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
     bins = np.linspace(0.0, max(np.max(values) for values in worst.values()) * 1.02, 50)
     for (name, values), colour in zip(worst.items(), ("C0", "C1")):
@@ -290,7 +293,7 @@ def histogram(worst, path, command):
         axis.axvline(bound, color="C3", linestyle="--", linewidth=1)
     axis.set_xlabel("worst temperature error of a part, 1.62 and 1.98 V (C)")
     axis.set_ylabel("parts")
-    axis.set_title(f"{len(worst['plain'])} model samples at slow, {command}", fontsize=8)
+    axis.set_title(f"{len(worst['plain'])} model samples at slow, seed {seed}", fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -303,6 +306,11 @@ def table(header, rows):
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
     return lines + [""]
+
+
+def shown(folder):
+    folder = Path(folder).resolve()
+    return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
 
 
 def write_record(path, command, seed, transistor_folder, scalars, curves, errors, worst, independent, comparison):
@@ -340,11 +348,12 @@ def write_record(path, command, seed, transistor_folder, scalars, curves, errors
         ]
 
     compared = []
-    for name, label in (("plain", "reciprocal fit"), ("fixed", "fixed curvature term")):
-        model_sigma, transistor_sigma, holds, allowed = comparison[name]
-        compared.append((label, f"{transistor_sigma:.3f} C", f"{model_sigma:.3f} C",
-                         f"{model_sigma - transistor_sigma:+.3f} C (at most {allowed:.3f})",
-                         "holds" if holds else "does not hold"))
+    for draw_name, results_of_draw in comparison:
+        for name, label in (("plain", "reciprocal fit"), ("fixed", "fixed curvature term")):
+            model_sigma, transistor_sigma, holds, allowed = results_of_draw[name]
+            compared.append((draw_name, label, f"{transistor_sigma:.3f} C", f"{model_sigma:.3f} C",
+                             f"{model_sigma - transistor_sigma:+.3f} C (at most {allowed:.3f})",
+                             "holds" if holds else "does not hold"))
 
     lines = [
         ".. written by model/yield_record.py; do not edit",
@@ -390,11 +399,14 @@ def write_record(path, command, seed, transistor_folder, scalars, curves, errors
         "-----------------------------",
         "",
         f"The tempco bench on the {BLOCK_SAMPLES} fixed-seed samples at slow and {TRANSISTOR_VDD} V (extracted",
-        f"core, run folder ``{transistor_folder}``) gives the transistors' sigma of the error. The model's",
+        f"core, run folder ``{shown(transistor_folder[0])}``) gives the transistors' sigma of the error. The model's",
         f"sigma at {TRANSISTOR_VDD} V must lie within {SIGMA_SHARE * 100:.0f} % of it, or within "
-        f"{SIGMA_SLACK_C:.2f} C where the transistors' sigma is below {SIGMA_FLOOR_C:.2f} C.",
+        f"{SIGMA_SLACK_C:.2f} C where the transistors' sigma is below {SIGMA_FLOOR_C:.2f} C. The record is",
+        "judged on that draw. Further draws of the same bench, listed by run folder, show how far the",
+        f"sigma of {BLOCK_SAMPLES} samples moves from one draw to the next.",
         "",
-        *table(("readout", "transistors", "model", "model less transistors", "comparison"), compared),
+        *table(("transistor run", "readout", "transistors", "model", "model less transistors", "comparison"),
+               compared),
     ]
     path.write_text("\n".join(lines))
 
@@ -407,6 +419,8 @@ def main(argv=None):
     parser.add_argument("--work", type=Path, default=ROOT / "build/yield")
     parser.add_argument("--transistors", type=Path, default=ROOT / "build/tempco_mismatch/tempco",
                         help="the tempco bench's 30 slow samples, as make tempco-mismatch leaves them")
+    parser.add_argument("--also", type=Path, action="append", default=[],
+                        help="a further draw of the same bench, compared as well")
     parser.add_argument("--record", type=Path, default=ROOT / "doc/yield.rst")
     parser.add_argument("--histogram", type=Path, default=ROOT / "doc/yield_histogram.png")
     parser.add_argument("--command", default="make yield")
@@ -415,7 +429,8 @@ def main(argv=None):
     osdi = ROOT / "build/polar_gauge.osdi"
     if not osdi.is_file():
         raise RecordError(f"{osdi} missing: run make model")
-    transistors = transistor_errors(args.transistors)
+    folders = [args.transistors, *args.also]
+    transistors = [transistor_errors(folder) for folder in folders]
     args.work.mkdir(parents=True, exist_ok=True)
 
     runs = block_runs(args.work, args.cores)
@@ -435,23 +450,29 @@ def main(argv=None):
         if np.std(values) <= 0.0:
             raise RecordError(f"every sample gives the same {name} error")
 
-    comparison = {}
-    for name in READOUTS:
-        model_sigma = float(np.std(errors[TRANSISTOR_VDD][name], ddof=1))
-        transistor_sigma = float(np.std(transistors[name], ddof=1))
-        holds, allowed = agreement(model_sigma, transistor_sigma)
-        comparison[name] = (model_sigma, transistor_sigma, holds, allowed)
+    comparison = []
+    for index, (folder, measured) in enumerate(zip(folders, transistors)):
+        results_of_draw = {}
+        for name in READOUTS:
+            model_sigma = float(np.std(errors[TRANSISTOR_VDD][name], ddof=1))
+            transistor_sigma = float(np.std(measured[name], ddof=1))
+            holds, allowed = agreement(model_sigma, transistor_sigma)
+            results_of_draw[name] = (model_sigma, transistor_sigma, holds, allowed)
+        judged = "judged" if index == 0 else "not judged"
+        comparison.append((f"{shown(folder)}, {judged}", results_of_draw))
 
-    histogram(worst, args.histogram, args.command)
-    write_record(args.record, args.command, args.seed, args.transistors, scalars, curves, errors, worst, independent,
+    histogram(worst, args.histogram, args.seed)
+    write_record(args.record, args.command, args.seed, folders, scalars, curves, errors, worst, independent,
                  comparison)
     for name in READOUTS:
         print(f"yield {name}: {np.mean(worst[name] <= 2.0) * 100:.1f} % within 2 C, "
               f"{np.mean(worst[name] <= 1.0) * 100:.1f} % within 1 C, largest {np.max(worst[name]):.3f} C")
-    for name, (model_sigma, transistor_sigma, holds, allowed) in comparison.items():
-        verdict = "holds" if holds else "does not hold"
-        print(f"sigma at {TRANSISTOR_VDD} V, {name}: model {model_sigma:.3f} C, transistors {transistor_sigma:.3f} C, "
-              f"difference {model_sigma - transistor_sigma:+.3f} C against {allowed:.3f} C: {verdict}")
+    for folder, results_of_draw in comparison:
+        for name, (model_sigma, transistor_sigma, holds, allowed) in results_of_draw.items():
+            verdict = "holds" if holds else "does not hold"
+            print(f"{folder}: sigma at {TRANSISTOR_VDD} V, {name}: model {model_sigma:.3f} C, "
+                  f"transistors {transistor_sigma:.3f} C, "
+                  f"difference {model_sigma - transistor_sigma:+.3f} C against {allowed:.3f} C: {verdict}")
     return 0
 
 

@@ -109,7 +109,14 @@ def test_missing_block_table_fails(tmp_path):
 
 
 def test_missing_transistor_runs_fail(tmp_path):
-    with pytest.raises(pgmeasure.MeasureError, match="no such file"):
+    with pytest.raises(RecordError, match="0 sample folders"):
+        yield_record.transistor_errors(tmp_path)
+
+
+def test_missing_transistor_table_fails(tmp_path):
+    for index in range(20001, 20031):
+        (tmp_path / "spec" / "tempco" / f"slow_vdd_1.62_sample_{index}").mkdir(parents=True)
+    with pytest.raises(pgmeasure.MeasureError, match="sample_20001/tempco.dat: no such file"):
         yield_record.transistor_errors(tmp_path)
 
 
