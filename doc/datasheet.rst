@@ -314,18 +314,19 @@ Yield over mismatch
 .. image:: yield_histogram.png
 
 The worst temperature error of 500 model samples at the slow corner, over
-1.62 and 1.98 V, from ``make yield``. The draws and the full distribution
-are in the yield record (yield.rst). An offset in the PTAT loop is what
-survives the two-point fit, and the model samples draw it from the
-op-amp's own 30-sample run, so every one of them lies within 2 C.
+1.62 and 1.98 V, from ``make yield``, through the reciprocal fit and
+through the same fit less the readout's fixed curvature term. Each sample
+draws the PTAT pair's delta VEB, the mirror ratios and both op-amp offsets
+as functions of temperature from 30-sample block runs at slow. Through the
+reciprocal fit 94.6 % of the samples lie within 2 C, and 100 % with the
+fixed curvature term. The draws and the full distribution are in the yield
+record (yield.rst).
 
-The transistors spread wider. The tempco bench over the 30 mismatch samples
-of the same corner at 1.62 V (tempco_mismatch.rst, ``make
-tempco-mismatch``) gives 0.544 C of sigma against the model's 0.350 C for
-the same op-amp offsets, and one sample of the 30 reads 2.56 C. The rest of
-the spread comes from the Q1 and Q2 branch, whose mismatch acts on the fit
-like a further offset of 0.56 mV sigma, which the model samples do not
-draw. The yield figure of the model is therefore optimistic.
+The model's sigma at 1.62 V, 0.527 C (reciprocal fit) and 0.325 C (fixed
+term), lies within 20 % of the transistors' 0.544 C and 0.310 C, from the
+tempco bench over the 30 mismatch samples of the same corner
+(tempco_mismatch.rst, ``make tempco-mismatch``). A second draw of 30
+transistor samples spreads wider (0.705 C and 0.425 C).
 
 Layout
 ------

@@ -598,18 +598,21 @@ circuit, compiled by OpenVAF with ``make model`` into
 IPTAT and IREF (a third pin, vss, is the return), with T from
 ``$temperature`` and dT = T - 300.15 K::
 
-    I_P   = (n_f VT ln(N) + vos_p) / R1        R(T) = R(T0) (1 + tc1 dT + tc2 dT^2)
+    I_P   = (n_f VT ln(N) + v_12 + vos_p) / R1   R(T) = R(T0) (1 + tc1 dT + tc2 dT^2)
     VEB3  = VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0)
     I_V   = (VEB3 + vos_v) / R2
     IPTAT = m_p I_P
     IREF  = a I_P + m_v I_V
 
 N = 8 is the emitter ratio of Q2 to Q1. I_P is the current in R1 and I_V the
-current in R2. n_f, vos_p, vos_v, a, m_p and m_v are quadratics in dT. m_p
+current in R2. n_f, v_12, vos_p, vos_v, a, m_p and m_v are quadratics in dT. m_p
 is IPTAT against the R1 current, and m_v is the copy of the R2 current in
 IREF against that current. Both are within 1 % of one, and they are
 fitted factors so that the pin currents, and not only the loop currents,
-match the circuit. Each resistor has its own R(T0), tc1 and tc2.
+match the circuit. Each resistor has its own R(T0), tc1 and tc2. v_12 is
+the delta VEB that a current mismatch of the PTAT pair Mp1 and Mp2 adds.
+The fit sets it to zero, since the nominal pair's own ratio is already in
+n_f, and only the mismatch records give it a value.
 
 The model bench (``model/bench.py``, a command bench that lists all seven
 leaves) first powers the whole circuit up from zero with ``uic`` at -40,
@@ -710,32 +713,135 @@ emitter voltage, which no block run sees, and model_ratio reads 4.85 to
 Temperature error over mismatch
 -------------------------------
 
-``make yield`` fits the model at slow at 1.62 and 1.98 V (model bench),
-draws 500 samples from the spreads of 30-sample block runs at slow
-(op-amp offsets from the ota bench, R2/R1 from the pg_res bench, VEB3 and
-delta VEB from the pg_pnp_array bench), and writes the yield record. With
-vos_p drawn at 0.568 mV sigma, the worst error of a sample has a median of
-1.22 C and a largest value of 1.92 C, and every sample lies within 2 C.
+The nominal circuit reads 1.15 to 1.23 C after the reciprocal fit, but a
+mismatch sample can read beyond 2 C. A term that changes with the sample
+reaches the error only through the part of it that is not a gain or an
+offset of 1/T against the ratio. A constant current ratio of the pair adds
+VT ln(m), which is proportional to T and scales I_P, and a constant change
+of a, m_p, m_v or R2/R1 changes the ratio affinely, so the two-point fit
+removes all of these. What is left is a delta VEB that is not
+proportional to T (the loop's offset and the pair's intercept) and the
+change of every mirror ratio with temperature. The model therefore takes
+each per-sample term as a function of temperature from block runs over
+temperature.
 
-``make tempco-mismatch`` checks that spread against the transistors: the
-tempco bench on the 30 slow samples at 1.62 V reads a sigma of 0.544 C and
-a largest error of 2.56 C (sample 8), so one sample in 30 misses 2 C. The
-model, given each sample's own loop offset V(B) - V(A) (0.59 mV sigma),
-predicts a sigma of 0.350 C and follows the transistors with a correlation
-of only 0.67.
+Block runs over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Offset from the delta VEB branch.
-  The plan held that only OTA-P's offset survives the two-point fit. The
-  tempco bench also writes delta VEB (V(A) - V(EB)) for each sample. Its
-  change from the nominal run is a line in absolute temperature with an
-  intercept of 0.557 mV sigma, which acts on the fit exactly like an
-  offset. It comes from the Q1 and Q2 branch, the mirror devices Mp1 and Mp2
-  or the pnps. Mp1 and Mp2 run near 0.2 V of overdrive, where a current
-  mismatch falls with temperature, so VT times it is close to a constant
-  voltage; the runs here do not separate the two sources. With the intercept
-  added, the model follows the transistors with a correlation of 0.84 and
-  0.30 C of scatter. The yield record does not draw this term, because the
-  model has no mirror-pair factor and the project has no 30-sample block
-  run of pg_mirrors, so its yield is optimistic. A larger Mp1 and Mp2 or
-  more overdrive would shrink the term. Neither was tried here, and
-  temp_error itself is judged on the nominal circuit at each corner.
+The mirrors bench (``benches/mirrors.sp``) holds pg_mirrors alone with
+its drains at the settled levels of the loop, from the nominal tempco
+bench at slow and 1.62 V (A and C from about 0.82 V at -40 C to 0.53 V at
+125 C, IPO and IREFO at 0.6 V plus the 10 kOhm drop). Two bench servos
+drive GP and GV so that the Q1 branch carries the loop's PTAT current and
+the D branch its VEB/R current at each of the tempco bench's 14
+temperatures. The levels are the circuit's, so the bench does not depend
+on the device sizes. It writes ``mirrors.dat`` and prints, from the
+device currents:
+
+========================  ======================================================
+figure                    definition
+========================  ======================================================
+v12_m40_mv, v12_125_mv    v_12 = VT ln(I(Mp1)/I(Mp2)) at -40 and 125 C
+v12_icpt_mv               value at 0 K of the least-squares line of v_12 against
+                          absolute temperature, the part that acts on the fit
+                          as an offset
+a_m40, a_125              a = I(Mpa)/I(Mp2)
+m_p_m40, m_p_125          m_p = I(Mpo)/I(Mp2)
+m_v_m40, m_v_125          m_v = I(Mvo)/I(Mv)
+servo_err_ppm             largest branch current error of the servos; the other
+                          figures are printed only below 1000 ppm with both
+                          gate lines inside the supply
+========================  ======================================================
+
+A servo of plain high gain found a false point at -25 C with GV at
+-9.4 kV, where the device model gave a current it never gives inside the
+supply. Each servo output is therefore a tanh that stays between 0 and
+1.8 V, and the bench checks that the gate lines stay inside the supply.
+
+The row pair_dveb_sigma judges the sigma of v12_icpt_mv over 30 samples
+at slow against 0.2 mV. The present circuit misses it with 0.402 mV
+(``signoff sim signoff/polar_gauge.toml mirrors --corner slow --samples
+30 -j 2``, schematic pg_mirrors). v_12 spreads by 0.374 mV at -40 C and
+0.349 mV at 125 C, so it is nearly a constant voltage. Cause: Mp1 and Mp2
+(12/6 lvt, 20 fingers) run near 0.2 V of overdrive, where VT times a
+current mismatch hardly changes with temperature. Fix: more overdrive and
+area for the pair, which is not done here. The row is listed in
+``signoff/pending``.
+
+The ota bench also writes ``ota_temp.dat``, both op-amps' offsets in unity
+gain at the 14 temperatures. It runs that sweep after the figures that
+vos_p_sigma judges, which stay as they were (0.568 mV at slow).
+
+Yield record
+~~~~~~~~~~~~
+
+``make yield`` fits the model at slow at 1.62 and 1.98 V (model bench)
+and runs each block with 30 samples at slow: the mirrors and ota benches
+over temperature, and the pg_res and pg_pnp_array benches at the corner's
+temperature. For each sample of a run over temperature it fits a
+quadratic in dT through every term (v_12, a, m_p, m_v from the mirrors
+bench, vos_p and vos_v from the ota bench), and subtracts the quadratic of
+the same bench without mismatch. Each of the 500 model samples draws these
+coefficients from a multivariate normal with the 30 samples' mean
+deviation and covariance, and adds them to the fitted model. The terms of
+one block are drawn together, because v_12, a and m_p all divide by
+I(Mp2) and are correlated, while the blocks are independent. R2/R1, VEB0
+and the scale of n_f are drawn as constants, as before. The record
+fails when a term shows no spread or a run is missing.
+
+Each sample is read through the plain reciprocal fit and through the same
+fit less the readout's fixed curvature term. The record is judged against
+the tempco bench's 30 fixed-seed samples at slow and 1.62 V: the model's
+sigma must lie within 20 % of the transistors', or within 0.05 C where
+that sigma is below 0.25 C. Figures from ``python
+model/yield_record.py --samples 500 --seed 1 --cores 2`` on the present
+circuit (model from the extracted core, block runs at slow, seed 1):
+
+=====================  ===========  ===========  ==========  ===========
+readout                model sigma  transistor   within 2 C  largest
+                       at 1.62 V    sigma        (both       (both
+                                                 supplies)   supplies)
+=====================  ===========  ===========  ==========  ===========
+reciprocal fit         0.527 C      0.544 C      94.6 %      2.849 C
+fixed curvature term   0.325 C      0.310 C      100 %       1.807 C
+=====================  ===========  ===========  ==========  ===========
+
+Both comparisons hold on the judged draw. The same bench with ``--seed 2``
+gives a transistor sigma of 0.705 C (plain) and 0.425 C (fixed), which the
+model's misses by 0.178 C and 0.100 C. The sigma of 30 samples has a
+spread of its own of about 13 %, and the two draws differ by 30 %. With the terms of each block drawn independently, the
+model's sigma is 0.556 C (plain) and 0.336 C (fixed).
+
+Model against the transistors, sample by sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make tempco-mismatch`` runs the tempco bench on the 30 fixed-seed samples
+at slow and 1.62 V, and on a second draw (``--seed 2``), and gives the
+model each sample's own terms. vos_p and vos_v are the loop's own V(B) -
+V(A) and V(D) - V(C), and v_12, a, m_p and m_v come from the mirror
+currents that the tempco bench writes, as the change from the nominal run.
+Figures from ``python model/tempco_mismatch.py --cores 2 --seed 2
+--reread`` on runs of ``signoff sim signoff/polar_gauge.toml tempco
+--corner slow --samples 30 --at vdd=1.62 -j 2`` (and ``--seed 2``),
+extracted core:
+
+===========  ==========  ===========  ===========  =========== ===========
+draw         readout     transistor   model sigma  correlation scatter
+                         sigma                                 (sigma of
+                                                               difference)
+===========  ==========  ===========  ===========  =========== ===========
+fixed seeds  plain       0.544 C      0.480 C      0.931       0.200 C
+fixed seeds  fixed term  0.310 C      0.232 C      0.790       0.191 C
+seed 2       plain       0.705 C      0.642 C      0.970       0.176 C
+seed 2       fixed term  0.425 C      0.342 C      0.932       0.163 C
+===========  ==========  ===========  ===========  =========== ===========
+
+With only the loop offset, the model had followed the transistors with a
+correlation of 0.67. The pair's intercept from the loop's currents has a
+sigma of 0.321 mV, against 0.557 mV for the intercept of the whole delta
+VEB change (V(A) - V(EB)) on the same samples, so part of the delta VEB
+intercept comes from the pnp branch and is not drawn. The model's sigma
+stays 0.06 to 0.08 C below the transistors' in every case, and the fixed
+readout on the fixed seeds misses the 20 % comparison (0.232 against
+0.310 C). Separating the pnps' share needs a block run of pg_pnp_array over
+temperature with mismatch, which has not been made.

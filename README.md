@@ -67,9 +67,9 @@ transistors; it is listed in `signoff/pending` with the analysis of the crossing
 missed: the drift is 76 to 82 ppm/C against 60, and the temperature error 1.15 to 1.23 C against 1 C. Each
 drawn cell also signs off alone (`signoff run signoff/CELL.toml`: zero DRC errors, an LVS match and one row).
 The datasheet, `doc/datasheet.rst`, gives every characteristic with its minimum, typical and maximum over the
-corners and the main curves. Over mismatch at slow, the 500 model samples of `make yield` all lie within 2 C,
-but the transistors spread wider: one of the 30 samples of `make tempco-mismatch` reads 2.56 C at 1.62 V, and
-the design notes give the cause.
+corners and the main curves. Over mismatch at slow, 94.6 % of the 500 model samples of `make yield` lie within
+2 C (100 % with the readout's fixed curvature term), and the model's spread follows the transistors' 30 samples of
+`make tempco-mismatch`, one of which reads 2.56 C at 1.62 V. The design notes give the cause and the records.
 
 ## Ports
 
@@ -107,9 +107,9 @@ controller's Icarus testbench, and `make flow` takes the controller through the 
 sign-off. `make devices` runs the single-device threshold check, `make plots` redraws the curves from the last
 sign-off run, and `make layout-plot` redraws `doc/core_layout.png`. Four records run outside CI and write their
 pages into `doc/`: `make crossings` runs each block's shortest bench at the crossings of the ranges,
-`make brownout` takes the circuit through supply dips, `make yield` gives the temperature error of 500 model
-samples over mismatch, and `make tempco-mismatch` sets the tempco bench's 30 mismatch samples beside the
-model. `.ci/run` installs what it uses, runs `make test`, builds the layout, model, co-simulation, controller
+`make brownout` takes the circuit through supply dips, `make tempco-mismatch` sets the tempco bench's 30
+mismatch samples, and a second draw of 30, beside the model, and `make yield` gives the temperature error of 500
+model samples over mismatch against those transistor runs, so it runs after `make tempco-mismatch`. `.ci/run` installs what it uses, runs `make test`, builds the layout, model, co-simulation, controller
 bench and flow, and runs `signoff run` on every configuration in `signoff/`.
 
 ## Contents
