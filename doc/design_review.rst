@@ -141,11 +141,9 @@ later-work plan, made after the first circuit.
        (sign-off run of ``.ci/run``, extracted pair). The
        temperature error at tt fell from 1.56 to 1.64 C to 1.17 to 1.21 C
        (tempco bench at tt, both supplies, extracted core). The yield
-       record draws vos_p from the ota bench's 30-sample run and fails
-       when its spread is zero. The 30-sample tempco at slow spreads wider
-       than the model (0.544 C against 0.350 C sigma, one sample of 30 at
-       2.56 C), because the Q1 and Q2 branch adds an offset-like term of
-       0.557 mV sigma that the record does not draw (design notes).
+       record draws vos_p(T) from the ota bench's 30-sample run over
+       temperature and fails when its spread is zero (see C4 for the
+       other terms).
      - function (vos_p, every corner); ota with 30 samples at slow
        (vos_p_sigma); tempco (temp_error); ``make yield`` and
        ``make tempco-mismatch`` (outside CI)
@@ -182,3 +180,16 @@ later-work plan, made after the first circuit.
        supply is steady. Every dip of the record now recovers within 1 %.
      - ``make brownout`` (outside CI), recorded in the crossings page;
        por_idle in CI
+   * - C4
+     - A constant current ratio of the PTAT pair drawn per sample adds a
+       delta VEB proportional to T, a gain that the two-point fit removes,
+       so the yield would carry no pair error.
+     - serious
+     - The model carries the pair as an added delta VEB v_12(T). The
+       mirrors bench gives v_12, a, m_p and m_v over temperature for 30
+       samples at slow and the ota bench both offsets, and the yield draws
+       each block's quadratics from their mean deviation and covariance.
+       The model's sigma at slow and 1.62 V is 0.527 C against the
+       transistors' 0.544 C (design notes).
+     - mirrors bench, row pair_dveb_sigma (missed, pending); ``make
+       yield`` against ``make tempco-mismatch`` (outside CI)
