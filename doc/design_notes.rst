@@ -820,10 +820,11 @@ at slow and 1.62 V, and on a second draw (``--seed 2``), and gives the
 model each sample's own terms. vos_p and vos_v are the loop's own V(B) -
 V(A) and V(D) - V(C), and v_12, a, m_p and m_v come from the mirror
 currents that the tempco bench writes, as the change from the nominal run.
-Figures from ``python model/tempco_mismatch.py --cores 2 --seed 2
---reread`` on runs of ``signoff sim signoff/polar_gauge.toml tempco
---corner slow --samples 30 --at vdd=1.62 -j 2`` (and ``--seed 2``),
-extracted core:
+Figures from ``python model/tempco_mismatch.py --cores 2 --seed 2``, which
+runs ``signoff sim signoff/polar_gauge.toml tempco --corner slow --samples
+30 --at vdd=1.62 -j 2`` with and without ``--seed 2`` (extracted core).
+The same runs made beforehand by hand and read with ``--reread`` gave the
+same figures:
 
 ===========  ==========  ===========  ===========  =========== ===========
 draw         readout     transistor   model sigma  correlation scatter

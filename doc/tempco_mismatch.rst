@@ -3,7 +3,7 @@
 Temperature error over mismatch: transistors against the model
 ==============================================================
 
-Made by ``python model/tempco_mismatch.py --cores 2 --seed 2 --work /work/runs/model/tempco_mismatch --reread``. With --reread it reads the tempco and model runs that the same signoff sim commands had left in its work folder. The tempco bench runs on 30 mismatch samples of the slow corner at
+Made by ``python model/tempco_mismatch.py --cores 2 --seed 2 --work /work/runs/model/tempco_mismatch_full``. The tempco bench runs on 30 mismatch samples of the slow corner at
 1.62 V (extracted core), and each sample's error after the reciprocal two-point fit, and
 after the same fit less the readout's fixed curvature term, is set beside the model's with
 that sample's own terms. The model is the one the model bench fits at slow and 1.62 V.
@@ -20,7 +20,7 @@ delta VEB change is that of V(A) - V(EB), the pair's and the pnps' share togethe
 Fixed seeds
 -----------
 
-The 30 fixed-seed samples (ngspice seed = sample number). Run folder ``/work/runs/model/tempco_mismatch/tempco``.
+The 30 fixed-seed samples (ngspice seed = sample number). Run folder ``/work/runs/model/tempco_mismatch_full/tempco``.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +285,7 @@ Sigma of the loop offset: 0.558 mV.
 Draw of seed 2
 --------------
 
-Another 30 samples, from ``signoff sim ... --seed 2``. Run folder ``/work/runs/model/tempco_mismatch/tempco_seed2``.
+Another 30 samples, from ``signoff sim ... --seed 2``. Run folder ``/work/runs/model/tempco_mismatch_full/tempco_seed2``.
 
 .. list-table::
    :header-rows: 1
