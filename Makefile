@@ -6,6 +6,7 @@ CROSSINGS := build/crossings/crossings.toml
 CROSSINGS_CORES ?= 2
 BROWNOUT := build/brownout/brownout.toml
 BROWNOUT_CORES ?= 2
+RECORD_CORES ?= 2
 
 .PHONY: setup function test signoff devices slope-terms resistors layout layout-plot crossings brownout plots clean
 
@@ -96,11 +97,11 @@ cosim:
 # it is judged against the transistor runs that make tempco-mismatch leaves in build/tempco_mismatch
 .PHONY: yield tempco-mismatch
 yield: $(PY) layout model
-	$(PY) model/yield_record.py --samples 500 --seed 1 --cores 2 --also build/tempco_mismatch/tempco_seed2
+	$(PY) model/yield_record.py --samples 500 --seed 1 --cores $(RECORD_CORES) --also build/tempco_mismatch/tempco_seed2
 
 # the tempco bench on the 30 slow samples at 1.62 V, and on a second draw, beside the model, outside CI
 tempco-mismatch: $(PY) layout model
-	$(PY) model/tempco_mismatch.py --cores 2 --seed 2
+	$(PY) model/tempco_mismatch.py --cores $(RECORD_CORES) --seed 2
 
 # the readout's fixed curvature term from the tempco bench at tt, 1.8 V, in the form measure/pgmeasure.py holds it
 .PHONY: curvature

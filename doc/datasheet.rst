@@ -425,15 +425,16 @@ The worst temperature error of 500 model samples at the slow corner, over
 through the same fit less the readout's fixed curvature term. Each sample
 draws the PTAT pair's delta VEB, the mirror ratios and both op-amp offsets
 as functions of temperature from 30-sample block runs at slow. Through the
-reciprocal fit 94.6 % of the samples lie within 2 C, and 100 % with the
-fixed curvature term. The draws and the full distribution are in the yield
-record (yield.rst).
+reciprocal fit 99.4 % of the samples lie within 2 C (largest 2.42 C), and
+with the fixed curvature term 99.8 % lie within 1 C (largest 1.20 C). The
+draws and the full distribution are in the yield record (yield.rst).
 
-The model's sigma at 1.62 V, 0.527 C (reciprocal fit) and 0.325 C (fixed
-term), lies within 20 % of the transistors' 0.544 C and 0.310 C, from the
+The model's sigma at 1.62 V, 0.314 C (reciprocal fit) and 0.179 C (fixed
+term), lies within 20 % of the transistors' 0.340 C and 0.181 C, from the
 tempco bench over the 30 mismatch samples of the same corner
-(tempco_mismatch.rst, ``make tempco-mismatch``). A second draw of 30
-transistor samples spreads wider (0.705 C and 0.425 C).
+(tempco_mismatch.rst, ``make tempco-mismatch``, extracted core). A second
+draw of 30 transistor samples spreads wider (0.392 C and 0.221 C), and one
+sample of 30 reads beyond 2 C at slow and at tt on either draw.
 
 Layout
 ------

@@ -969,6 +969,14 @@ Yield drawn from one term.
   size. Fix: the mirrors were resized as above, and the model now draws
   each term as a function of temperature (see the yield record).
 
+The stack holds at slow, 1.62 V and -40 C: the GP devices run at a VSG of
+0.99 V with 0.44 V across them, the cascodes of A and B have 0.36 V with
+the emitters at 0.82 V, and the cascode gate sits at 0.37 V (operating
+point of the loop bench's deck at slow, extracted core, read with plain
+ngspice). The output cascodes keep about 0.15 V with the test pin at
+1.0 V, and testpin reads 0.045 % at slow (``signoff sim
+signoff/polar_gauge.toml testpin --corner slow``).
+
 The resize costs power (65.0 to 78.1 uW at tt, function bench) and area:
 the GP and GV devices triple their gate area (about 2,100 um^2 in all) and
 the veb loop's capacitor grows from 90 to 110 um a side.
@@ -1007,18 +1015,18 @@ supply. Each servo output is therefore a tanh that stays between 0 and
 1.8 V, and the bench checks that the gate lines stay inside the supply.
 
 The row pair_dveb_sigma judges the sigma of v12_icpt_mv over 30 samples
-at slow against 0.2 mV. The present circuit misses it with 0.402 mV
-(``signoff sim signoff/polar_gauge.toml mirrors --corner slow --samples
-30 -j 2``, schematic pg_mirrors). v_12 spreads by 0.374 mV at -40 C and
-0.349 mV at 125 C, so it is nearly a constant voltage. Cause: Mp1 and Mp2
-(12/6 lvt, 20 fingers) run near 0.2 V of overdrive, where VT times a
-current mismatch hardly changes with temperature. Fix: more overdrive and
-area for the pair, which is not done here. The row is listed in
-``signoff/pending``.
+at slow against 0.2 mV (``signoff sim signoff/polar_gauge.toml mirrors
+--corner slow --samples 30``, schematic pg_mirrors). The circuit before the
+resize missed it with 0.402 mV: v_12 spread by 0.374 mV at -40 C and 0.349
+mV at 125 C, nearly a constant voltage, because Mp1 and Mp2 (12/6 lvt, 20
+fingers) ran near 0.2 V of overdrive, where VT times a current mismatch
+hardly changes with temperature. With the mirrors on 0.6/18 fingers it
+reads 0.152 mV (v_12 0.135 mV at -40 C and 0.121 mV at 125 C).
 
 The ota bench also writes ``ota_temp.dat``, both op-amps' offsets in unity
 gain at the 14 temperatures. It runs that sweep after the figures that
-vos_p_sigma judges, which stay as they were (0.568 mV at slow).
+vos_p_sigma judges, which stay as they were (0.568 mV at slow before the
+resize, 0.406 mV after it).
 
 Yield record
 ~~~~~~~~~~~~
@@ -1041,24 +1049,30 @@ Each sample is read through the plain reciprocal fit and through the same
 fit less the readout's fixed curvature term. The record is judged against
 the tempco bench's 30 fixed-seed samples at slow and 1.62 V: the model's
 sigma must lie within 20 % of the transistors', or within 0.05 C where
-that sigma is below 0.25 C. Figures from ``python
-model/yield_record.py --samples 500 --seed 1 --cores 2`` on the present
-circuit (model from the extracted core, block runs at slow, seed 1):
+that sigma is below 0.25 C. Figures from ``make yield RECORD_CORES=7``
+after ``make tempco-mismatch`` (model from the extracted core, block runs
+at slow, seed 1), before and after the mirror resize:
 
-=====================  ===========  ===========  ==========  ===========
-readout                model sigma  transistor   within 2 C  largest
-                       at 1.62 V    sigma        (both       (both
-                                                 supplies)   supplies)
-=====================  ===========  ===========  ==========  ===========
-reciprocal fit         0.527 C      0.544 C      94.6 %      2.849 C
-fixed curvature term   0.325 C      0.310 C      100 %       1.807 C
-=====================  ===========  ===========  ==========  ===========
+=====================  =======  ===========  ===========  ==========  ===========
+readout                circuit  model sigma  transistor   within 2 C  largest
+                                at 1.62 V    sigma        (both       (both
+                                                          supplies)   supplies)
+=====================  =======  ===========  ===========  ==========  ===========
+reciprocal fit         before   0.527 C      0.544 C      94.6 %      2.849 C
+fixed curvature term   before   0.325 C      0.310 C      100 %       1.807 C
+reciprocal fit         final    0.314 C      0.340 C      99.4 %      2.415 C
+fixed curvature term   final    0.179 C      0.181 C      100 %       1.204 C
+=====================  =======  ===========  ===========  ==========  ===========
 
-Both comparisons hold on the judged draw. The same bench with ``--seed 2``
-gives a transistor sigma of 0.705 C (plain) and 0.425 C (fixed), which the
-model's misses by 0.178 C and 0.100 C. The sigma of 30 samples has a
-spread of its own of about 13 %, and the two draws differ by 30 %. With the terms of each block drawn independently, the
-model's sigma is 0.556 C (plain) and 0.336 C (fixed).
+Every comparison holds on the judged draw. On the second draw
+(``--seed 2``) the transistors spread 0.392 C (plain) and 0.221 C (fixed)
+on the final circuit, and the model's sigma lies 0.077 and 0.043 C below,
+still inside the rule. Before the resize the second draw read 0.705 and
+0.425 C, which the model missed by 0.178 and 0.100 C. The sigma of 30
+samples has a spread of its own of about 13 %. With the terms of each block
+drawn independently, the final model's sigma is 0.311 C (plain) and
+0.176 C (fixed). With the fixed term 99.8 % of the model's samples lie
+within 1 C, the largest at 1.204 C.
 
 Model against the transistors, sample by sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1068,32 +1082,38 @@ at slow and 1.62 V, and on a second draw (``--seed 2``), and gives the
 model each sample's own terms. vos_p and vos_v are the loop's own V(B) -
 V(A) and V(D) - V(C), and v_12, a, m_p and m_v come from the mirror
 currents that the tempco bench writes, as the change from the nominal run.
-Figures from ``python model/tempco_mismatch.py --cores 2 --seed 2``, which
-runs ``signoff sim signoff/polar_gauge.toml tempco --corner slow --samples
-30 --at vdd=1.62 -j 2`` with and without ``--seed 2`` (extracted core).
-The same runs made beforehand by hand and read with ``--reread`` gave the
-same figures:
+Figures from ``make tempco-mismatch``, which runs ``signoff sim
+signoff/polar_gauge.toml tempco --corner slow --samples 30 --at vdd=1.62``
+with and without ``--seed 2`` (extracted core), before and after the
+mirror resize:
 
-===========  ==========  ===========  ===========  =========== ===========
-draw         readout     transistor   model sigma  correlation scatter
-                         sigma                                 (sigma of
-                                                               difference)
-===========  ==========  ===========  ===========  =========== ===========
-fixed seeds  plain       0.544 C      0.480 C      0.931       0.200 C
-fixed seeds  fixed term  0.310 C      0.232 C      0.790       0.191 C
-seed 2       plain       0.705 C      0.642 C      0.970       0.176 C
-seed 2       fixed term  0.425 C      0.342 C      0.932       0.163 C
-===========  ==========  ===========  ===========  =========== ===========
+===========  ==========  =======  ===========  ===========  =========== ===========
+draw         readout     circuit  transistor   model sigma  correlation scatter
+                                  sigma                                 (sigma of
+                                                                        difference)
+===========  ==========  =======  ===========  ===========  =========== ===========
+fixed seeds  plain       before   0.544 C      0.480 C      0.931       0.200 C
+fixed seeds  fixed term  before   0.310 C      0.232 C      0.790       0.191 C
+seed 2       plain       before   0.705 C      0.642 C      0.970       0.176 C
+seed 2       fixed term  before   0.425 C      0.342 C      0.932       0.163 C
+fixed seeds  plain       final    0.340 C      0.297 C      0.947       0.112 C
+fixed seeds  fixed term  final    0.181 C      0.150 C      0.843       0.097 C
+seed 2       plain       final    0.392 C      0.389 C      0.978       0.083 C
+seed 2       fixed term  final    0.221 C      0.228 C      0.940       0.078 C
+===========  ==========  =======  ===========  ===========  =========== ===========
 
 With only the loop offset, the model had followed the transistors with a
 correlation of 0.67. The pair's intercept from the loop's currents has a
 sigma of 0.321 mV, against 0.557 mV for the intercept of the whole delta
 VEB change (V(A) - V(EB)) on the same samples, so part of the delta VEB
-intercept comes from the pnp branch and is not drawn. The model's sigma
-stays 0.06 to 0.08 C below the transistors' in every case, and the fixed
-readout on the fixed seeds misses the 20 % comparison (0.232 against
-0.310 C). Separating the pnps' share needs a block run of pg_pnp_array over
-temperature with mismatch, which has not been made.
+intercept comes from the pnp branch and is not drawn. Before the resize
+the model's sigma stayed 0.06 to 0.08 C below the transistors', and the
+fixed readout on the fixed seeds missed the 20 % comparison (0.232 against
+0.310 C). After it the model lies 0.04 C below at most on the fixed seeds
+and within 0.01 C on the second draw, and every comparison holds. The pnp
+term (0.08 to 0.11 C in the budget) is still drawn only as constants;
+separating it needs a block run of pg_pnp_array over temperature with
+mismatch, which has not been made.
 
 Readout curvature term
 ----------------------

@@ -6,7 +6,10 @@ failing cases through it. This table keeps each finding, its severity, the
 fix taken in the design and the test or run that now covers it. Findings
 R1 to R10 come from the first review of the plan; S1 and S2 from a second
 reading of the plan and the specification; L1 to L5 from the review of the
-later-work plan, made after the first circuit.
+later-work plan, made after the first circuit; C1 to C5 from the review of
+the plan for accuracy over mismatch, made once the whole specification
+stood. C1 concerns the chopped mode, which is not built, and is not entered
+here.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +183,38 @@ later-work plan, made after the first circuit.
        supply is steady. Every dip of the record now recovers within 1 %.
      - ``make brownout`` (outside CI), recorded in the crossings page;
        por_idle in CI
+   * - C2
+     - Mp1 and Mp2 already run near 0.2 V of overdrive (gm/I about 10/V),
+       so more overdrive alone cuts VT times their mismatch only about 1.5
+       times.
+     - medium
+     - At a fixed current (gm/I) dVth goes as 1/L, so every device on GP
+       and GV moved from 0.6/6 to 0.6/18 fingers with the finger counts
+       kept (a stays 21/20), and the cascode bias diode to 1.5/18. The
+       pair's term fell from 0.150 to 0.057 C sigma at slow, and the
+       mirrors bench's pair intercept from 0.402 to 0.152 mV. The stack at
+       slow, 1.62 V and -40 C still holds the test pin at 1.0 V (testpin
+       0.045 % at slow).
+     - mirrors bench, row pair_dveb_sigma (30 samples at slow); tempco rows
+       temp_error_samples and temp_error_sigma; testpin and line at every
+       corner
+   * - C3
+     - OTA-P's offset and the pair's intercept explain only part of the
+       spread; the rest follows each sample's ratio, which points at the
+       output copies.
+     - serious
+     - Taken apart term by term on the tempco bench's own currents and
+       voltages (``model/error_budget.py``): on the landed circuit, after
+       OTA-P's offset and the delta VEB intercept, 0.32 C (seeds 1 to 30)
+       and 0.49 C (seed 2) remain, almost all the IPTAT copy and the VEB/R
+       copy. The copies shrank with the mirrors (C2), and OTA-P's pair
+       doubled in area with twice its tail current. At slow and 1.62 V the
+       sigma fell from 0.544 to 0.340 C (seeds 1 to 30) and from 0.705 to
+       0.392 C (seed 2). One sample of 30 still reads beyond 2 C at tt and
+       at slow, so that row stands pending with its figure.
+     - design notes' budget table (``make budget``); rows temp_error_sigma
+       and temp_error_samples (pending) at tt and slow; the same on a
+       second draw, outside CI
    * - C4
      - A constant current ratio of the PTAT pair drawn per sample adds a
        delta VEB proportional to T, a gain that the two-point fit removes,
@@ -189,7 +224,18 @@ later-work plan, made after the first circuit.
        mirrors bench gives v_12, a, m_p and m_v over temperature for 30
        samples at slow and the ota bench both offsets, and the yield draws
        each block's quadratics from their mean deviation and covariance.
-       The model's sigma at slow and 1.62 V is 0.527 C against the
-       transistors' 0.544 C (design notes).
-     - mirrors bench, row pair_dveb_sigma (missed, pending); ``make
-       yield`` against ``make tempco-mismatch`` (outside CI)
+       On the final circuit the model's sigma at slow and 1.62 V is
+       0.314 C against the transistors' 0.340 C (0.179 against 0.181 C
+       with the fixed curvature term), and 99.4 % of 500 samples lie
+       within 2 C (design notes, yield record).
+     - mirrors bench, row pair_dveb_sigma; ``make yield`` against
+       ``make tempco-mismatch`` (outside CI)
+   * - C5
+     - In chopped mode, averaging vos_p and the pair over the two states
+       cancels them by construction, so a chopped model would report a
+       yield that is perfect by construction.
+     - medium
+     - Not built: the chopped mode is later work. The static yield is
+       judged by the same rule the chopped one will be, model sigma within
+       20 % of the transistors' or within 0.05 C below 0.25 C.
+     - none yet

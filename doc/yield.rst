@@ -3,7 +3,7 @@
 Temperature-error yield
 =======================
 
-Made by ``python model/yield_record.py --samples 500 --seed 1 --cores 2 --work /work/runs/model/yield --transistors /work/runs/model/tempco_mismatch/tempco --also /work/runs/model/tempco_mismatch/tempco_seed2`` with numpy's default generator at seed 1. Each of the
+Made by ``make yield`` with numpy's default generator at seed 1. Each of the
 500 samples is the model fitted by the model bench at the slow corner (ss, -40 C,
 passives high, extracted core) at 1.62 V and at 1.98 V, with the draws below added to the
 fitted parameters. The same draws serve both supplies of a sample. Each sample is read at
@@ -47,33 +47,33 @@ independently. The columns give the spread and the mean deviation at -40 and 125
      - -
    * - v_12(T), added
      - mirrors bench, mirrors.dat
-     - 0.3733 mV, 0.3491 mV
-     - -0.0473 mV, -0.0452 mV
+     - 0.1347 mV, 0.1212 mV
+     - -0.0183 mV, -0.0167 mV
      - joint
    * - a(T), added
      - mirrors bench, mirrors.dat
-     - 1.7052 %, 0.9531 %
-     - -0.3645 %, -0.2072 %
+     - 0.6276 %, 0.3377 %
+     - -0.1371 %, -0.0742 %
      - joint
    * - m_p(T), added
      - mirrors bench, mirrors.dat
-     - 1.6429 %, 0.9169 %
-     - +0.0434 %, +0.0201 %
+     - 0.6028 %, 0.3242 %
+     - +0.0110 %, +0.0052 %
      - joint
    * - m_v(T), added
      - mirrors bench, mirrors.dat
-     - 1.0554 %, 0.9220 %
-     - -0.2535 %, -0.2581 %
+     - 0.3875 %, 0.3230 %
+     - -0.1038 %, -0.0921 %
      - joint
    * - vos_p(T), added
      - ota bench, ota_temp.dat
-     - 0.5663 mV, 0.5081 mV
-     - -0.0985 mV, -0.0979 mV
+     - 0.4050 mV, 0.3621 mV
+     - -0.0712 mV, -0.0703 mV
      - joint
    * - vos_v(T), added
      - ota bench, ota_temp.dat
-     - 0.7156 mV, 0.6692 mV
-     - -0.0901 mV, -0.0818 mV
+     - 0.7255 mV, 0.6814 mV
+     - -0.1126 mV, -0.1087 mV
      - joint
 
 A constant current ratio of the pair adds a delta VEB proportional to T, and a constant
@@ -89,28 +89,28 @@ Result
    * - figure
      - value
    * - reciprocal fit: error at 1.62 V, mean and sigma
-     - 1.154 C, 0.527 C
+     - 1.231 C, 0.314 C
    * - reciprocal fit: error at 1.98 V, mean and sigma
-     - 1.186 C, 0.531 C
+     - 1.243 C, 0.314 C
    * - reciprocal fit: worst of both, median, 90th and 99th percentile
-     - 1.205 C, 1.831 C, 2.557 C
+     - 1.239 C, 1.638 C, 1.953 C
    * - reciprocal fit: worst of both, largest
-     - 2.849 C
+     - 2.415 C
    * - reciprocal fit: parts within 2 C and within 1 C
-     - 94.6 %, 36.6 %
+     - 99.4 %, 23.0 %
    * - fixed curvature term: error at 1.62 V, mean and sigma
-     - 0.461 C, 0.325 C
+     - 0.278 C, 0.179 C
    * - fixed curvature term: error at 1.98 V, mean and sigma
-     - 0.461 C, 0.324 C
+     - 0.279 C, 0.179 C
    * - fixed curvature term: worst of both, median, 90th and 99th percentile
-     - 0.435 C, 0.881 C, 1.565 C
+     - 0.249 C, 0.531 C, 0.777 C
    * - fixed curvature term: worst of both, largest
-     - 1.807 C
+     - 1.204 C
    * - fixed curvature term: parts within 2 C and within 1 C
-     - 100.0 %, 92.2 %
+     - 100.0 %, 99.8 %
 
 With the terms of each block drawn independently (no covariance between terms), the error at
-1.62 V has a sigma of 0.556 C (reciprocal fit) and 0.336 C (fixed curvature term).
+1.62 V has a sigma of 0.311 C (reciprocal fit) and 0.176 C (fixed curvature term).
 
 .. image:: yield_histogram.png
 
@@ -118,7 +118,7 @@ Model against the transistors
 -----------------------------
 
 The tempco bench on the 30 fixed-seed samples at slow and 1.62 V (extracted
-core, run folder ``/work/runs/model/tempco_mismatch/tempco``) gives the transistors' sigma of the error. The model's
+core, run folder ``build/tempco_mismatch/tempco``) gives the transistors' sigma of the error. The model's
 sigma at 1.62 V must lie within 20 % of it, or within 0.05 C where the transistors' sigma is below 0.25 C. The record is
 judged on that draw. Further draws of the same bench, listed by run folder, show how far the
 sigma of 30 samples moves from one draw to the next.
@@ -132,27 +132,27 @@ sigma of 30 samples moves from one draw to the next.
      - model
      - model less transistors
      - comparison
-   * - /work/runs/model/tempco_mismatch/tempco, judged
+   * - build/tempco_mismatch/tempco, judged
      - reciprocal fit
-     - 0.544 C
-     - 0.527 C
-     - -0.017 C (at most 0.109)
+     - 0.340 C
+     - 0.314 C
+     - -0.026 C (at most 0.068)
      - holds
-   * - /work/runs/model/tempco_mismatch/tempco, judged
+   * - build/tempco_mismatch/tempco, judged
      - fixed curvature term
-     - 0.310 C
-     - 0.325 C
-     - +0.015 C (at most 0.062)
+     - 0.181 C
+     - 0.179 C
+     - -0.002 C (at most 0.050)
      - holds
-   * - /work/runs/model/tempco_mismatch/tempco_seed2, not judged
+   * - build/tempco_mismatch/tempco_seed2, not judged
      - reciprocal fit
-     - 0.705 C
-     - 0.527 C
-     - -0.178 C (at most 0.141)
-     - does not hold
-   * - /work/runs/model/tempco_mismatch/tempco_seed2, not judged
+     - 0.392 C
+     - 0.314 C
+     - -0.077 C (at most 0.078)
+     - holds
+   * - build/tempco_mismatch/tempco_seed2, not judged
      - fixed curvature term
-     - 0.425 C
-     - 0.325 C
-     - -0.100 C (at most 0.085)
-     - does not hold
+     - 0.221 C
+     - 0.179 C
+     - -0.043 C (at most 0.050)
+     - holds

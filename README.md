@@ -67,9 +67,17 @@ transistors; it is listed in `signoff/pending` with the analysis of the crossing
 missed: the drift is 76 to 82 ppm/C against 60, and the temperature error 1.15 to 1.23 C against 1 C. Each
 drawn cell also signs off alone (`signoff run signoff/CELL.toml`: zero DRC errors, an LVS match and one row).
 The datasheet, `doc/datasheet.rst`, gives every characteristic with its minimum, typical and maximum over the
-corners and the main curves. Over mismatch at slow, 94.6 % of the 500 model samples of `make yield` lie within
-2 C (100 % with the readout's fixed curvature term), and the model's spread follows the transistors' 30 samples of
-`make tempco-mismatch`, one of which reads 2.56 C at 1.62 V. The design notes give the cause and the records.
+corners and the main curves.
+
+Over mismatch the temperature error spreads 0.340 C sigma at slow and 0.306 C at tt (tempco bench, 30 samples of
+seeds 1 to 30, 1.62 V, extracted core). One sample of 30 reads beyond 2 C at each (2.149 and 2.049 C), so the row
+on every sample stands in `signoff/pending`. A second draw (`--seed 2`) spreads 0.392 C at slow, above the 0.35 C
+that the sigma row holds on the draw that CI runs. The readout's fixed curvature term, one coefficient found on the
+typical corner, takes the nominal error to under 0.1 C at every corner and every sample of the CI draw at slow to
+within 0.94 C. The design notes take the spread apart term by term: OTA-P's offset is two thirds of it, and the
+output copies and the PTAT pair, which were a half of it before the mirrors moved to 18 um fingers, are now a
+sixth. The model's yield (`make yield`) draws every term over temperature and follows the transistors: 0.314 C
+sigma against 0.340 C, and 99.4 % of 500 samples within 2 C.
 
 ## Ports
 
@@ -105,7 +113,9 @@ Two commands do all the set-up on a fresh machine:
 controller's Icarus testbench, and `make flow` takes the controller through the stock OpenROAD flow into
 `build/flow`. The sign-off reads all of these, so they come before `make signoff`, which runs the whole
 sign-off. `make devices` runs the single-device threshold check, `make plots` redraws the curves from the last
-sign-off run, and `make layout-plot` redraws `doc/core_layout.png`. Four records run outside CI and write their
+sign-off run, `make layout-plot` redraws `doc/core_layout.png`, `make curvature` derives the readout's fixed
+curvature coefficient from the typical tempco run, and `make budget` takes the temperature error over 30 mismatch
+samples apart term by term (`BUDGET_CORNER`, `BUDGET_SEED`). Four records run outside CI and write their
 pages into `doc/`: `make crossings` runs each block's shortest bench at the crossings of the ranges,
 `make brownout` takes the circuit through supply dips, `make tempco-mismatch` sets the tempco bench's 30
 mismatch samples, and a second draw of 30, beside the model, and `make yield` gives the temperature error of 500
