@@ -108,11 +108,6 @@ tempco-mismatch: $(PY) layout model
 curvature: $(PY) layout
 	$(PY) measure/curvature.py
 
-# the readout's fixed curvature term from the tempco bench at tt, 1.8 V, in the form measure/pgmeasure.py holds it
-.PHONY: curvature
-curvature: $(PY) layout
-	$(PY) measure/curvature.py
-
 # the verilog-a model, compiled for the model bench
 .PHONY: model
 model:
