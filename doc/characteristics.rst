@@ -1,4 +1,4 @@
-.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone at b82f9fd
+.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone at e3e85bb
 
 Electrical characteristics
 --------------------------
@@ -16,108 +16,150 @@ Electrical characteristics
    * - PTAT current
      - tt, 1.8 V, 27 C
      - 
-     - 2.519
+     - 2.516
      - 
      - uA
      - extracted core
    * - reference current
      - tt, 1.8 V, 27 C
      - 
-     - 5.056
+     - 5.052
      - 
      - uA
      - extracted core
    * - reference current
      - every corner
-     - 4.377
-     - 5.056
-     - 5.9
+     - 4.373
+     - 5.052
+     - 5.894
      - uA
      - extracted core
    * - PTAT current over absolute temperature
      - every corner
-     - 6.925
-     - 8.392
-     - 10.18
+     - 6.916
+     - 8.381
+     - 10.17
      - nA/K
      - extracted core
    * - supply power
      - tt, 1.8 V, 27 C
      - 
-     - 65.06
+     - 78.06
      - 
      - uW
      - extracted core
    * - reference drift, box method, -40 to 125 C
      - every corner
-     - 76.48
-     - 79.01
-     - 81.59
+     - 79.46
+     - 80.95
+     - 82.72
      - ppm/C
      - extracted core
    * - temperature error, reciprocal two-point fit
      - every corner, 1.62 and 1.98 V
-     - 1.149
-     - 1.189
-     - 1.228
+     - 1.19
+     - 1.233
+     - 1.27
+     - C
+     - extracted core
+   * - temperature error, with the fixed curvature term
+     - every corner, 1.62 and 1.98 V
+     - 0.05966
+     - 0.06265
+     - 0.08975
      - C
      - extracted core
    * - reference mismatch, sigma over mean
      - slow, 30 samples
      - 
      - 
-     - 1.115
+     - 0.603
      - %
      - extracted core
    * - reference change from 1.62 to 1.98 V
      - every corner's process and temperature
-     - 0.004392
-     - 0.02378
-     - 0.02858
+     - 0.01398
+     - 0.01931
+     - 0.02691
      - %
      - extracted core
    * - test-pin current against its own output
      - TEST at 0.3 to 1.0 V, every corner
-     - 0.03772
-     - 0.06987
-     - 0.2111
+     - 0.01204
+     - 0.01598
+     - 0.04472
      - %
      - extracted core
    * - ptat loop offset, systematic
      - every corner
-     - 0.04885
-     - 0.06707
-     - 0.1019
+     - 0.0004395
+     - 0.00496
+     - 0.0273
      - mV
      - extracted core
    * - ptat loop op-amp offset, sigma
      - slow, 30 samples
      - 
      - 
-     - 0.568
+     - 0.4063
      - mV
      - extracted core
    * - phase margin, ptat loop
      - every corner
-     - 63.6
-     - 67.24
-     - 70.52
+     - 56.41
+     - 61.84
+     - 67.01
      - deg
      - extracted core
    * - phase margin, veb loop
      - every corner
-     - 69.97
-     - 77.16
-     - 87.18
+     - 69.06
+     - 77.62
+     - 87.44
      - deg
      - extracted core
    * - model ratio against the transistors
      - every corner, -40 to 125 C
-     - 0.004618
-     - 0.009343
-     - 0.03503
+     - 0.0009424
+     - 0.001693
+     - 0.008922
      - %
      - model against extracted core
+
+Temperature error over mismatch
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source
+   * - temperature error, reciprocal two-point fit
+     - tt and slow, 1.62 V, 30 samples
+     - 0.4709
+     - 1.209
+     - 2.149
+     - C
+     - extracted core
+   * - temperature error, sigma over the samples
+     - tt and slow, 1.62 V, 30 samples
+     - 0.3059
+     - 0.3059
+     - 0.3402
+     - C
+     - extracted core
+   * - temperature error, with the fixed curvature term
+     - slow, 1.62 V, 30 samples
+     - 0.07536
+     - 
+     - 0.9382
+     - C
+     - extracted core
 
 Start-up
 --------
@@ -134,30 +176,30 @@ Start-up
      - source
    * - settling error from 20 us after the ramp
      - slow, -40 and 125 C, 10 us and 1 ms, 30 samples
-     - 2.733e-09
+     - 1.173e-08
      - 
-     - 0.003956
+     - 0.1474
      - %
      - extracted core
    * - start-up path current once settled
      - slow, -40 and 125 C, both ramps, 30 samples
-     - 0.1582
+     - 0.1576
      - 
-     - 3.352
+     - 3.367
      - nA
      - extracted core
    * - final reference current after power-up
      - slow, -40 and 125 C, both ramps, 30 samples
-     - 4.299
+     - 4.364
      - 
-     - 4.519
+     - 4.48
      - uA
      - extracted core
    * - least reference current after the kick, of final
      - slow, -40 and 125 C, both ramps, 30 samples
-     - 82.21
+     - 79.92
      - 
-     - 97.73
+     - 97.95
      - %
      - extracted core
    * - power-on trip level
@@ -190,9 +232,9 @@ Start-up
      - extracted core
    * - settling error 20 us after the release of RST
      - slow, -40 and 125 C, after a 100 ms hold
-     - 0.001251
+     - 0.04863
      - 
-     - 0.001608
+     - 0.07245
      - %
      - extracted core
 
@@ -248,35 +290,35 @@ Test mode
      - slow, -40 and 125 C
      - 0.001744
      - 
-     - 0.002027
+     - 0.002028
      - V
      - extracted core, controller in d_cosim
    * - PTAT current on TEST against its own pin
      - slow, -40 and 125 C
-     - 0.003537
+     - 3.575e-05
      - 
-     - 0.005895
+     - 0.00118
      - %
      - extracted core, controller in d_cosim
    * - reference current on TEST against its own pin
      - slow, -40 and 125 C
-     - 0.005374
+     - 0.0009225
      - 
-     - 0.02299
+     - 0.004296
      - %
      - extracted core, controller in d_cosim
    * - output current in the hold mode
      - slow, -40 and 125 C
-     - 0.004445
+     - 0.004488
      - 
-     - 1.274
+     - 0.3505
      - nA
      - extracted core, controller in d_cosim
    * - settling error from 20 us after the release word
      - slow, -40 and 125 C
-     - 0.0004064
+     - 0.01395
      - 
-     - 0.004227
+     - 0.06252
      - %
      - extracted core, controller in d_cosim
    * - lowest TM_REF through the release

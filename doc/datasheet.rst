@@ -145,7 +145,7 @@ Sources and runs
 
 Every figure in the tables above comes from one sign-off run,
 ``signoff run signoff/polar_gauge.toml`` made by ``.ci/run`` on a fresh
-clone of commit b82f9fd, and is written into the tables by
+clone of commit e3e85bb, and is written into the tables by
 ``doc/characteristics.py``. "Extracted core" means that pg_pnp_array, pg_ota_pair and pg_res are
 simulated from their layouts, extracted with capacitance only, and every
 other block from its schematic with junction areas and estimated wire
@@ -188,8 +188,8 @@ Fixed curvature term
 ~~~~~~~~~~~~~~~~~~~~
 
 The bow left by the two-point fit is the curvature of VEB. It depends on
-the design and hardly on the die: at the five corners it peaks at -1.15 to
--1.23 C near 50 C, and the corners lie within 0.1 C of each other. The
+the design and hardly on the die: at the five corners it peaks at -1.19 to
+-1.27 C near 50 C, and the corners lie within 0.1 C of each other. The
 readout therefore subtracts one fixed polynomial in the fitted temperature
 t (in C) from every reading:
 

@@ -833,14 +833,13 @@ emitter voltage, which no block run sees, and model_ratio reads 4.85 to
 Temperature error over mismatch
 -------------------------------
 
-The nominal die reads 1.15 to 1.23 C after the reciprocal fit, but the
-landed circuit spread 0.544 C sigma over the 30 samples of seeds 1 to 30
+The nominal die read 1.15 to 1.23 C after the reciprocal fit (1.19 to
+1.27 C after the resize below), but the landed circuit spread 0.544 C sigma over the 30 samples of seeds 1 to 30
 at slow and 1.62 V, with one sample (8) at 2.56 C, and 0.705 C sigma with
 4 of 30 beyond 2 C on a second draw (``--seed 2``). The model's yield had
 drawn OTA-P's offset alone and reported every sample within 2 C.
 
-The nominal circuit reads 1.15 to 1.23 C after the reciprocal fit, but a
-mismatch sample can read beyond 2 C. A term that changes with the sample
+A term that changes with the sample
 reaches the error only through the part of it that is not a gain or an
 offset of 1/T against the ratio. A constant current ratio of the pair adds
 VT ln(m), which is proportional to T and scales I_P, and a constant change
@@ -1119,10 +1118,10 @@ Readout curvature term
 ----------------------
 
 After the reciprocal fit every corner keeps the same bow, the curvature of
-VEB, (eta - 1) VT ln(T/T0), which the fit's two points cannot follow: 1.15
-to 1.23 C at the five corners and both supplies, largest near 50 C, with
-the corners within 0.08 C of each other (tempco bench, extracted core, no
-mismatch). Because the bow belongs to the design, the readout subtracts one
+VEB, (eta - 1) VT ln(T/T0), which the fit's two points cannot follow: 1.19
+to 1.27 C at the five corners and both supplies, largest near 50 C, with
+the corners within 0.08 C of each other (sign-off run of ``.ci/run`` at
+e3e85bb, tempco bench, extracted core, no mismatch). Because the bow belongs to the design, the readout subtracts one
 fixed polynomial in the fitted temperature, zero at -40 and 125 C, with the
 same coefficients for every die, corner, supply and mode. The formula and
 the coefficient are in the datasheet; ``measure/pgmeasure.py`` holds them
@@ -1130,12 +1129,14 @@ and prints the corrected error as temp_err_fixed_c.
 
 ``make curvature`` fits the term to the tempco bench at tt and 1.8 V by
 least squares on the fitted temperature, and keeps the fewest coefficients
-that leave at most 0.1 C there. On the present circuit one coefficient
-leaves 0.072 C, and the corners read 0.067 to 0.099 C at 1.62 and 1.98 V
-(row temp_error_fixed, limit 0.3 C). A second coefficient, c1 =
-3.24e-7 /C^2 with c0 = 1.733e-4 /C, would take the typical run to 0.006 C
-and the corners to 0.010 to 0.043 C (worked out from the same runs'
-tempco.dat files, not run through the bench); the row does not need it, so
-the term keeps one. The coefficient must be derived again with ``make
+that leave at most 0.1 C there. Before the mirror resize one coefficient
+(1.716e-4 /C) left 0.072 C and the corners read 0.067 to 0.099 C at 1.62
+and 1.98 V. A second coefficient, c1 = 3.24e-7 /C^2 with c0 = 1.733e-4 /C,
+would have taken the typical run to 0.006 C and the corners to 0.010 to
+0.043 C (worked out from the same runs' tempco.dat files, not run through
+the bench); the row does not need it, so the term keeps one. On the final
+circuit the coefficient is 1.787e-4 /C, the typical run is left at 0.061 C
+and the corners read 0.060 to 0.090 C (row temp_error_fixed, limit 0.3 C,
+sign-off run at e3e85bb). The coefficient must be derived again with ``make
 curvature`` whenever the core changes, and the constant in
 ``measure/pgmeasure.py`` replaced.

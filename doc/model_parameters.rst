@@ -1,4 +1,4 @@
-.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone at b82f9fd
+.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone at e3e85bb
 
 .. list-table::
    :header-rows: 1
@@ -12,17 +12,17 @@
      - V
      - 1.1013
      - 1.1021
-     - 1.1006
+     - 1.1005
    * - VEB0, VEB3 at 300.15 K
      - V
-     - 0.7038
-     - 0.70476
-     - 0.70295
+     - 0.70377
+     - 0.70474
+     - 0.70291
    * - eta, curvature of VEB3
      - 
-     - 6.0748
-     - 6.0693
-     - 6.0764
+     - 6.0751
+     - 6.0681
+     - 6.0788
    * - n_f at 300.15 K
      - 
      - 1.0127
@@ -50,26 +50,26 @@
      - 1.1708
    * - vos_p at 300.15 K
      - mV
-     - 0.066909
-     - 0.053137
-     - 0.081381
+     - 0.0050845
+     - 0.0052402
+     - 0.0038791
    * - vos_v at 300.15 K
      - mV
-     - 1.4367
-     - 1.4284
-     - 1.4767
+     - 1.087
+     - 1.0702
+     - 1.1297
    * - a at 300.15 K
      - 
-     - 1.0496
+     - 1.0499
+     - 1.05
      - 1.0498
-     - 1.0494
    * - m_p at 300.15 K
      - 
-     - 1.0001
-     - 1.0002
-     - 1.0001
+     - 1
+     - 1
+     - 1
    * - m_v at 300.15 K
      - 
-     - 1.0003
+     - 1.0001
+     - 1
      - 1.0002
-     - 1.0006

@@ -71,7 +71,7 @@ def startup():
             axis.plot(time, table["iref"] * 1e6, label=f"IREF {temp} C")
             axis.plot(time, table["iptat"] * 1e6, label=f"IPTAT {temp} C")
         axis.set_xlim(-span * 1e6, 120)
-        axis.set_ylim(-1, 8)
+        axis.set_ylim(-1, 13)
         axis.set_xlabel("time from the end of the supply ramp (us)")
         axis.set_title(f"{ramp.replace('u', ' us').replace('m', ' ms')} ramp to 1.62 V", fontsize=8)
         axis.grid(True, alpha=0.3)
