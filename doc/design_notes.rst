@@ -527,6 +527,11 @@ These were seen in the runs above and are not yet mended.
   and its levels have not been run over mismatch (see Supply dips).
 - The pulse margins are 0.03 us at the low end and 0.07 us at the high end
   of the 2.3 to 4.7 us window over 30 samples at the five corners.
+- One mismatch sample of 30 reads beyond 2 C at tt and at slow (2.049 and
+  2.149 C), and on a second draw the spread at slow is 0.392 C against
+  the 0.35 C that the sigma row holds on the CI draw (see Temperature
+  error over mismatch). OTA-P's offset is two thirds of the spread, so the
+  chopped mode is the next step.
 
 Test-mode controller
 --------------------
