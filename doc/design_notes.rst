@@ -839,14 +839,14 @@ Temperature error over mismatch
 -------------------------------
 
 The nominal die read 1.15 to 1.23 C after the reciprocal fit (1.19 to
-1.27 C after the resize below), but the landed circuit spread 0.544 C sigma over the 30 samples of seeds 1 to 30
-at slow and 1.62 V, with one sample (8) at 2.56 C, and 0.705 C sigma with
-4 of 30 beyond 2 C on a second draw (``--seed 2``). The model's yield had
-drawn OTA-P's offset alone and reported every sample within 2 C.
+1.27 C after the resize below), but the landed circuit spread 0.544 C
+sigma over the 30 samples of seeds 1 to 30 at slow and 1.62 V, with one
+sample (8) at 2.56 C, and 0.705 C sigma with 4 of 30 beyond 2 C on a
+second draw (``--seed 2``). The model's yield had drawn OTA-P's offset
+alone and reported every sample within 2 C.
 
-A term that changes with the sample
-reaches the error only through the part of it that is not a gain or an
-offset of 1/T against the ratio. A constant current ratio of the pair adds
+A term that changes with the sample reaches the error only through the
+part of it that is not a gain or an offset of 1/T against the ratio. A constant current ratio of the pair adds
 VT ln(m), which is proportional to T and scales I_P, and a constant change
 of a, m_p, m_v or R2/R1 changes the ratio affinely, so the two-point fit
 removes all of these. What is left is a delta VEB that is not
@@ -910,9 +910,10 @@ circuit, once OTA-P's offset and the delta VEB intercept (the pair and the
 pnps) are taken out, 0.32 C (seed 1) and 0.49 C (seed 2) remain, and almost
 all of it is the output copies, the IPTAT copy first. A constant copy
 ratio is a gain that the fit removes, but the copy's mismatch is
-(gm/I) dVth, and gm/I of a device near 0.2 V of overdrive changes by about
-a third from -40 to 125 C as its PTAT current and its mobility move, so the
-error follows the ratio and not the gain.
+(gm/I) dVth, and gm/I falls with temperature as the PTAT current rises and
+the mobility falls, so the error follows the ratio and not the gain. The
+mirrors bench shows it directly: over 30 samples at slow the IPTAT copy's
+ratio spreads 0.61 % at -40 C and 0.32 % at 125 C (final circuit).
 
 Resizing
 ~~~~~~~~
@@ -959,7 +960,21 @@ at the bow, a 2.5 sigma draw of the Q1 and Q2 term, which comes from the
 single Q1 and cannot shrink without a larger array. The pnp term acts
 through the pnps' beta and high-injection terms, which are not PTAT, and is
 0.112 C sigma in every column. Chopping removes OTA-P's offset and the
-pair, which together are three quarters of the final budget.
+pair, which together are about three quarters of the final budget's
+variance.
+
+The stack holds at slow, 1.62 V and -40 C: the GP devices run at a VSG of
+0.99 V with 0.44 V across them, the cascodes of A and B have 0.36 V with
+the emitters at 0.82 V, and the cascode gate sits at 0.37 V (operating
+point of the loop bench's deck at slow, extracted core, read with plain
+ngspice). The output cascodes keep about 0.15 V with the test pin at
+1.0 V, and testpin reads 0.045 % at slow (``signoff sim
+signoff/polar_gauge.toml testpin --corner slow``).
+
+The resize costs power (65.0 to 78.1 uW at tt, function bench) and area:
+the GP and GV devices triple their gate area (about 1,660 um^2 in all), the
+OTA pair doubles (drawn cell 3,433 um^2, pg_ota_pair configuration) and
+the veb loop's capacitor grows from 90 to 110 um a side.
 
 Failures behind this section:
 
@@ -972,18 +987,6 @@ Yield drawn from one term.
   and the pnps (0.112 C), with the copies as a third term of the same
   size. Fix: the mirrors were resized as above, and the model now draws
   each term as a function of temperature (see the yield record).
-
-The stack holds at slow, 1.62 V and -40 C: the GP devices run at a VSG of
-0.99 V with 0.44 V across them, the cascodes of A and B have 0.36 V with
-the emitters at 0.82 V, and the cascode gate sits at 0.37 V (operating
-point of the loop bench's deck at slow, extracted core, read with plain
-ngspice). The output cascodes keep about 0.15 V with the test pin at
-1.0 V, and testpin reads 0.045 % at slow (``signoff sim
-signoff/polar_gauge.toml testpin --corner slow``).
-
-The resize costs power (65.0 to 78.1 uW at tt, function bench) and area:
-the GP and GV devices triple their gate area (about 2,100 um^2 in all) and
-the veb loop's capacitor grows from 90 to 110 um a side.
 
 Block runs over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
