@@ -62,8 +62,9 @@ here.
        the ptat loop slow; the ptat loop's net feedback is R1.
      - high
      - Each loop has its own op-amp parameters (pg_ota_ptat, pg_ota_veb).
-       The veb op-amp runs at a quarter tail current with 16 pF and a sink
-       from the bias line.
+       The veb op-amp runs at an eighth of the ptat op-amp's tail current
+       with 24 pF and a sink from the bias line (16 pF until the input
+       pair doubled, see C3).
      - loop bench at every corner (pm_ptat, pm_veb); startup at slow
    * - R6
      - An unknown RST at power-up fights the kick and holds the core at
@@ -84,9 +85,11 @@ here.
    * - R8
      - An lvt pair of 60 um^2 gives 1.0 mV of offset sigma.
      - medium
-     - The pair is 300 um^2 a side and the load 96 um^2 a device (8/12),
-       for 0.568 mV of offset sigma at slow (ota bench, 30 samples,
-       sign-off run of ``.ci/run``, extracted pair).
+     - The pair is 600 um^2 a side and the load 96 um^2 a device (8/12),
+       with the ptat op-amp at twice its first tail current, for 0.406 mV
+       of offset sigma at slow (ota bench, 30 samples, sign-off run of
+       ``.ci/run`` at e3e85bb, extracted pair; 0.568 mV with 300 um^2 a
+       side before).
      - function with 30 samples at slow (iref_sigma); ota with 30 samples
        at slow (vos_p_sigma)
    * - R9
