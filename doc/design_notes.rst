@@ -963,6 +963,11 @@ through the pnps' beta and high-injection terms, which are not PTAT, and is
 pair, which together are about three quarters of the final budget's
 variance.
 
+The other mismatch rows on the second draw (``--seed 2``, slow, 30
+samples, final circuit) read: iref_sigma 0.91 % (0.60 % on the CI draw),
+pair_dveb_sigma 0.111 mV (0.152 mV) and vos_p_sigma 0.498 mV (0.406 mV),
+each within its limit.
+
 The stack holds at slow, 1.62 V and -40 C: the GP devices run at a VSG of
 0.99 V with 0.44 V across them, the cascodes of A and B have 0.36 V with
 the emitters at 0.82 V, and the cascode gate sits at 0.37 V (operating

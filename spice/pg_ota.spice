@@ -13,7 +13,7 @@ xota INP INN OUT BIAS VDD VSS pg_ota tail_w=16 cc_side=60 rz_l=130 ab_w=32 bias_
 .ends pg_ota_ptat
 
 * veb loop: feedback factor near 5 (gm of the mirror times r2) and a pole near 1 MHz at node d,
-* so a quarter of the tail current and 24 pF, which the doubled input pair needs
+* so an eighth of the ptat op-amp's tail current and 24 pF, which the doubled input pair needs
 .subckt pg_ota_veb INP INN OUT BIAS VDD VSS
 xota INP INN OUT BIAS VDD VSS pg_ota tail_w=2 cc_side=110 rz_l=200 ab_w=0.84 bias_w=16
 .ends pg_ota_veb
