@@ -11,13 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "measure"))
-import pgmeasure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit  # noqa: E402
+import yield_record as record  # noqa: E402
+from yield_record import RecordError, pgmeasure  # noqa: E402
 
 COLUMNS = ("temp", "iptat", "iref", "vos_p", "dveb", "veb3", "vos_v", "veb2", "vd",
            "i1", "i2", "i3", "io", "ia", "iv", "ivo")
-BOLTZMANN_OVER_Q = 8.617333262e-5
 
 TERMS = {
     "vos_p": "OTA-P offset, V(B) - V(A)",
@@ -33,14 +33,8 @@ TERMS = {
 }
 
 
-class BudgetError(Exception):
-    pass
-
-
 def terms(table):
-    kelvin = table["temp"] + pgmeasure.KELVIN_OFFSET
-    vt = BOLTZMANN_OVER_Q * kelvin
-    pair = vt * np.log(table["i1"] / table["i2"])
+    pair = fit.thermal_voltage(table["temp"]) * np.log(table["i1"] / table["i2"])
     r1 = (table["dveb"] + table["vos_p"]) / table["i2"]
     r2 = table["vd"] / table["iv"]
     return {
@@ -78,11 +72,11 @@ def load(folder):
 def budget(nominal, samples):
     temp = nominal["temp"]
     if any(not np.allclose(table["temp"], temp) for table in samples):
-        raise BudgetError("the samples ran at other temperatures than the nominal run")
+        raise RecordError("the samples ran at other temperatures than the nominal run")
     base_terms = terms(nominal)
     base = error_curve(temp, ratio(base_terms))
     if not np.allclose(ratio(base_terms), nominal["iref"] / nominal["iptat"], rtol=1e-5):
-        raise BudgetError("the rebuilt ratio does not reproduce the nominal run")
+        raise RecordError("the rebuilt ratio does not reproduce the nominal run")
 
     # the bow peaks inside the range; every term is read there, signed
     peak = int(np.argmax(np.abs(base)))
@@ -101,17 +95,12 @@ def budget(nominal, samples):
         np.array(total), np.array(measured)
 
 
-def sample_folders(run, corner, vdd, count):
-    # another draw (signoff sim --seed) numbers its samples from another base, so they are found by name
-    base = Path(run) / "spec" / "tempco"
-    nominal = base / f"{corner}_vdd_{vdd}"
-    prefix = f"{corner}_vdd_{vdd}_sample_"
-    samples = sorted(base.glob(prefix + "*"), key=lambda folder: int(folder.name[len(prefix):]))
-    if len(samples) != count:
-        raise BudgetError(f"{base}: {len(samples)} samples, expected {count}")
+def sample_folders(run, corner, vdd):
+    nominal = Path(run) / "spec" / "tempco" / f"{corner}_vdd_{vdd}"
+    samples = record.sample_folders(Path(run), "tempco", f"{corner}_vdd_{vdd}")
     missing = [str(folder) for folder in [nominal, *samples] if not (folder / "tempco.dat").is_file()]
     if missing:
-        raise BudgetError(f"no tempco.dat in {', '.join(missing[:3])}")
+        raise RecordError(f"no tempco.dat in {', '.join(missing[:3])}")
     return nominal, samples
 
 
@@ -120,13 +109,12 @@ def main(argv=None):
     parser.add_argument("run", help="--out folder of signoff sim ... tempco --samples N")
     parser.add_argument("--corner", default="slow")
     parser.add_argument("--vdd", default="1.62")
-    parser.add_argument("--samples", type=int, default=30)
     args = parser.parse_args(argv)
 
     try:
-        nominal_folder, sample_folders_ = sample_folders(args.run, args.corner, args.vdd, args.samples)
+        nominal_folder, sample_folders_ = sample_folders(args.run, args.corner, args.vdd)
         peak_c, bow, shares, total, measured = budget(load(nominal_folder), [load(f) for f in sample_folders_])
-    except (BudgetError, pgmeasure.MeasureError) as error:
+    except (RecordError, pgmeasure.MeasureError) as error:
         print(f"error_budget: {error}", file=sys.stderr)
         return 1
 
