@@ -38,6 +38,7 @@ slope-terms:
 	$(PYTHON) benches/devices/pnp_delta_veb.py
 
 # the drawn core into build/layout; signoff builds nothing, so this runs before it
+# it empties build/layout first, so no bench may run beside a target that depends on it
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
@@ -120,5 +121,5 @@ BUDGET_CORNER ?= slow
 BUDGET_SEED ?= 1
 budget: $(PY) layout
 	signoff sim $(CONFIG) tempco --corner $(BUDGET_CORNER) --samples 30 --seed $(BUDGET_SEED) --at vdd=1.62 \
-		-j $(CROSSINGS_CORES) --out build/budget_$(BUDGET_CORNER)_$(BUDGET_SEED) || test $$? -eq 1
+		-j $(RECORD_CORES) --out build/budget_$(BUDGET_CORNER)_$(BUDGET_SEED) || test $$? -eq 1
 	$(PY) model/error_budget.py build/budget_$(BUDGET_CORNER)_$(BUDGET_SEED) --corner $(BUDGET_CORNER)
