@@ -131,9 +131,10 @@ here.
        as quadratics, fitted at each corner from block runs. The op-amps
        are run with their outputs held at the loop's gate-line level,
        because in unity gain their offsets differ from the loop's by up to
-       0.18 mV. model_ratio is 0.005 to 0.035 % at the five corners (model
-       bench, extracted core), and the fit's residual term by term is in
-       the design notes.
+       0.18 mV. model_ratio is 0.0009 to 0.0089 % at the five corners
+       (model bench, extracted core, sign-off run of ``.ci/run`` at
+       e3e85bb; 0.005 to 0.035 % before the mirror resize), and the fit's
+       residual term by term is in the design notes.
      - function (vos_p row); model bench, row model_ratio at every corner;
        fault veb_loop_on_eb
    * - L2
@@ -144,7 +145,9 @@ here.
      - OTA-P's sink now mirrors a whole copy of its load, its pair is
        300 um^2 a side at L = 5, and its load is 8/12: systematic offset
        under 0.11 mV at every corner and 0.568 mV sigma at slow
-       (sign-off run of ``.ci/run``, extracted pair). The
+       (sign-off run of ``.ci/run``, extracted pair). Since C3 the pair
+       is 600 um^2 a side at twice the tail current: 0.406 mV sigma and
+       at most 0.027 mV systematic (sign-off run at e3e85bb). The
        temperature error at tt fell from 1.56 to 1.64 C to 1.17 to 1.21 C
        (tempco bench at tt, both supplies, extracted core). The yield
        record draws vos_p(T) from the ota bench's 30-sample run over
