@@ -308,8 +308,11 @@ the same command with ``--samples 30`` (fixed seeds 1 to 30).
 
 The final values are 1.78 uA (IPTAT) and 4.42 uA (IREF) at this corner
 without mismatch, and 1.73 to 1.83 uA and 4.36 to 4.47 uA over the samples.
-The largest supply peaks are spikes of a few nanoseconds in pg_por as its
-pulse ends. The design notes give the cause of the output peaks.
+A second draw of 30 samples (the same command with ``--seed 2``, -40 C)
+reads IREF peaks of 5.38 to 6.66 uA (10 us) and 9.79 to 12.86 uA (1 ms),
+IPTAT peaks up to 5.66 uA and supply peaks up to 165.5 uA. The largest
+supply peaks are spikes of a few nanoseconds in pg_por as its pulse ends.
+The design notes give the cause of the output peaks.
 
 Test mode
 ---------
