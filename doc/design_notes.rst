@@ -913,7 +913,8 @@ ratio is a gain that the fit removes, but the copy's mismatch is
 (gm/I) dVth, and gm/I falls with temperature as the PTAT current rises and
 the mobility falls, so the error follows the ratio and not the gain. The
 mirrors bench shows it directly: over 30 samples at slow the IPTAT copy's
-ratio spreads 0.61 % at -40 C and 0.32 % at 125 C (final circuit).
+ratio spreads 0.61 % at -40 C and 0.32 % at 125 C (final circuit; 0.67
+and 0.35 % on the second draw).
 
 Resizing
 ~~~~~~~~
