@@ -1080,7 +1080,12 @@ fixed curvature term   final    0.179 C      0.181 C      100 %       1.204 C
 Every comparison holds on the judged draw. On the second draw
 (``--seed 2``) the transistors spread 0.392 C (plain) and 0.221 C (fixed)
 on the final circuit, and the model's sigma lies 0.077 and 0.043 C below,
-still inside the rule. Before the resize the second draw read 0.705 and
+just inside the rule (0.078 and 0.050 C). The yield drawn again with
+numpy's seed 2 (``model/yield_record.py --samples 500 --seed 2``, same
+block runs and transistor runs) gives 0.312 and 0.174 C, 99.2 % within 2 C
+and a largest error of 2.347 C. It holds on the judged draw and misses the
+rule against the second transistor draw by 0.002 C (plain), so the model
+sits at the low edge of what the transistors show. Before the resize the second draw read 0.705 and
 0.425 C, which the model missed by 0.178 and 0.100 C. The sigma of 30
 samples has a spread of its own of about 13 %. With the terms of each block
 drawn independently, the final model's sigma is 0.311 C (plain) and
