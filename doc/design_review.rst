@@ -197,10 +197,12 @@ here.
      - At a fixed current (gm/I) dVth goes as 1/L, so every device on GP
        and GV moved from 0.6/6 to 0.6/18 fingers with the finger counts
        kept (a stays 21/20), and the cascode bias diode to 1.5/18. The
-       pair's term fell from 0.150 to 0.057 C sigma at slow, and the
-       mirrors bench's pair intercept from 0.402 to 0.152 mV. The stack at
-       slow, 1.62 V and -40 C still holds the test pin at 1.0 V (testpin
-       0.045 % at slow).
+       pair's term fell from 0.150 to 0.057 C sigma at slow (error budget
+       of the tempco bench, 30 samples, extracted core), and the mirrors
+       bench's pair intercept from 0.402 to 0.152 mV (pg_mirrors
+       schematic). The stack at slow, 1.62 V and -40 C still holds the
+       test pin at 1.0 V (testpin 0.045 % at slow, sign-off run of
+       ``.ci/run`` at e3e85bb).
      - mirrors bench, row pair_dveb_sigma (30 samples at slow); tempco rows
        temp_error_samples and temp_error_sigma; testpin and line at every
        corner
@@ -216,7 +218,7 @@ here.
        copy. The copies shrank with the mirrors (C2), and OTA-P's pair
        doubled in area with twice its tail current. At slow and 1.62 V the
        sigma fell from 0.544 to 0.340 C (seeds 1 to 30) and from 0.705 to
-       0.392 C (seed 2). One sample of 30 still reads beyond 2 C at tt and
+       0.392 C (seed 2), on the tempco bench with the core extracted. One sample of 30 still reads beyond 2 C at tt and
        at slow, so that row stands pending with its figure.
      - design notes' budget table (``make budget``); rows temp_error_sigma
        and temp_error_samples (pending) at tt and slow; the same on a
