@@ -115,6 +115,21 @@ model:
 	mkdir -p build
 	openvaf model/polar_gauge.va -o build/polar_gauge.osdi
 
+# every sampled row on the draw that CI runs and on four more (signoff sim's --seed), outside CI;
+# a bench's folder is kept until it runs again, so DRAW_BENCHES may name only the benches that changed
+.PHONY: draws
+DRAW_SEEDS ?= ci 2 3 4 5
+DRAW_BENCHES ?= function startup tempco ota mirrors por
+DRAWS_RECORD ?= doc/draws.rst
+draws: $(PY) layout
+	mkdir -p build/draws
+	for bench in $(DRAW_BENCHES); do for seed in $(DRAW_SEEDS); do \
+		signoff sim $(CONFIG) $$bench $$(test $$seed = ci || echo --seed $$seed) -j $(RECORD_CORES) \
+			--out build/draws/$$seed/$$bench >>build/draws/draws.log 2>&1 || test $$? -eq 1 || exit 1; \
+	done; done
+	$(PY) doc/draws.py build/draws $(DRAWS_RECORD) --draws "$(DRAW_SEEDS)" --run "make draws" \
+		--circuit "the circuit of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice layout benches signoff || echo ', with uncommitted changes')"
+
 # the temperature error over mismatch taken apart term by term, from the tempco bench's 30 samples; outside CI
 .PHONY: budget
 BUDGET_CORNER ?= slow
