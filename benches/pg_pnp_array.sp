@@ -1,4 +1,4 @@
-pg_pnp_array: emitter voltages with 2.5 uA into Q1 and into the eight Q2 together
+pg_pnp_array: emitter voltages with 2.5 uA into Q1 (two units) and into Q2 (sixteen units)
 
 xdut ea eb ec 0 pg_pnp_array
 

@@ -20,7 +20,7 @@ Block diagram
         │    Mp1      Mp2      Mp3      Mpo          Mpa (21/20)     Mv      Mvo       │
         │     │A       │B       │C       │IPO         └──── IREFO ────│D──────┘        │
         │     │        R1       │        │                            │                │
-        │    Q1 1x    Q2 8x    Q3 1x   pg_testmux: IPO to IPTAT or TEST,                 │
+        │    Q1 2x    Q2 16x   Q3 1x   pg_testmux: IPO to IPTAT or TEST,                 │
         │    pg_pnp_array              IREFO to IREF or TEST        R2 to VSS (pg_res)   │
         │    pg_ota_ptat: in+ B, in- A, out GP      pg_ota_veb: in+ D, in- C, out GV     │
    VDDS ┴── pg_por: trip at 1.40 V, kick on GP and GV, RST hold, PORN ──────────── VSSS ─┘
@@ -444,9 +444,9 @@ Layout
 
 .. image:: core_layout.png
 
-The drawn core, from ``layout/core.tcl``: pg_pnp_array is a 5 x 5 grid of
-pnp_05v5_W3p40L3p40 with Q1 in the centre, the eight Q2 devices around it
-and Q3 and 15 dummies in the outer ring. pg_ota_pair is one row of
-fingers in the order dummy, A, B, B, A, dummy. pg_res is one row of 60
+The drawn core, from ``layout/core.tcl``: pg_pnp_array is a 5 x 8 grid of
+pnp_05v5_W3p40L3p40 with the two Q1 units at the centre, the sixteen Q2
+units around them and Q3 and 21 dummies in the outer ring. pg_ota_pair is
+one row of fingers in the order dummy, A, B, B, A, dummy. pg_res is one row of 60
 segments of 1.41 x 22.3 um with R1's four segments spread evenly among
 R2's 54 and a dummy at each end.

@@ -401,18 +401,24 @@ block); the figures below come from those runs.
 =============  ============  ==========  ==============================  ===========
 cell           size, um      wiring, fF  row                             worst
 =============  ============  ==========  ==============================  ===========
-pg_pnp_array   35.5 x 36.5   27.6        delta-VEB / T, 176 to 187 uV/K  181.8 uV/K
+pg_pnp_array   54.8 x 36.5   40.3        delta-VEB / T, 176 to 187 uV/K  181.3 uV/K
 pg_ota_pair    193 x 12.8    199         gm of one side, at least 15 uS  20.6 uS
 pg_res         115.0 x 30.5  83.6        R2/R1, 13.43 to 13.57           13.5
 =============  ============  ==========  ==============================  ===========
 
-pg_pnp_array is a 5 x 5 grid at a 6.44 um pitch. Q1 is in the centre, the
-eight Q2 around it, Q3 in the middle of the west side and 15 dummies in the
-outer ring. Each Q2 emitter has the same 1 um metal1 strap into an EB ring
-in the channels around the 3 x 3 core, the straps forming a pinwheel so the
-eight connections match under rotation. Q1 and Q3 leave on metal2. The
-first EB ring was drawn 0.56 um low, which gave metal1 spacing errors and
-left three Q2 emitters unwired in LVS.
+pg_pnp_array is a 5 x 8 grid at a 6.44 um pitch. Q1 has two units and Q2
+sixteen, which keeps the ratio at 8 and cuts the pair's random delta VEB by
+about the square root of two against a single Q1. The 3 x 6 core holds
+exactly these 18 units, so no dummy sits inside the EB ring. The two Q1
+units flank the centre of the middle row, which puts the centroids of Q1
+and Q2 both on the centre of the array. Q3 is in the middle of the west
+side and 21 dummies fill the rest of the outer ring. Every Q2 emitter next
+to the ring has a 1 um metal1 strap into an EB ring in the channels around
+the core, and the two middle-row Q2 units beside Q1 strap to their outer
+neighbours. One strap joins the two Q1 emitters, and Q1 and Q3 leave on
+metal2. In the first drawing (a 5 x 5 grid with one Q1 and eight Q2) the EB
+ring was 0.56 um low, which gave metal1 spacing errors and left three Q2
+emitters unwired in LVS.
 
 pg_ota_pair is one generated nfet_01v8_lvt of 36 fingers (W = 5, L = 5), six
 a group in the order D A B B A D along one diffusion with a shared source.

@@ -18,22 +18,30 @@ proc draw_pg_pnp_array {} {
     # the kit cell is 6.7 um with its emitter centred, so at the 6.44 um pitch neighbours share
     # their collector ring and each channel between emitters is centred 0.13 um past a pitch line
     set pitch 6.44
-    set size [expr {4 * $pitch + 6.7}]
+    set columns 8
+    set rows 5
+    set width [expr {($columns - 1) * $pitch + 6.7}]
+    set height [expr {($rows - 1) * $pitch + 6.7}]
 
-    # top row first; the letter is the way each emitter strap runs
+    # the 3 x 6 core holds exactly the 18 units of q1 and q2, so no dummy needs a vss strap inside
+    # the eb ring. q1's two units flank the centre of the middle row and q2 fills the rest, so both
+    # centroids fall on the centre. q3 and 21 dummies make up the outer ring.
+
+    # top row first, each name followed by the ways its emitter straps run
+    # q2h and q2i are the only q2 units away from the eb ring, so they strap to q2g and q2j
     set grid {
-        d01 n  d02 n  d03 n  d04 n  d05 n
-        d06 w  q2a n  q2b n  q2c e  d07 e
-        q3  -  q2h w  q1  -  q2d e  d08 e
-        d09 w  q2g w  q2f s  q2e s  d10 e
-        d11 s  d12 s  d13 s  d14 s  d15 s
+        d01 n   d02 n   d03 n   d04 n   d05 n   d06 n   d07 n   d08 n
+        d09 w   q2a n   q2b n   q2c n   q2d n   q2e n   q2f n   d10 e
+        q3  -   q2g we  q2h w   q1a e   q1b w   q2i e   q2j ew  d11 e
+        d12 w   q2k s   q2l s   q2m s   q2n s   q2o s   q2p s   d13 e
+        d14 s   d15 s   d16 s   d17 s   d18 s   d19 s   d20 s   d21 s
     }
 
-    # devices, base to collector strap, emitter strap
+    # devices, base to collector strap, emitter straps
     set index 0
-    foreach {name way} $grid {
-        set x [expr {($index % 5) * $pitch}]
-        set y [expr {(4 - $index / 5) * $pitch}]
+    foreach {name ways} $grid {
+        set x [expr {($index % $columns) * $pitch}]
+        set y [expr {($rows - 1 - $index / $columns) * $pitch}]
         box values $x $y $x $y
         magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $name nx 1 ny 1
 
@@ -42,64 +50,69 @@ proc draw_pg_pnp_array {} {
 
         set cx [expr {$x + 3.35}]
         set cy [expr {$y + 3.35}]
-        switch $way {
-            n {box values [expr {$cx - 0.5}] $cy [expr {$cx + 0.5}] [expr {$cy + 3.25}]}
-            s {box values [expr {$cx - 0.5}] [expr {$cy - 3.25}] [expr {$cx + 0.5}] $cy}
-            e {box values $cx [expr {$cy - 0.5}] [expr {$cx + 3.25}] [expr {$cy + 0.5}]}
-            w {box values [expr {$cx - 3.25}] [expr {$cy - 0.5}] $cx [expr {$cy + 0.5}]}
-        }
-        if {$way ne "-"} {
+        foreach way [split [string map {- ""} $ways] ""] {
+            switch $way {
+                n {box values [expr {$cx - 0.5}] $cy [expr {$cx + 0.5}] [expr {$cy + 3.25}]}
+                s {box values [expr {$cx - 0.5}] [expr {$cy - 3.25}] [expr {$cx + 0.5}] $cy}
+                e {box values $cx [expr {$cy - 0.5}] [expr {$cx + 3.25}] [expr {$cy + 0.5}]}
+                w {box values [expr {$cx - 3.25}] [expr {$cy - 0.5}] $cx [expr {$cy + 0.5}]}
+            }
             paint metal1
         }
         incr index
     }
 
     # vss rail over the outer collector ring
-    set out [expr {$size + 1}]
-    set in [expr {$size - 0.625}]
-    foreach rect [list [list -1 -1 0.625 $out] [list $in -1 $out $out] \
-                       [list -1 -1 $out 0.625] [list -1 $in $out $out]] {
+    set right [expr {$width + 1}]
+    set top [expr {$height + 1}]
+    set rail_x [expr {$width - 0.625}]
+    set rail_y [expr {$height - 0.625}]
+    foreach rect [list [list -1 -1 0.625 $top] [list $rail_x -1 $right $top] \
+                       [list -1 -1 $right 0.625] [list -1 $rail_y $right $top]] {
         box values {*}$rect
         paint metal1
     }
-    set from [expr {$size - 0.5}]
-    set to [expr {$size - 0.25}]
-    foreach rect [list [list 0.25 0.25 0.5 $to] [list $from 0.25 $to $to] \
-                       [list 0.25 0.25 $to 0.5] [list 0.25 $from $to $to]] {
+    set cut_x [expr {$width - 0.5}]
+    set cut_y [expr {$height - 0.5}]
+    foreach rect [list [list 0.25 0.25 0.5 [expr {$cut_y + 0.25}]] \
+                       [list $cut_x 0.25 [expr {$cut_x + 0.25}] [expr {$cut_y + 0.25}]] \
+                       [list 0.25 0.25 [expr {$cut_x + 0.25}] 0.5] \
+                       [list 0.25 $cut_y [expr {$cut_x + 0.25}] [expr {$cut_y + 0.25}]]] {
         box values {*}$rect
         paint mcon
     }
 
-    # eb ring in the channels around q2
+    # eb ring in the channels around the core
     set low [expr {$pitch - 0.37}]
-    set high [expr {4 * $pitch + 0.63}]
-    foreach rect [list [list $low $low [expr {$low + 1}] $high] [list [expr {$high - 1}] $low $high $high] \
-                       [list $low $low $high [expr {$low + 1}]] [list $low [expr {$high - 1}] $high $high]] {
+    set high_x [expr {($columns - 1) * $pitch + 0.63}]
+    set high_y [expr {($rows - 1) * $pitch + 0.63}]
+    foreach rect [list [list $low $low [expr {$low + 1}] $high_y] [list [expr {$high_x - 1}] $low $high_x $high_y] \
+                       [list $low $low $high_x [expr {$low + 1}]] [list $low [expr {$high_y - 1}] $high_x $high_y]] {
         box values {*}$rect
         paint metal1
     }
 
-    # outlets on metal2: ea north from q1, eb south from the ring, ec west from q3
-    set middle [expr {2 * $pitch + 3.35}]
-    set left [expr {$middle - 0.5}]
-    set right [expr {$middle + 0.5}]
-    box values $left $left $right [expr {$out + 1}]
+    # outlets on metal2: ea north from the channel between the q1 units, eb south from the ring
+    # below it, ec west from q3
+    set channel [expr {($columns / 2) * $pitch + 0.13}]
+    set middle [expr {($rows / 2) * $pitch + 3.35}]
+    box values [expr {$channel - 0.5}] [expr {$middle - 0.5}] [expr {$channel + 0.5}] [expr {$top + 1}]
     paint metal2
-    box values $left -2 $right [expr {$low + 1}]
+    box values [expr {$channel - 0.5}] -2 [expr {$channel + 0.5}] [expr {$low + 1}]
     paint metal2
-    box values -2 $left 3.85 $right
+    box values -2 [expr {$middle - 0.5}] 3.85 [expr {$middle + 0.5}]
     paint metal2
-    foreach {x y} [list $middle $middle $middle [expr {$low + 0.5}] 3.35 $middle] {
+    foreach {x y} [list $channel $middle $channel [expr {$low + 0.5}] 3.35 $middle] {
         box values [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
         paint via1
     }
 
     # ports
     set pins [list \
-        EA metal2 $left $out $right [expr {$out + 1}] \
-        EB metal2 $left -2 $right -1 \
-        EC metal2 -2 $left -1 $right \
-        VSS metal1 $size $left $out $right]
+        EA metal2 [expr {$channel - 0.5}] $top [expr {$channel + 0.5}] [expr {$top + 1}] \
+        EB metal2 [expr {$channel - 0.5}] -2 [expr {$channel + 0.5}] -1 \
+        EC metal2 -2 [expr {$middle - 0.5}] -1 [expr {$middle + 0.5}] \
+        VSS metal1 $width [expr {$middle - 0.5}] $right [expr {$middle + 0.5}]]
     set number 1
     foreach {pin layer x1 y1 x2 y2} $pins {
         box values $x1 $y1 $x2 $y2

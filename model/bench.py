@@ -175,7 +175,7 @@ def pnp_deck(env, settled, mirrors):
     body = [
         "xdut ea eb ec 0 pg_pnp_array",
         "",
-        "* emitter currents of q1, the eight q2 and q3 as the mirrors deliver them in the loop",
+        "* emitter currents of q1 (two units), q2 (sixteen) and q3 as the mirrors deliver them in the loop",
         "iea 0 ea dc 2.5u",
         "ieb 0 eb dc 2.5u",
         "iec 0 ec dc 2.5u",

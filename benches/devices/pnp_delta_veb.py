@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Delta VEB of the 1:8 pnp pair against VT ln 8, with single terms of the kit's model switched off."""
+"""Delta VEB of the 2:16 pnp pair against VT ln 8, with single terms of the kit's model switched off."""
 
 import math
 import os
@@ -11,6 +11,10 @@ from pathlib import Path
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 DEVICE = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 MODEL = "sky130_fd_pr__pnp_05v5_W0p68L0p68par5x_model"
+
+# units of q1 and q2 as pg_pnp_array draws them
+Q1_UNITS = 2
+Q2_UNITS = 16
 
 # each variant edits the model card text; the edit must be found
 VARIANTS = {
@@ -44,18 +48,18 @@ def variant(base, name, edits):
 
 
 def deck(base, process, res, temp, current):
-    lines = ["1:8 pnp pair, delta veb"]
+    lines = [f"{Q1_UNITS}:{Q2_UNITS} pnp pair, delta veb"]
     lines += [f".param {name}" for name in ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]]
     for name in [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice", "continuous/models_global.spice"]:
         lines.append(f".include {COMBINED / name}")
 
-    # base and collector at ground as in pg_pnp_array; the same emitter current into one and into eight
+    # base and collector at ground as in pg_pnp_array, the same emitter current into each side
     for name, edits in VARIANTS.items():
         lines.append(variant(base, name, edits))
         lines.append(f"i1{name} 0 a{name} {current}")
-        lines.append(f"x1{name} 0 0 a{name} pnp_{name}")
+        lines += [f"x1{name}_{index} 0 0 a{name} pnp_{name}" for index in range(Q1_UNITS)]
         lines.append(f"i2{name} 0 b{name} {current}")
-        lines += [f"x2{name}_{index} 0 0 b{name} pnp_{name}" for index in range(8)]
+        lines += [f"x2{name}_{index} 0 0 b{name} pnp_{name}" for index in range(Q2_UNITS)]
 
     lines += [f".temp {temp}", ".control", "set num_threads=1", "op"]
     lines += [f"print v(a{name})-v(b{name})" for name in VARIANTS]
@@ -74,7 +78,7 @@ def main():
         values = [float(v) for v in re.findall(r"^v\(a\w+\)-v\(b\w+\) = (\S+)", out, re.M)]
         if len(values) != len(VARIANTS):
             raise SystemExit(f"pnp_delta_veb: {len(values)} values at {process} {temp} C, expected {len(VARIANTS)}")
-        ideal = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19 * math.log(8)
+        ideal = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19 * math.log(Q2_UNITS / Q1_UNITS)
         label = f"{process}/{res} {temp} C"
         print(f"{label:14s} {current * 1e6:5.3f}  " + "  ".join(f"{100 * (v / ideal - 1):+7.3f}" for v in values))
 

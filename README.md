@@ -11,8 +11,8 @@ over a few microseconds, and no start-up branch draws current afterwards.
       │   Mp1      Mp2      Mp3      Mpo         Mpa (21/20)        Mv       Mvo                            │
       │    │A       │B       │C       │IPO        └────── IREFO ──────│D───────┘                             │
       │    │        R1       │        │                             │                                      │
-      │   Q1 1x    Q2 8x    Q3 1x     pg_testmux: IPO to IPTAT or TEST, IREFO to IREF or TEST            │
-      │   pg_pnp_array (5x5 grid, centroid, dummies)      R2 to VSS (pg_res, 60-segment row)              │
+      │   Q1 2x    Q2 16x   Q3 1x     pg_testmux: IPO to IPTAT or TEST, IREFO to IREF or TEST            │
+      │   pg_pnp_array (5x8 grid, centroid, dummies)      R2 to VSS (pg_res, 60-segment row)              │
       │   pg_ota_ptat: in+ B, in- A, out GP                pg_ota_veb: in+ D, in- C, out GV               │
  VDDS ┴── pg_por: trip at 1.40 V, kick on GP and GV, RST hold, PORN ─────────────────────────────── VSSS ─┘
 ```
