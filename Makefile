@@ -100,7 +100,8 @@ cosim:
 yield: $(PY) layout model
 	$(PY) model/yield_record.py --samples 500 --seed 1 --cores $(RECORD_CORES) --also build/tempco_mismatch/tempco_seed2
 
-# the tempco bench on the 30 slow samples at 1.62 V, and on a second draw, beside the model, outside CI
+# the tempco bench on the 30 slow samples at 1.62 V, and on a second draw, beside the model, outside CI;
+# it runs in model/budget.toml, where pg_mirrors stays a schematic, since the model's mirror terms need its devices
 tempco-mismatch: $(PY) layout model
 	$(PY) model/tempco_mismatch.py --cores $(RECORD_CORES) --seed 2
 
@@ -115,11 +116,12 @@ model:
 	mkdir -p build
 	openvaf model/polar_gauge.va -o build/polar_gauge.osdi
 
-# the temperature error over mismatch taken apart term by term, from the tempco bench's 30 samples; outside CI
+# the temperature error over mismatch taken apart term by term, from the tempco bench's 30 samples; outside CI;
+# the mirror devices' currents come from model/budget.toml, where pg_mirrors stays a schematic
 .PHONY: budget
 BUDGET_CORNER ?= slow
 BUDGET_SEED ?= 1
+BUDGET_SAMPLES ?= 30
 budget: $(PY) layout
-	signoff sim $(CONFIG) tempco --corner $(BUDGET_CORNER) --samples 30 --seed $(BUDGET_SEED) --at vdd=1.62 \
-		-j $(RECORD_CORES) --out build/budget_$(BUDGET_CORNER)_$(BUDGET_SEED) || test $$? -eq 1
-	$(PY) model/error_budget.py build/budget_$(BUDGET_CORNER)_$(BUDGET_SEED) --corner $(BUDGET_CORNER)
+	$(PY) model/error_budget.py build/budget_$(BUDGET_CORNER)_$(BUDGET_SEED) --simulate --corner $(BUDGET_CORNER) \
+		--samples $(BUDGET_SAMPLES) --seed $(BUDGET_SEED) --cores $(RECORD_CORES)

@@ -32,8 +32,6 @@ vtester tester 0 0.6
 xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
 
 .save i(vadc_ptat) i(vadc_ref) v(xdut.b) v(xdut.a) v(xdut.eb) v(xdut.c) v(xdut.d)
-* mirror currents, for the error budget over mismatch
-.save @m.xdut.xmir.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xm2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xma.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xmv.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xmvo.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set wr_singlescale
@@ -49,13 +47,6 @@ let veb3 = vector(14)
 let vos_v = vector(14)
 let veb2 = vector(14)
 let vd = vector(14)
-let i1 = vector(14)
-let i2 = vector(14)
-let i3 = vector(14)
-let io = vector(14)
-let ia = vector(14)
-let iv = vector(14)
-let ivo = vector(14)
 let row = 0
 
 * every point starts from zero, so each one goes through the real kick
@@ -73,13 +64,6 @@ foreach t -40 -25 -10 0 10 20 27 35 50 65 80 95 110 125
   meas tran vosv avg vdc from=80u to=100u
   meas tran veb2m avg v(xdut.eb) from=80u to=100u
   meas tran vdm avg v(xdut.d) from=80u to=100u
-  meas tran mi1 avg @m.xdut.xmir.xm1.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
-  meas tran mi2 avg @m.xdut.xmir.xm2.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
-  meas tran mi3 avg @m.xdut.xmir.xm3.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
-  meas tran mio avg @m.xdut.xmir.xmo.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
-  meas tran mia avg @m.xdut.xmir.xma.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
-  meas tran miv avg @m.xdut.xmir.xmv.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
-  meas tran mivo avg @m.xdut.xmir.xmvo.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
   let {$table}.temp[{$table}.row] = $t
   let {$table}.iptat[{$table}.row] = ip
   let {$table}.iref[{$table}.row] = ir
@@ -89,19 +73,12 @@ foreach t -40 -25 -10 0 10 20 27 35 50 65 80 95 110 125
   let {$table}.vos_v[{$table}.row] = vosv
   let {$table}.veb2[{$table}.row] = veb2m
   let {$table}.vd[{$table}.row] = vdm
-  let {$table}.i1[{$table}.row] = abs(mi1)
-  let {$table}.i2[{$table}.row] = abs(mi2)
-  let {$table}.i3[{$table}.row] = abs(mi3)
-  let {$table}.io[{$table}.row] = abs(mio)
-  let {$table}.ia[{$table}.row] = abs(mia)
-  let {$table}.iv[{$table}.row] = abs(miv)
-  let {$table}.ivo[{$table}.row] = abs(mivo)
   let {$table}.row = {$table}.row + 1
   destroy $curplot
 end
 
 setplot $table
 setscale temp
-wrdata tempco.dat iptat iref vos_p dveb veb3 vos_v veb2 vd i1 i2 i3 io ia iv ivo
+wrdata tempco.dat iptat iref vos_p dveb veb3 vos_v veb2 vd
 .endc
 .end

@@ -860,7 +860,13 @@ Error budget
 
 The tempco bench writes, at each of its 14 temperatures, V(B) - V(A),
 delta VEB (V(A) - V(EB)), V(C), V(D) and the drain currents of Mp1, Mp2,
-Mp3, Mpo, Mpa, Mv and Mvo. ``model/error_budget.py`` (``make budget``)
+Mp3, Mpo, Mpa, Mv and Mvo. Since design review D1 the sign-off's tempco
+bench reads no device, because Magic renames those of a drawn pg_mirrors;
+the budget's runs are the tempco_budget bench (the tempco bench with the
+device currents) in ``model/budget.toml``, a configuration of its own in
+which pg_mirrors stays a schematic, and its device currents are those of
+the schematic. On the same samples its tables equal the old tempco
+bench's bit for bit. ``model/error_budget.py`` (``make budget``)
 rebuilds each sample's ratio from them as
 
 ::
@@ -1005,7 +1011,7 @@ drive GP and GV so that the Q1 branch carries the loop's PTAT current and
 the D branch its VEB/R current at each of the tempco bench's 14
 temperatures. The levels are the circuit's, so the bench does not depend
 on the device sizes. It writes ``mirrors.dat`` and prints, from the
-device currents:
+branch currents:
 
 ========================  ======================================================
 figure                    definition
@@ -1026,6 +1032,25 @@ A servo of plain high gain found a false point at -25 C with GV at
 -9.4 kV, where the device model gave a current it never gives inside the
 supply. Each servo output is therefore a tanh that stays between 0 and
 1.8 V, and the bench checks that the gate lines stay inside the supply.
+
+Since design review D1 the bench reads every current at a port's drain
+ammeter, because Magic renames the devices of a drawn pg_mirrors. A, B, C,
+IPO and D carry Mp1, Mp2, Mp3, Mpo and Mv alone; IREFO carries Mpa and
+Mvo together. A second operating point of the same instance, with a
+select source moved by ``alter`` so that GV sits 0.4 V above VDD (Mv and
+Mvo off), gives Mpa alone, and Mvo is the difference of the two passes.
+With GV at VDD the off Mvo still leaked into IREFO at 125 C (1.1 nA at
+tt, 4.6 nA at fast), and its threshold mismatch against Mv's moved the
+sigma of m_v at 125 C by 0.3 % at tt and 1.3 % at fast; 0.4 V above VDD
+leaves the junctions' 55 pA, as much at D as at IREFO, and the second
+pass takes I(D) from I(IREFO). The bench prints its figures only when the
+second pass holds the PTAT branches within 10 ppm of the first (the
+solver leaves about 3 ppm; another mismatch draw would move them by
+thousands). On the CI draw every sigma it prints equals the device reads'
+to its printed digits at slow, tt and fast, and a and m_v stay within
+2e-6 of them sample by sample. The port reads carry about 1e-6 of the
+current in numerical noise (about 40 nV in v_12), so pair_dveb_sigma
+reads 0.1520028 mV at slow against the device reads' 0.1520025 mV.
 
 The row pair_dveb_sigma judges the sigma of v12_icpt_mv over 30 samples
 at slow against 0.2 mV (``signoff sim signoff/polar_gauge.toml mirrors
@@ -1100,6 +1125,9 @@ at slow and 1.62 V, and on a second draw (``--seed 2``), and gives the
 model each sample's own terms. vos_p and vos_v are the loop's own V(B) -
 V(A) and V(D) - V(C), and v_12, a, m_p and m_v come from the mirror
 currents that the tempco bench writes, as the change from the nominal run.
+Since design review D1 these runs are the tempco_budget bench of
+``model/budget.toml``, where pg_mirrors stays a schematic (see Error
+budget), and ``make yield`` reads its transistor sigmas from them.
 Figures from ``make tempco-mismatch``, which runs ``signoff sim
 signoff/polar_gauge.toml tempco --corner slow --samples 30 --at vdd=1.62``
 with and without ``--seed 2`` (extracted core), before and after the

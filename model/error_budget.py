@@ -3,6 +3,8 @@
 
 Each sample's ratio is rebuilt from the loop quantities that the bench writes, and each term is
 then put alone into the nominal run to give its own share of the error after the two-point fit.
+The runs are the tempco_budget bench of model/budget.toml, where pg_mirrors stays a schematic,
+since the terms need the currents of its devices, which the drawn cell renames.
 """
 
 import argparse
@@ -65,8 +67,7 @@ def error_curve(temp, rho):
 
 
 def load(folder):
-    table = pgmeasure.read_table(folder / "tempco.dat", COLUMNS)
-    return pgmeasure.sorted_by_temperature(table)
+    return record.budget_table(folder, COLUMNS)
 
 
 def budget(nominal, samples):
@@ -95,30 +96,37 @@ def budget(nominal, samples):
         np.array(total), np.array(measured)
 
 
-def sample_folders(run, corner, vdd):
-    nominal = Path(run) / "spec" / "tempco" / f"{corner}_vdd_{vdd}"
-    samples = record.sample_folders(Path(run), "tempco", f"{corner}_vdd_{vdd}")
-    missing = [str(folder) for folder in [nominal, *samples] if not (folder / "tempco.dat").is_file()]
+def sample_folders(run, corner, vdd, count=record.BLOCK_SAMPLES):
+    nominal, samples = record.budget_folders(Path(run), corner, vdd, count)
+    missing = [str(folder) for folder in [nominal, *samples] if not (folder / record.BUDGET_TABLE).is_file()]
     if missing:
-        raise RecordError(f"no tempco.dat in {', '.join(missing[:3])}")
+        raise RecordError(f"no {record.BUDGET_TABLE} in {', '.join(missing[:3])}")
     return nominal, samples
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="--out folder of signoff sim ... tempco --samples N")
+    parser.add_argument("run", help="folder of the tempco_budget runs, nominal/ and samples/, as --simulate leaves it")
     parser.add_argument("--corner", default="slow")
     parser.add_argument("--vdd", default="1.62")
+    parser.add_argument("--samples", type=int, default=record.BLOCK_SAMPLES)
+    parser.add_argument("--simulate", action="store_true",
+                        help="run the tempco_budget bench of model/budget.toml into the folder first")
+    parser.add_argument("--seed", type=int, default=None, help="signoff sim's --seed for the samples")
+    parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args(argv)
 
     try:
-        nominal_folder, sample_folders_ = sample_folders(args.run, args.corner, args.vdd)
+        if args.simulate:
+            record.budget_runs(Path(args.run), args.corner, args.vdd, args.samples, args.seed, args.cores)
+        nominal_folder, sample_folders_ = sample_folders(args.run, args.corner, args.vdd, args.samples)
         peak_c, bow, shares, total, measured = budget(load(nominal_folder), [load(f) for f in sample_folders_])
     except (RecordError, pgmeasure.MeasureError) as error:
         print(f"error_budget: {error}", file=sys.stderr)
         return 1
 
     variance = sum(np.var(values, ddof=1) for values in shares.values())
+    print(f"device currents (pair, a, m_p, m_v, out): {record.BUDGET_SOURCE}; run folder {args.run}")
     print(f"nominal bow {bow:+.3f} C at {peak_c:g} C; {len(measured)} samples at {args.corner}, {args.vdd} V")
     print(f"{'term':<44} {'sigma, C':>9} {'share':>7}")
     for name, values in sorted(shares.items(), key=lambda item: -np.std(item[1])):

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """The tempco bench over 30 mismatch samples at slow and 1.62 V, beside the model with each sample's own terms.
 
-Writes doc/tempco_mismatch.rst. Run by make tempco-mismatch, outside CI.
+The runs are the error budget's (tempco_budget bench of model/budget.toml), where pg_mirrors stays a schematic,
+because the model's mirror terms come from its devices' currents. Writes doc/tempco_mismatch.rst. Run by
+make tempco-mismatch, outside CI.
 """
 
 import argparse
@@ -15,26 +17,21 @@ import yield_record as record  # noqa: E402
 from yield_record import RecordError, fit, pgmeasure  # noqa: E402
 
 ROOT = record.ROOT
-SAMPLES = 30
+SAMPLES = record.BLOCK_SAMPLES
 VDD = "1.62"
 COLUMNS = ("temp", "iptat", "iref", "vos_p", "vos_v", "dveb", "i1", "i2", "io", "ia", "iv", "ivo")
 LOOP_TERMS = ("vos_p", "vos_v")
 MIRROR_TERMS = ("v_12", "a", "m_p", "m_v")
 
 
-def transistor_runs(out, log, cores, seed, again):
+def transistor_runs(out, cores, seed, again, count=SAMPLES):
     if again:
-        command = ["signoff", "sim", record.CONFIG, "tempco", "--corner", "slow", "--samples", str(SAMPLES),
-                   "--at", f"vdd={VDD}", "-j", str(cores), "--out", str(out)]
-        if seed is not None:
-            command += ["--seed", str(seed)]
-        record.run(command, log)
-    bench = out / "spec" / "tempco"
-    runs = [pgmeasure.sorted_by_temperature(pgmeasure.read_table(folder / "tempco.dat", COLUMNS))
-            for folder in record.sample_folders(out, "tempco", f"slow_vdd_{VDD}")]
-    nominal = pgmeasure.sorted_by_temperature(pgmeasure.read_table(bench / f"slow_vdd_{VDD}" / "tempco.dat", COLUMNS))
+        record.budget_runs(out, "slow", VDD, count, seed, cores)
+    nominal_folder, sample_folders = record.budget_folders(out, "slow", VDD, count)
+    runs = [record.budget_table(folder, COLUMNS) for folder in sample_folders]
+    nominal = record.budget_table(nominal_folder, COLUMNS)
     if any(not np.allclose(table["temp"], record.TEMPS_C) for table in [nominal, *runs]):
-        raise RecordError(f"{bench}: the tempco bench ran at other temperatures than the model")
+        raise RecordError(f"{out}: the tempco_budget bench ran at other temperatures than the model")
     return runs, nominal
 
 
@@ -140,7 +137,7 @@ def section(title, source, rows):
     return lines + [""] + summary(rows)
 
 
-def write_record(path, command, draws, reread):
+def write_record(path, command, draws, reread, count=SAMPLES):
     again = ("With --reread it reads the tempco and model runs that the same signoff sim commands had left in "
              "its work folder. ") if reread else ""
     lines = [
@@ -149,15 +146,16 @@ def write_record(path, command, draws, reread):
         "Temperature error over mismatch: transistors against the model",
         "==============================================================",
         "",
-        f"Made by ``{command}``. {again}The tempco bench runs on 30 mismatch samples of the slow corner at",
-        f"{VDD} V (extracted core), and each sample's error after the reciprocal two-point fit, and",
-        "after the same fit less the readout's fixed curvature term, is set beside the model's with",
-        "that sample's own terms. The model is the one the model bench fits at slow and 1.62 V.",
-        "Its vos_p(T) and vos_v(T) are replaced by quadratics through the sample's own V(B) - V(A)",
-        "and V(D) - V(C), and v_12(T), a(T), m_p(T) and m_v(T) get the quadratic of their change from",
-        "the nominal run, from the mirror currents that the bench writes: v_12 = VT ln(I(Mp1)/I(Mp2)),",
-        "a = I(Mpa)/I(Mp2), m_p = I(Mpo)/I(Mp2) and m_v = I(Mvo)/I(Mv). The resistors and the pnps keep",
-        "their fitted values.",
+        f"Made by ``{command}``. {again}The tempco bench runs on {count} mismatch samples of the slow corner at",
+        f"{VDD} V in the error budget's configuration (tempco_budget bench of ``{record.BUDGET_CONFIG}``: pg_mirrors",
+        "a schematic, so that its devices' currents can be read, and the rest of the core extracted), and each",
+        "sample's error after the reciprocal two-point fit, and after the same fit less the readout's fixed",
+        "curvature term, is set beside the model's with that sample's own terms. The model is the one the model",
+        "bench fits at slow and 1.62 V. Its vos_p(T) and vos_v(T) are replaced by quadratics through the sample's",
+        "own V(B) - V(A) and V(D) - V(C), and v_12(T), a(T), m_p(T) and m_v(T) get the quadratic of their change",
+        "from the nominal run, from the device currents of the schematic pg_mirrors that the bench writes:",
+        "v_12 = VT ln(I(Mp1)/I(Mp2)), a = I(Mpa)/I(Mp2), m_p = I(Mpo)/I(Mp2) and m_v = I(Mvo)/I(Mv). The",
+        "resistors and the pnps keep their fitted values.",
         "",
         "An intercept is the value at 0 K of the least-squares line of a sample's change against",
         "absolute temperature. It is the part that the two-point fit cannot take out as a gain. The",
@@ -173,6 +171,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--seed", type=int, default=None, help="also read a second draw, signoff sim's --seed")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="samples of each draw")
     parser.add_argument("--work", type=Path, default=ROOT / "build/tempco_mismatch")
     parser.add_argument("--record", type=Path, default=ROOT / "doc/tempco_mismatch.rst")
     parser.add_argument("--command", default="make tempco-mismatch")
@@ -186,15 +185,15 @@ def main(argv=None):
 
     params = model_parameters(args.work, args.cores, not args.reread)
     draws = []
-    picks = [(None, "tempco", "Fixed seeds", "The 30 fixed-seed samples (ngspice seed = sample number).")]
+    picks = [(None, "tempco", "Fixed seeds", f"The {args.samples} fixed-seed samples (ngspice seed = sample number).")]
     if args.seed is not None:
         picks.append((args.seed, f"tempco_seed{args.seed}", f"Draw of seed {args.seed}",
-                      f"Another 30 samples, from ``signoff sim ... --seed {args.seed}``."))
+                      f"Another {args.samples} samples, from ``signoff sim ... --seed {args.seed}``."))
     for seed, name, title, source in picks:
-        runs, nominal = transistor_runs(args.work / name, args.work / f"{name}.log", args.cores, seed, not args.reread)
+        runs, nominal = transistor_runs(args.work / name, args.cores, seed, not args.reread, args.samples)
         source += f" Run folder ``{record.shown(args.work / name)}``."
         draws.append((title, source, draw_rows(args.work, osdi, params, runs, nominal, name)))
-    write_record(args.record, args.command, draws, args.reread)
+    write_record(args.record, args.command, draws, args.reread, args.samples)
     for title, _, rows in draws:
         for name in ("plain", "fixed"):
             transistor = np.std([row[name] for row in rows], ddof=1)

@@ -47,6 +47,13 @@ CURVES = {
     "ota": ("ota_temp.dat", {"vos_p": "vos_p", "vos_v": "vos_v"}),
 }
 
+# the tempco bench with the mirror devices' currents, in the error budget's own configuration: pg_mirrors stays a
+# schematic there, since Magic renames the devices of the drawn cell that signoff/polar_gauge.toml simulates
+BUDGET_CONFIG = "model/budget.toml"
+BUDGET_BENCH = "tempco_budget"
+BUDGET_TABLE = "tempco_budget.dat"
+BUDGET_SOURCE = "the schematic pg_mirrors (tempco_budget bench of model/budget.toml)"
+
 # the transistors' spread that the model's must follow
 SIGMA_SHARE = 0.2
 SIGMA_FLOOR_C = 0.25
@@ -77,23 +84,47 @@ def printed(path, name):
         raise RecordError(f"{path}: {name} = {found[0]!r} is not a number") from None
 
 
-def sample_folders(out, bench, prefix="slow"):
+def sample_folders(out, bench, prefix="slow", count=BLOCK_SAMPLES):
     # sample folders are numbered by their ngspice seed, 1 to 30, or from 20001 under --seed 2
     folder = out / "spec" / bench
     found = sorted(folder.glob(f"{prefix}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if len(found) != BLOCK_SAMPLES:
-        raise RecordError(f"{folder}: {len(found)} sample folders of {prefix}, {BLOCK_SAMPLES} expected")
+    if len(found) != count:
+        raise RecordError(f"{folder}: {len(found)} sample folders of {prefix}, {count} expected")
     return found
 
 
-def block_runs(work, cores):
+def budget_runs(out, corner, vdd, count, seed, cores):
+    # signoff sim empties its --out folder, and a configuration without rows runs no nominal beside the samples,
+    # so the nominal run and the samples each get a folder of their own
+    common = ["signoff", "sim", BUDGET_CONFIG, BUDGET_BENCH, "--corner", corner, "--at", f"vdd={vdd}",
+              "-j", str(cores)]
+    out.mkdir(parents=True, exist_ok=True)
+    run(common + ["--samples", "0", "--out", str(out / "nominal")], out / "nominal.log")
+    samples = common + ["--samples", str(count), "--out", str(out / "samples")]
+    if seed is not None:
+        samples += ["--seed", str(seed)]
+    run(samples, out / "samples.log")
+
+
+def budget_folders(out, corner, vdd, count=BLOCK_SAMPLES):
+    # the nominal run and the sample runs that budget_runs leaves
+    where = f"{corner}_vdd_{vdd}"
+    nominal = Path(out) / "nominal" / "spec" / BUDGET_BENCH / where
+    return nominal, sample_folders(Path(out) / "samples", BUDGET_BENCH, where, count)
+
+
+def budget_table(folder, columns):
+    return pgmeasure.sorted_by_temperature(pgmeasure.read_table(folder / BUDGET_TABLE, columns))
+
+
+def block_runs(work, cores, count=BLOCK_SAMPLES):
     # every block once with its 30 samples, and the curves' benches once more without mismatch
     runs = {}
     benches = {(config, bench) for config, bench, _ in SCALARS.values()}
     benches |= {(CONFIG, bench) for bench in CURVES}
     for config, bench in sorted(benches):
         out = work / f"{bench}_samples"
-        run(["signoff", "sim", config, bench, "--corner", "slow", "--samples", str(BLOCK_SAMPLES),
+        run(["signoff", "sim", config, bench, "--corner", "slow", "--samples", str(count),
              "-j", str(cores), "--out", str(out)], work / f"{bench}_samples.log")
         runs[bench] = out
     for bench in CURVES:
@@ -104,10 +135,11 @@ def block_runs(work, cores):
     return runs
 
 
-def scalar_spreads(runs):
+def scalar_spreads(runs, count=BLOCK_SAMPLES):
     spreads = {}
     for name, (_, bench, figure) in SCALARS.items():
-        spreads[name] = np.array([printed(folder / "run.log", figure) for folder in sample_folders(runs[bench], bench)])
+        spreads[name] = np.array([printed(folder / "run.log", figure)
+                                  for folder in sample_folders(runs[bench], bench, count=count)])
         if np.std(spreads[name]) <= 0.0:
             raise RecordError(f"{bench}: {figure} is the same in every sample")
     return spreads
@@ -121,13 +153,13 @@ def curve_coefficients(path, columns, tnom=fit.T0_KELVIN):
                            for column in columns.values()])
 
 
-def curve_spreads(runs):
+def curve_spreads(runs, count=BLOCK_SAMPLES):
     # per block: each sample's coefficients less the nominal run's, in the order of its terms
     spreads = {}
     for bench, (table, columns) in CURVES.items():
         nominal = curve_coefficients(runs[f"{bench}_nominal"] / "spec" / bench / "slow" / table, columns)
         deviations = np.array([curve_coefficients(folder / table, columns) - nominal
-                               for folder in sample_folders(runs[bench], bench)])
+                               for folder in sample_folders(runs[bench], bench, count=count)])
         check_spread(bench, columns, deviations)
         spreads[bench] = deviations
     return spreads
@@ -262,11 +294,11 @@ def temperature_errors(iptat, iref, temp_c=TEMPS_C):
     return errors
 
 
-def transistor_errors(folder):
-    # the tempco bench's 30 slow samples at 1.62 V, as make tempco-mismatch leaves them
-    bench = folder / "spec" / "tempco"
-    tables = [pgmeasure.sorted_by_temperature(pgmeasure.read_table(sample / "tempco.dat", ("temp", "iptat", "iref")))
-              for sample in sample_folders(folder, "tempco", f"slow_vdd_{TRANSISTOR_VDD}")]
+def transistor_errors(folder, count=BLOCK_SAMPLES):
+    # the tempco_budget bench's 30 slow samples at 1.62 V, as make tempco-mismatch leaves them
+    bench = folder / "samples" / "spec" / BUDGET_BENCH
+    _, samples = budget_folders(folder, "slow", TRANSISTOR_VDD, count)
+    tables = [budget_table(sample, ("temp", "iptat", "iref")) for sample in samples]
     errors = {name: np.array([readout(table["temp"], table["iptat"], table["iref"]) for table in tables])
               for name, readout in READOUTS.items()}
     for name, values in errors.items():
@@ -313,7 +345,8 @@ def shown(folder):
     return folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
 
 
-def write_record(path, command, seed, transistor_folder, scalars, curves, errors, worst, independent, comparison):
+def write_record(path, command, seed, transistor_folder, scalars, curves, errors, worst, independent, comparison,
+                 count=BLOCK_SAMPLES):
     rows = [
         ("R2/R1, scaled", "pg_res bench, r2_r1",
          f"{np.std(scalars['r2_r1'], ddof=1) / np.mean(scalars['r2_r1']) * 100:.4f} %", "-", "-"),
@@ -372,8 +405,8 @@ def write_record(path, command, seed, transistor_folder, scalars, curves, errors
         "Draws",
         "-----",
         "",
-        f"Every spread comes from a {BLOCK_SAMPLES}-sample run of one block at slow",
-        f"(``signoff sim ... --corner slow --samples {BLOCK_SAMPLES}``). The one-temperature runs give a",
+        f"Every spread comes from a {count}-sample run of one block at slow",
+        f"(``signoff sim ... --corner slow --samples {count}``). The one-temperature runs give a",
         "normal draw of a constant. The runs over temperature give, for each sample, a quadratic in",
         "dT through each term, and the draw is a multivariate normal of the coefficients with the",
         "samples' mean deviation from the same bench without mismatch and their covariance. The terms",
@@ -398,12 +431,13 @@ def write_record(path, command, seed, transistor_folder, scalars, curves, errors
         "Model against the transistors",
         "-----------------------------",
         "",
-        f"The tempco bench on the {BLOCK_SAMPLES} fixed-seed samples at slow and {TRANSISTOR_VDD} V (extracted",
-        f"core, run folder ``{shown(transistor_folder[0])}``) gives the transistors' sigma of the error. The model's",
-        f"sigma at {TRANSISTOR_VDD} V must lie within {SIGMA_SHARE * 100:.0f} % of it, or within "
+        f"The tempco bench on the {count} fixed-seed samples at slow and {TRANSISTOR_VDD} V, as the error budget's",
+        f"configuration runs it (tempco_budget bench of ``{BUDGET_CONFIG}``: pg_mirrors a schematic, the rest of",
+        f"the core extracted; run folder ``{shown(transistor_folder[0])}``), gives the transistors' sigma of the",
+        f"error. The model's sigma at {TRANSISTOR_VDD} V must lie within {SIGMA_SHARE * 100:.0f} % of it, or within "
         f"{SIGMA_SLACK_C:.2f} C where the transistors' sigma is below {SIGMA_FLOOR_C:.2f} C. The record is",
         "judged on that draw. Further draws of the same bench, listed by run folder, show how far the",
-        f"sigma of {BLOCK_SAMPLES} samples moves from one draw to the next.",
+        f"sigma of {count} samples moves from one draw to the next.",
         "",
         *table(("transistor run", "readout", "transistors", "model", "model less transistors", "comparison"),
                compared),
@@ -417,8 +451,10 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--work", type=Path, default=ROOT / "build/yield")
+    parser.add_argument("--block-samples", type=int, default=BLOCK_SAMPLES,
+                        help="samples of each block run, and of the transistor runs that make tempco-mismatch left")
     parser.add_argument("--transistors", type=Path, default=ROOT / "build/tempco_mismatch/tempco",
-                        help="the tempco bench's 30 slow samples, as make tempco-mismatch leaves them")
+                        help="the tempco_budget bench's 30 slow samples, as make tempco-mismatch leaves them")
     parser.add_argument("--also", type=Path, action="append", default=[],
                         help="a further draw of the same bench, compared as well")
     parser.add_argument("--record", type=Path, default=ROOT / "doc/yield.rst")
@@ -430,12 +466,12 @@ def main(argv=None):
     if not osdi.is_file():
         raise RecordError(f"{osdi} missing: run make model")
     folders = [args.transistors, *args.also]
-    transistors = [transistor_errors(folder) for folder in folders]
+    transistors = [transistor_errors(folder, args.block_samples) for folder in folders]
     args.work.mkdir(parents=True, exist_ok=True)
 
-    runs = block_runs(args.work, args.cores)
-    scalars = scalar_spreads(runs)
-    curves = curve_spreads(runs)
+    runs = block_runs(args.work, args.cores, args.block_samples)
+    scalars = scalar_spreads(runs, args.block_samples)
+    curves = curve_spreads(runs, args.block_samples)
     params = fitted_parameters(args.work, args.cores)
 
     errors = {}
@@ -463,7 +499,7 @@ def main(argv=None):
 
     histogram(worst, args.histogram, args.seed)
     write_record(args.record, args.command, args.seed, folders, scalars, curves, errors, worst, independent,
-                 comparison)
+                 comparison, args.block_samples)
     for name in READOUTS:
         print(f"yield {name}: {np.mean(worst[name] <= 2.0) * 100:.1f} % within 2 C, "
               f"{np.mean(worst[name] <= 1.0) * 100:.1f} % within 1 C, largest {np.max(worst[name]):.3f} C")

@@ -115,9 +115,16 @@ def test_missing_transistor_runs_fail(tmp_path):
 
 def test_missing_transistor_table_fails(tmp_path):
     for index in range(20001, 20031):
-        (tmp_path / "spec" / "tempco" / f"slow_vdd_1.62_sample_{index}").mkdir(parents=True)
-    with pytest.raises(pgmeasure.MeasureError, match="sample_20001/tempco.dat: no such file"):
+        (tmp_path / "samples" / "spec" / "tempco_budget" / f"slow_vdd_1.62_sample_{index}").mkdir(parents=True)
+    with pytest.raises(pgmeasure.MeasureError, match="sample_20001/tempco_budget.dat: no such file"):
         yield_record.transistor_errors(tmp_path)
+
+
+def test_fewer_transistor_samples_than_asked_fail(tmp_path):
+    for index in range(1, 4):
+        (tmp_path / "samples" / "spec" / "tempco_budget" / f"slow_vdd_1.62_sample_{index}").mkdir(parents=True)
+    with pytest.raises(RecordError, match="3 sample folders of slow_vdd_1.62, 5 expected"):
+        yield_record.transistor_errors(tmp_path, 5)
 
 
 # model against the transistors

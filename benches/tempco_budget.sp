@@ -1,0 +1,110 @@
+polar_gauge tempco_budget: the tempco bench with the mirror currents read at the devices, pg_mirrors a schematic
+* for the error budget only, in model/budget.toml, where pg_mirrors stays a schematic so that its devices keep
+* their names; every line but the mirror currents' is the tempco bench's (tests/test_budget_config.py)
+.include ../spice/pg_ota.spice
+.include ../spice/polar_gauge.spice
+
+* gear: trapezoidal integration rings in the 0 V ammeters and reads as supply current
+.option method=gear
+
+* supply, 0 to vdd in 10 us through 10 ohm
+vsup vsrc 0 pwl(0 0 10u {vdd})
+rsup vsrc vdd 10
+vdds vdd vdds 0
+vsss vsss 0 0
+
+* test controls held low through 10 kohm
+vtm tm_src 0 0
+rtm_ptat tm_src tm_ptat 10k
+rtm_ref tm_src tm_ref 10k
+rrst tm_src rst 10k
+cporn porn 0 20f
+
+* adc inputs and tester pin
+cpin_ptat iptat 0 2p
+rpin_ptat iptat adc_ptat 10k
+vadc_ptat adc_ptat 0 0.6
+cpin_ref iref 0 2p
+rpin_ref iref adc_ref 10k
+vadc_ref adc_ref 0 0.6
+cpin_test test 0 5p
+rpin_test test tester 100
+vtester tester 0 0.6
+
+xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
+
+.save i(vadc_ptat) i(vadc_ref) v(xdut.b) v(xdut.a) v(xdut.eb) v(xdut.c) v(xdut.d)
+* mirror currents of the schematic pg_mirrors, for the error budget over mismatch
+.save @m.xdut.xmir.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xm2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xma.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xmv.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmir.xmvo.msky130_fd_pr__pfet_01v8_lvt[id]
+
+.control
+set wr_singlescale
+set wr_vecnames
+setplot new
+set table = $curplot
+let temp = vector(14)
+let iptat = vector(14)
+let iref = vector(14)
+let vos_p = vector(14)
+let dveb = vector(14)
+let veb3 = vector(14)
+let vos_v = vector(14)
+let veb2 = vector(14)
+let vd = vector(14)
+let i1 = vector(14)
+let i2 = vector(14)
+let i3 = vector(14)
+let io = vector(14)
+let ia = vector(14)
+let iv = vector(14)
+let ivo = vector(14)
+let row = 0
+
+* every point starts from zero, so each one goes through the real kick
+foreach t -40 -25 -10 0 10 20 27 35 50 65 80 95 110 125
+  option temp=$t
+  tran 20n 100u 0 100n uic
+  meas tran ip avg i(vadc_ptat) from=80u to=100u
+  meas tran ir avg i(vadc_ref) from=80u to=100u
+  let vba = v(xdut.b)-v(xdut.a)
+  meas tran vos avg vba from=80u to=100u
+  let vae = v(xdut.a)-v(xdut.eb)
+  meas tran dv avg vae from=80u to=100u
+  meas tran vc avg v(xdut.c) from=80u to=100u
+  let vdc = v(xdut.d)-v(xdut.c)
+  meas tran vosv avg vdc from=80u to=100u
+  meas tran veb2m avg v(xdut.eb) from=80u to=100u
+  meas tran vdm avg v(xdut.d) from=80u to=100u
+  meas tran mi1 avg @m.xdut.xmir.xm1.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
+  meas tran mi2 avg @m.xdut.xmir.xm2.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
+  meas tran mi3 avg @m.xdut.xmir.xm3.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
+  meas tran mio avg @m.xdut.xmir.xmo.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
+  meas tran mia avg @m.xdut.xmir.xma.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
+  meas tran miv avg @m.xdut.xmir.xmv.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
+  meas tran mivo avg @m.xdut.xmir.xmvo.msky130_fd_pr__pfet_01v8_lvt[id] from=80u to=100u
+  let {$table}.temp[{$table}.row] = $t
+  let {$table}.iptat[{$table}.row] = ip
+  let {$table}.iref[{$table}.row] = ir
+  let {$table}.vos_p[{$table}.row] = vos
+  let {$table}.dveb[{$table}.row] = dv
+  let {$table}.veb3[{$table}.row] = vc
+  let {$table}.vos_v[{$table}.row] = vosv
+  let {$table}.veb2[{$table}.row] = veb2m
+  let {$table}.vd[{$table}.row] = vdm
+  let {$table}.i1[{$table}.row] = abs(mi1)
+  let {$table}.i2[{$table}.row] = abs(mi2)
+  let {$table}.i3[{$table}.row] = abs(mi3)
+  let {$table}.io[{$table}.row] = abs(mio)
+  let {$table}.ia[{$table}.row] = abs(mia)
+  let {$table}.iv[{$table}.row] = abs(miv)
+  let {$table}.ivo[{$table}.row] = abs(mivo)
+  let {$table}.row = {$table}.row + 1
+  destroy $curplot
+end
+
+setplot $table
+setscale temp
+wrdata tempco_budget.dat iptat iref vos_p dveb veb3 vos_v veb2 vd i1 i2 i3 io ia iv ivo
+echo tempco_budget: i1 to ivo are the drain currents of Mp1 Mp2 Mp3 Mpo Mpa Mv Mvo in the schematic pg_mirrors
+.endc
+.end

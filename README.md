@@ -121,11 +121,13 @@ controller's Icarus testbench, and `make flow` takes the controller through the 
 sign-off. `make devices` runs the single-device threshold check, `make plots` redraws the curves from the last
 sign-off run, `make layout-plot` redraws `doc/core_layout.png`, `make curvature` derives the readout's fixed
 curvature coefficient from the typical tempco run, and `make budget` takes the temperature error over 30 mismatch
-samples apart term by term (`BUDGET_CORNER`, `BUDGET_SEED`). Four records run outside CI and write their
-pages into `doc/`: `make crossings` runs each block's shortest bench at the crossings of the ranges,
-`make brownout` takes the circuit through supply dips, `make tempco-mismatch` sets the tempco bench's 30
-mismatch samples, and a second draw of 30, beside the model, and `make yield` gives the temperature error of 500
-model samples over mismatch against those transistor runs, so it runs after `make tempco-mismatch`. `.ci/run` installs what it uses, runs `make test`, builds the layout, model, co-simulation, controller
+samples apart term by term (`BUDGET_CORNER`, `BUDGET_SEED`, `BUDGET_SAMPLES`) in a configuration of its own,
+`model/budget.toml`, where pg_mirrors stays a schematic so that its devices' currents can be read. Four records
+run outside CI and write their pages into `doc/`: `make crossings` runs each block's shortest bench at the
+crossings of the ranges, `make brownout` takes the circuit through supply dips, `make tempco-mismatch` sets the
+tempco bench's 30 mismatch samples (in `model/budget.toml`), and a second draw of 30, beside the model, and
+`make yield` gives the temperature error of 500 model samples over mismatch against those transistor runs, so it
+runs after `make tempco-mismatch`. `.ci/run` installs what it uses, runs `make test`, builds the layout, model, co-simulation, controller
 bench and flow, and runs `signoff run` on every configuration in `signoff/`.
 
 ## Contents
