@@ -28,8 +28,8 @@ xcvo IREFO VCP nvo VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=2
 * op-amp bias from a ptat copy of half weight
 * left uncascoded so that a kick on gp alone restarts it after a long hold, with vcp at vdd
 xmb nb GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=18 nf=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* about 300 kohm; with gp pulled low it holds the bias to three times its live value, which the op-amps' loads can carry
-xrb nb BIAS VSS sky130_fd_pr__res_high_po w=0.5 l=460
+* about 300 kohm at the drawable w = 0.35; with gp pulled low it holds the bias to three times its live value, which the op-amps' loads can carry
+xrb nb BIAS VSS sky130_fd_pr__res_high_po w=0.35 l=308.3
 xnb BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * wide-swing cascode bias: the diode runs at four times the mirrors' current density, for about twice their overdrive,

@@ -9,11 +9,11 @@ xcore D1 D2 S OUT BIAS VDD VSS pg_ota_core tail_w={tail_w} cc_side={cc_side} rz_
 * twice the tail current cuts the load's share of the offset by sqrt(2), since the pair runs in weak inversion;
 * stage_w = 20 sets the systematic offset near zero at that current
 .subckt pg_ota_ptat INP INN OUT BIAS VDD VSS
-xota INP INN OUT BIAS VDD VSS pg_ota tail_w=16 cc_side=60 rz_l=130 ab_w=32 bias_w=0.42 stage_w=20
+xota INP INN OUT BIAS VDD VSS pg_ota tail_w=16 cc_side=60 rz_l=89.35 ab_w=32 bias_w=0.42 stage_w=20
 .ends pg_ota_ptat
 
 * veb loop: feedback factor near 5 (gm of the mirror times r2) and a pole near 1 MHz at node d,
 * so an eighth of the ptat op-amp's tail current and 24 pF, which the doubled input pair needs
 .subckt pg_ota_veb INP INN OUT BIAS VDD VSS
-xota INP INN OUT BIAS VDD VSS pg_ota tail_w=2 cc_side=110 rz_l=200 ab_w=0.84 bias_w=16
+xota INP INN OUT BIAS VDD VSS pg_ota tail_w=2 cc_side=110 rz_l=137.63 ab_w=0.84 bias_w=16
 .ends pg_ota_veb

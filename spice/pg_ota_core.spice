@@ -32,7 +32,9 @@ xp10 n9 n9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xp11 n5 n9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * miller capacitor and nulling resistor
-xrz D2 nz VSS sky130_fd_pr__res_high_po w=1 l={rz_l}
+* the resistor is 0.69 um wide, a width that the kit's generator draws; rz_l = 89.35 and 137.63 give 42.6 and
+* 65.3 kohm at tt
+xrz D2 nz VSS sky130_fd_pr__res_high_po w=0.69 l={rz_l}
 xcc nz OUT sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
 
 * wire loads, estimated until drawn
