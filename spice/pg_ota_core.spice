@@ -1,4 +1,4 @@
-* pg_ota_core: load, tail, second stage and miller compensation of the core op-amps
+* pg_ota_core: load, tail, second stage and miller compensation of the veb loop's op-amp
 
 .subckt pg_ota_core D1 D2 S OUT BIAS VDD VSS tail_w=8 cc_side=30 rz_l=20 ab_w=32 bias_w=0.42 stage_w=18
 * load mirror, 96 um^2 a device; w/l = 2/3 lowers its gm against the pair's, so its share of sigma(vos) is about 0.4 mV
