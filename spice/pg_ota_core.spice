@@ -10,9 +10,9 @@ xml2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=12 ad=2.32 as=2.32 pd=16.58
 xmt S BIAS VSS VSS sky130_fd_pr__nfet_01v8 w={tail_w} l=2 ad={0.29*tail_w} as={0.29*tail_w} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
 
 * second-stage sink, 4 uA in all, split by ab_w and bias_w between two sources
-* ptat loop: the sink follows the d1 half of the pair (ab_w = 32); one mirrored from bias would close
-* a positive loop through the ptat copy, which latches the core fully on and eats the phase margin
-* veb loop: bias line only (bias_w = 16), because a sink that follows d1 feeds forward past the miller capacitor
+* the veb loop takes the bias line only (bias_w = 16), because a sink that follows d1 feeds forward past the
+* miller capacitor; in the ptat loop a sink mirrored from bias closed a positive loop through the ptat copy,
+* so its own core (pg_ota_core_p) follows d1
 * xm7 is a whole copy of the load and xn8 a wide diode, so the sink is four times the load current
 * to within a few percent; a narrow 1/4 copy and a w = 1 diode ran the sink 30 % high and pulled d2 90 mV below d1
 xm7 n7 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -22,7 +22,6 @@ xm6b OUT BIAS VSS VSS sky130_fd_pr__nfet_01v8 w={bias_w} l=2 ad={0.29*bias_w} as
 
 * second stage at four times the load's current; l = 6 rather than the load's 12 keeps its gate small for the
 * second pole, and w/l near 3 rather than 4 x 2/3 makes up for the shorter l; stage_w trims the systematic offset
-* of each loop's op-amp (18 leaves about 0.1 mV at the ptat loop's doubled tail, 20 about 0.02 mV)
 xm5 OUT D2 n5 VDD sky130_fd_pr__pfet_01v8_lvt w={stage_w} l=6 ad={0.29*stage_w} as={0.29*stage_w} pd={2*(stage_w+0.29)} ps={2*(stage_w+0.29)}
 
 * pull-up limit, ten times the live second-stage current, taken from the bias line
