@@ -145,7 +145,7 @@ Sources and runs
 
 Every figure in the tables above comes from one sign-off run,
 ``signoff run signoff/polar_gauge.toml`` made by ``.ci/run`` on a fresh
-clone of commit e3e85bb, and is written into the tables by
+clone of commit 0e7d13f, and is written into the tables by
 ``doc/characteristics.py``. "Extracted core" means that pg_pnp_array, pg_ota_pair and pg_res are
 simulated from their layouts, extracted with capacitance only, and every
 other block from its schematic with junction areas and estimated wire
@@ -188,8 +188,8 @@ Fixed curvature term
 ~~~~~~~~~~~~~~~~~~~~
 
 The bow left by the two-point fit is the curvature of VEB. It depends on
-the design and hardly on the die: at the five corners it peaks at -1.19 to
--1.27 C near 50 C, and the corners lie within 0.1 C of each other. The
+the design and hardly on the die: at the five corners it peaks at -1.22 to
+-1.32 C near 50 C, and the corners lie within 0.1 C of each other. The
 readout therefore subtracts one fixed polynomial in the fitted temperature
 t (in C) from every reading:
 
@@ -215,8 +215,11 @@ It comes from the tempco bench at tt, 1.8 V, without mismatch, core
 extracted. ``make curvature`` runs that bench (``signoff sim
 signoff/polar_gauge.toml tempco --corner tt --samples 0 --at vdd=1.8``),
 fits the fewest coefficients that leave at most 0.1 C on it, and prints
-them as ``measure/pgmeasure.py`` holds them. On that run the term takes the
-error from 1.233 C to 0.061 C.
+them as ``measure/pgmeasure.py`` holds them. On that run the term took the
+error from 1.233 C to 0.061 C. The coefficient was found before Q1 moved
+to two units and the ptat loop's op-amp gained its degenerated load, and
+has not been derived again. On the present circuit the corrected error
+is 0.067 to 0.125 C over the corners and both supplies.
 
 The tempco bench prints the error after the term as temp_err_fixed_c,
 beside the plain temp_err_c that the locked rows judge. Both are in the
@@ -226,10 +229,9 @@ project row temp_error_fixed holds the corrected error to 0.3 C.
 Over mismatch the term leaves the spread as it is and removes the bow
 under it. On the 30 samples of the sign-off run at slow and 1.62 V the
 corrected error stays within 1 C on every sample (row
-temp_error_fixed_samples). A second draw of 30 samples (``signoff sim
-signoff/polar_gauge.toml tempco --corner slow --samples 30 --seed 2 --at
-vdd=1.62``, extracted core) reads up to 1.14 C at slow and 1.02 C at tt,
-so 1 C is not reached on every die. The spread and its terms are in the
+temp_error_fixed_samples). Four more draws of 30 samples (``make draws``,
+``signoff sim --seed`` 2 to 5, extracted core, record in draws.rst) read
+up to 0.623 C at slow, so every sample of the five draws lies within 1 C. The spread and its terms are in the
 section on mismatch below.
 
 Start-up
@@ -439,6 +441,13 @@ tempco bench over the 30 mismatch samples of the same corner
 draw of 30 transistor samples spreads wider (0.392 C and 0.221 C), and one
 sample of 30 reads beyond 2 C at slow and at tt on either draw.
 
+The yield and tempco-mismatch records were made on the circuit before
+Q1 moved to two units and the ptat loop's op-amp gained its degenerated
+load, and have not been run again. On the present circuit the tempco
+bench spreads 0.188 to 0.249 C sigma at slow and 1.62 V on five draws of
+30 samples, and every sample lies within 1.833 C (draws.rst, ``make
+draws``, extracted core).
+
 Layout
 ------
 
@@ -447,6 +456,7 @@ Layout
 The drawn core, from ``layout/core.tcl``: pg_pnp_array is a 5 x 8 grid of
 pnp_05v5_W3p40L3p40 with the two Q1 units at the centre, the sixteen Q2
 units around them and Q3 and 21 dummies in the outer ring. pg_ota_pair is
-one row of fingers in the order dummy, A, B, B, A, dummy. pg_res is one row of 60
+one row of fingers in the order dummy, A, B, B, A, dummy, and the ptat
+loop's op-amp places two of them in parallel. pg_res is one row of 60
 segments of 1.41 x 22.3 um with R1's four segments spread evenly among
 R2's 54 and a dummy at each end.

@@ -8,8 +8,10 @@ R1 to R10 come from the first review of the plan; S1 and S2 from a second
 reading of the plan and the specification; L1 to L5 from the review of the
 later-work plan, made after the first circuit; C1 to C5 from the review of
 the plan for accuracy over mismatch, made once the whole specification
-stood. C1 concerns the chopped mode, which is not built, and is not entered
-here.
+stood; D1 to D5 from the review of the plan to draw the remaining leaves,
+made once the static resize had landed. C1 concerns the chopped mode,
+which is not built, and is not entered here. D3 and D4 are entered with
+what stands now, since the leaves they concern are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +249,63 @@ here.
        judged by the same rule the chopped one will be, model sigma within
        20 % of the transistors' or within 0.05 C below 0.25 C.
      - none yet
+   * - D1
+     - tempco.sp and mirrors.sp read the mirror devices by name, and Magic
+       renames the fingers of a drawn cell, so once pg_mirrors is drawn
+       every row on those benches would end in an ngspice error. IREFO
+       carries Mpa and Mvo together, so a and the VEB/R copy cannot be told
+       apart at the port.
+     - serious
+     - No deck that signoff runs reads a device. The mirrors bench reads
+       its drain ammeters, and a second operating point of the same
+       instance with GV above VDD (Mv and Mvo off) gives Mpa alone. On the
+       CI draw every sigma it prints equals the device reads' to its
+       printed digits at slow, tt and fast. The tempco bench dropped the
+       mirror currents, and its figures at tt are unchanged. The error
+       budget, tempco-mismatch and yield runs use ``model/budget.toml``,
+       in which pg_mirrors stays a schematic.
+     - mirrors and tempco benches at every corner; ``tests/test_budget_config.py``
+       (no sign-off deck reads a device, the budget's configuration in step);
+       the extracted cell comes with the drawing of pg_mirrors
+   * - D2
+     - Mismatch is drawn in the flattened netlist's order, so every drawn
+       cell is a new draw. temp_error_sigma read 0.340 against 0.35 C on
+       the CI draw and failed on the second.
+     - serious
+     - Every sampled row was run on the CI draw and on seeds 2 to 5 before
+       and after the margin work (Q1 on two units and Q2 on sixteen,
+       OTA-P with two pair cells and a degenerated load). See the design
+       notes, section Margin over five draws.
+     - ``make draws`` (``doc/draws_before_margin.rst`` and
+       ``doc/draws.rst``); the sampled rows on the final netlist once the
+       leaves are drawn
+   * - D3
+     - Extraction is capacitance only and mismatch is by area, so comparing
+       extracted with schematic spreads tests nothing, and two
+       independent sigmas would often differ by chance.
+     - medium
+     - Not built yet. The comparison is not planned. The placement test
+       (each device's centroid at the array's centre within one pitch,
+       every device in every row) and the check that every finger is
+       extracted as its own device come with the drawing of pg_mirrors.
+     - none yet
+   * - D4
+     - Drawing pg_mirrors roughly doubles the whole circuit's device count,
+       which with the chopped rows would put CI near 35 to 40 minutes.
+     - medium
+     - CI's time is reported by each run of ``.ci/run``. The extracted
+       tempco run is timed before pg_mirrors gets its layout key.
+     - ``.ci/run`` time: 1,057 s on 8 cores on a fresh clone of commit
+       0e7d13f with an empty HOME
+   * - D5
+     - pg_mirrors' op-amp bias resistor (w = 0.5) and the op-amp cores'
+       nulling resistors (w = 1) have widths that the kit's generator does
+       not draw, and the fixed-width models spread more.
+     - medium
+     - The bias resistor is now 0.35/308.3 and OTA-V's nulling resistor
+       0.69/137.63, each within 0.02 % of its former resistance at tt.
+       OTA-P's core has its own nulling resistor, 0.69/260. The loop bench
+       (``signoff sim signoff/polar_gauge.toml loop``, extracted core) read pm_ptat 56.5 to 66.7 deg and pm_veb 68.9 to 87.7 deg at the
+       five corners with the new widths alone (OTA-P unchanged), within
+       0.3 deg of before.
+     - rows pm_ptat and pm_veb at every corner; LVS of each cell when drawn

@@ -1,4 +1,4 @@
-.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone at e3e85bb
+.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone at 0e7d13f
 
 .. list-table::
    :header-rows: 1
@@ -10,24 +10,24 @@
      - fast
    * - VG0, extrapolated bandgap of VEB3
      - V
-     - 1.1013
-     - 1.1021
+     - 1.1012
+     - 1.102
      - 1.1005
    * - VEB0, VEB3 at 300.15 K
      - V
-     - 0.70377
-     - 0.70474
+     - 0.70376
+     - 0.70472
      - 0.70291
    * - eta, curvature of VEB3
      - 
+     - 6.0819
      - 6.0751
-     - 6.0681
-     - 6.0788
+     - 6.0851
    * - n_f at 300.15 K
      - 
-     - 1.0127
-     - 1.0129
-     - 1.0127
+     - 1.012
+     - 1.0123
+     - 1.0116
    * - R1 at 300.15 K
      - kOhm
      - 21.655
@@ -50,13 +50,13 @@
      - 1.1708
    * - vos_p at 300.15 K
      - mV
-     - 0.0050845
-     - 0.0052402
-     - 0.0038791
+     - 0.030356
+     - -0.0099045
+     - 0.070945
    * - vos_v at 300.15 K
      - mV
-     - 1.087
-     - 1.0702
+     - 1.0868
+     - 1.0699
      - 1.1297
    * - a at 300.15 K
      - 

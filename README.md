@@ -25,7 +25,7 @@ the reciprocal two-point fit 1/T = A (IREF / IPTAT) + B.
 ## Results
 
 Every figure below comes from the whole sign-off run `signoff run signoff/polar_gauge.toml`, made by `.ci/run` on
-a fresh clone of commit e3e85bb, the run the datasheet's tables come from. The drawn core cells (pg_pnp_array,
+a fresh clone of commit 0e7d13f, the run the datasheet's tables come from. The drawn core cells (pg_pnp_array,
 pg_ota_pair and pg_res) are simulated from their extracted layouts, capacitance only; every other block is its
 schematic, with junction areas and estimated wire loads. Each output drives the ADC input of 10 kOhm into 0.6 V
 with 2 pF at the pin. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high),
@@ -36,54 +36,53 @@ from their schematics.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| PTAT current, typical | 2.425 to 2.575 uA | 2.5156 uA | tt | extracted core |
-| reference current, typical | 4.85 to 5.15 uA | 5.0522 uA | tt | extracted core |
-| reference current, corners | 3.75 to 6.25 uA | 5.8938 uA (least 4.3726) | slow_rclow (fast_rchigh) | extracted core |
-| PTAT current over absolute temperature | 7 to 10 nA/K | 10.166 nA/K (least 6.916), missed | slow_rclow (fast_rchigh) | extracted core |
-| power | at most 120 uW | 78.1 uW | tt | extracted core |
-| reference drift, box method | at most 150 ppm/C | 82.7 ppm/C | fast | extracted core |
-| temperature error, reciprocal fit | at most 2 C | 1.270 C | slow, 1.98 V | extracted core |
-| reference mismatch, sigma over mean | at most 3 % | 0.60 % | slow, 30 samples | extracted core |
-| settling 20 us after the ramp, both ramps | at most 1 % | 0.147 % | slow, -40 C, 10 us | extracted core |
-| start-up path current once settled | at most 10 nA | 3.37 nA | slow, 125 C, 10 us | extracted core |
-| final reference current of every start-up | 3.75 to 6.25 uA | 4.3644 uA | slow, -40 C | extracted core |
-| reference change from 1.62 to 1.98 V | at most 1 % | 0.027 % | fast | extracted core |
+| PTAT current, typical | 2.425 to 2.575 uA | 2.5148 uA | tt | extracted core |
+| reference current, typical | 4.85 to 5.15 uA | 5.0514 uA | tt | extracted core |
+| reference current, corners | 3.75 to 6.25 uA | 5.8914 uA (least 4.3711) | slow_rclow (fast_rchigh) | extracted core |
+| PTAT current over absolute temperature | 7 to 10 nA/K | 10.156 nA/K (least 6.912), missed | slow_rclow (fast_rchigh) | extracted core |
+| power | at most 120 uW | 65.2 uW | tt | extracted core |
+| reference drift, box method | at most 150 ppm/C | 79.2 ppm/C | fast | extracted core |
+| temperature error, reciprocal fit | at most 2 C | 1.316 C | fast_rchigh, 1.98 V | extracted core |
+| reference mismatch, sigma over mean | at most 3 % | 0.49 % | slow, 30 samples | extracted core |
+| settling 20 us after the ramp, both ramps | at most 1 % | 0.150 % | slow, -40 C, 10 us | extracted core |
+| start-up path current once settled | at most 10 nA | 3.35 nA | slow, 125 C, 10 us | extracted core |
+| final reference current of every start-up | 3.75 to 6.25 uA | 4.3891 uA | slow, -40 C | extracted core |
+| reference change from 1.62 to 1.98 V | at most 1 % | 0.029 % | fast | extracted core |
 | test pin against its own output, 0.3 to 1.0 V | at most 1 % | 0.045 % | slow | extracted core |
-| phase margin, ptat loop | at least 45 deg | 56.4 deg | fast | extracted core |
-| phase margin, veb loop | at least 45 deg | 69.1 deg | slow_rclow | extracted core |
+| phase margin, ptat loop | at least 45 deg | 64.3 deg | fast | extracted core |
+| phase margin, veb loop | at least 45 deg | 68.9 deg | slow_rclow | extracted core |
 
 Further rows of the same run:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| model ratio against the transistors, -40 to 125 C | at most 0.5 % | 0.0089 % | fast_rchigh | model against extracted core |
+| model ratio against the transistors, -40 to 125 C | at most 0.5 % | 0.0078 % | fast_rchigh | model against extracted core |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | setup and hold slack, 100 ns TCK, 5 % derate | at least 0 ns | 75.81 ns, 0.116 ns | ss 100 C and ff -40 C | routed controller |
 | routing violations | 0 | 0 | detailed route | routed controller |
 | test pin against its own output, with the controller | at most 1 % | 0.0043 % | slow, -40 C | extracted core, controller in d_cosim |
-| reference settled 20 us after the release of RST | at most 1 % | 0.063 % | slow, 125 C | extracted core, controller in d_cosim |
-| temperature error with the fixed curvature term | at most 0.3 C | 0.090 C | slow, 1.98 V | extracted core |
-| temperature error, every mismatch sample | at most 2 C | 2.149 C (sample 8), missed | slow, 1.62 V | extracted core |
-| temperature error, sigma over the samples | at most 0.35 C | 0.340 C (0.306 at tt) | slow, 1.62 V | extracted core |
-| with the fixed term, every mismatch sample | at most 1 C | 0.938 C (sample 8) | slow, 1.62 V | extracted core |
+| reference settled 20 us after the release of RST | at most 1 % | 0.049 % | slow, 125 C | extracted core, controller in d_cosim |
+| temperature error with the fixed curvature term | at most 0.3 C | 0.125 C | fast_rchigh, 1.98 V | extracted core |
+| temperature error, every mismatch sample | at most 2 C | 1.680 C (sample 14) | slow, 1.62 V | extracted core |
+| temperature error, sigma over the samples | at most 0.35 C | 0.208 C (0.191 at tt) | slow, 1.62 V | extracted core |
+| with the fixed term, every mismatch sample | at most 1 C | 0.470 C (sample 14) | slow, 1.62 V | extracted core |
 | PTAT pair's delta VEB intercept, sigma | at most 0.2 mV | 0.152 mV | slow | pg_mirrors schematic |
 
 The PTAT slope misses its window only at the two kept crossings, where the resistors go against the
-transistors, and one mismatch sample of 30 reads beyond 2 C at tt and at slow; both stand in `signoff/pending`
-with their analysis in the design notes. The stretch rows are missed: the drift is 79 to 83 ppm/C against 60,
-and the temperature error 1.19 to 1.27 C against 1 C. Each drawn cell also signs off alone
-(`signoff run signoff/CELL.toml`: zero DRC errors, an LVS match and one row). The datasheet, `doc/datasheet.rst`,
-gives every characteristic with its minimum, typical and maximum over the corners and the main curves.
+transistors, and stands in `signoff/pending` with its analysis in the design notes. The stretch rows are missed:
+the drift is 77 to 79 ppm/C against 60, and the temperature error 1.22 to 1.32 C against 1 C. Each drawn cell also
+signs off alone (`signoff run signoff/CELL.toml`: zero DRC errors, an LVS match and one row). The datasheet,
+`doc/datasheet.rst`, gives every characteristic with its minimum, typical and maximum over the corners and the
+main curves.
 
-Over mismatch the temperature error spreads 0.340 C sigma at slow and 0.306 C at tt (tempco bench, 30 samples of
-seeds 1 to 30, 1.62 V, extracted core). One sample of 30 reads beyond 2 C at each (2.149 and 2.049 C), so the row
-on every sample stands in `signoff/pending`. A second draw (`--seed 2`) spreads 0.392 C at slow, above the 0.35 C
-that the sigma row holds on the draw that CI runs. The readout's fixed curvature term, one coefficient found on the
-typical corner, takes the nominal error to under 0.1 C at every corner and every sample of the CI draw at slow to
-within 0.94 C. The design notes take the spread apart term by term: OTA-P's offset is two thirds of it, and the
-output copies and the PTAT pair, which were a half of it before the mirrors moved to 18 um long fingers, are now a
-sixth. The model's yield (`make yield`) draws every term over temperature and follows the transistors: 0.314 C
-sigma against 0.340 C, and 99.4 % of 500 samples within 2 C.
+Every sampled row also holds on four more mismatch draws (`make draws`, `signoff sim --seed` 2 to 5, record in
+`doc/draws.rst`, extracted core). Over them the temperature error spreads 0.188 to 0.249 C sigma at slow and
+1.62 V, every sample lies within 1.833 C, and within 0.623 C with the readout's fixed curvature term, one
+coefficient found on the typical corner. Before Q1 moved to two units and the ptat loop's op-amp to two pair cells
+and a degenerated load, the same draws spread 0.254 to 0.438 C and two of them held samples beyond 2 C
+(`doc/draws_before_margin.rst`, commit 8c2f05c). The design notes take the spread apart term by term and give the
+attempts. The model's yield (`make yield`) and the term-by-term budget were made on the circuit before that change
+and have not been run again.
 
 ## Ports
 
@@ -122,13 +121,15 @@ sign-off. `make devices` runs the single-device threshold check, `make plots` re
 sign-off run, `make layout-plot` redraws `doc/core_layout.png`, `make curvature` derives the readout's fixed
 curvature coefficient from the typical tempco run, and `make budget` takes the temperature error over 30 mismatch
 samples apart term by term (`BUDGET_CORNER`, `BUDGET_SEED`, `BUDGET_SAMPLES`) in a configuration of its own,
-`model/budget.toml`, where pg_mirrors stays a schematic so that its devices' currents can be read. Four records
+`model/budget.toml`, where pg_mirrors stays a schematic so that its devices' currents can be read. Five records
 run outside CI and write their pages into `doc/`: `make crossings` runs each block's shortest bench at the
-crossings of the ranges, `make brownout` takes the circuit through supply dips, `make tempco-mismatch` sets the
-tempco bench's 30 mismatch samples (in `model/budget.toml`), and a second draw of 30, beside the model, and
+crossings of the ranges, `make brownout` takes the circuit through supply dips, `make draws` runs every sampled
+row on the draw that CI runs and on `--seed` 2 to 5 (`DRAW_SEEDS`, `DRAW_BENCHES`), `make tempco-mismatch` sets
+the tempco bench's 30 mismatch samples (in `model/budget.toml`), and a second draw of 30, beside the model, and
 `make yield` gives the temperature error of 500 model samples over mismatch against those transistor runs, so it
-runs after `make tempco-mismatch`. `.ci/run` installs what it uses, runs `make test`, builds the layout, model, co-simulation, controller
-bench and flow, and runs `signoff run` on every configuration in `signoff/`.
+runs after `make tempco-mismatch`. `.ci/run` installs what it uses, runs `make test` and `make function`, builds
+the layout, model, co-simulation, controller bench and flow, and runs `signoff run` on every configuration in
+`signoff/`.
 
 ## Contents
 
@@ -144,4 +145,4 @@ bench and flow, and runs `signoff run` on every configuration in `signoff/`.
 | `tests/` | pytest cases of known answer, their inputs in `tests/cases/`, planted faults in `tests/faults/`, the controller's testbench in `tests/ctrl/` |
 | `signoff/` | the models configuration, one analog configuration a drawn cell, the locked limits and the pending list |
 | `crossings/` | the scripts behind `make crossings` and `make brownout`, which write scratch configurations into `build/` |
-| `doc/` | datasheet, design notes, design review, the crossings, supply-dip and yield records, plots and their scripts |
+| `doc/` | datasheet, design notes, design review, the crossings, supply-dip, mismatch-draw and yield records, plots and their scripts |
