@@ -220,11 +220,13 @@ what stands now, since the leaves they concern are not drawn yet.
        copy. The copies shrank with the mirrors (C2), and OTA-P's pair
        doubled in area with twice its tail current. At slow and 1.62 V the
        sigma fell from 0.544 to 0.340 C (seeds 1 to 30) and from 0.705 to
-       0.392 C (seed 2), on the tempco bench with the core extracted. One sample of 30 still reads beyond 2 C at tt and
-       at slow, so that row stands pending with its figure.
+       0.392 C (seed 2), on the tempco bench with the core extracted. One sample of 30 still read beyond 2 C at tt and
+       at slow. With Q1 on two units and OTA-P's degenerated load (D2) the
+       sigma at slow is 0.188 to 0.249 C on five draws and every sample
+       lies within 1.833 C.
      - design notes' budget table (``make budget``); rows temp_error_sigma
-       and temp_error_samples (pending) at tt and slow; the same on a
-       second draw, outside CI
+       and temp_error_samples at tt and slow; the five draws of
+       ``make draws``, outside CI
    * - C4
      - A constant current ratio of the PTAT pair drawn per sample adds a
        delta VEB proportional to T, a gain that the two-point fit removes,
