@@ -1029,10 +1029,8 @@ Q1 and Q2.
   delta VEB's random part falls by about the square root of two. The
   array is 5 x 8 with the 18 units of Q1 and Q2 in a 3 x 6 core (see
   Layout). pnp_dveb_per_k reads 181.33, 181.32 and 181.53 uV/K at tt, slow
-  and fast (``signoff run signoff/pg_pnp_array.toml``, extracted array),
-  and the budget's pnp term falls from 0.112 to 0.075 C at slow
-  (``model/error_budget.py`` on a 30-sample tempco run at slow with this
-  change alone, CI draw). The
+  and fast (``signoff run signoff/pg_pnp_array.toml``, extracted array).
+  The term-by-term budget was not run again on the new array. The
   first sign-off of the new array ended in ERROR because the planted
   emitter-open patch no longer applied to the new grid. The patch was
   written again for the 5 x 8 grid, and LVS catches it.
@@ -1048,8 +1046,10 @@ OTA-P's offset.
   most of its gm. The Miller capacitor is 75 um a side with 0.69/260 in
   series. OTA-V keeps pg_ota_core.
 
-The op-amp's attempts, schematic core with the three drawn leaves, ota,
-loop, function and startup benches at slow unless stated, CI draw:
+The op-amp's attempts were made before the pnp change joined them, with
+the three drawn leaves extracted and the op-amp a schematic, on the ota,
+loop, function and startup benches at slow unless stated. Attempts 1 to
+5 were rejected on the CI draw alone, so no other draw was run for them:
 
 1. Load 24/9 with 1.41/500 sources, second stage 8/6, two pair cells, the
    former Miller network. pm_ptat fell to -8 to +8 deg at the five
@@ -1073,26 +1073,29 @@ loop, function and startup benches at slow unless stated, CI draw:
    on one sample. The degeneration's drop grows with the current while the
    kick holds GP low, and at twice the bias the op-amp needed 1.53 V.
 6. 36/9, 1.41/250, second stage 10/6, 75 um, 0.69/260, the circuit as it
-   stands. vos_p_sigma 0.246 mV on the CI draw (0.406 before) and 0.264 mV
-   on seed 2 (0.498). pm_ptat 64.3 to 80.0 deg and pm_veb 68.9 to 87.7
-   deg at the five corners (``signoff sim signoff/polar_gauge.toml
-   loop``), vos_p 0.003 to 0.072 mV, power 65.3 uW at tt (78.1 before,
+   stands. With the pnp change, vos_p_sigma reads 0.208 to 0.265 mV on the
+   CI draw and seeds 2 to 5 (0.406 to 0.498 mV before, ``make draws``).
+   The sign-off run of ``.ci/run`` at 0e7d13f (extracted core) reads
+   pm_ptat 64.3 to 79.8 deg and pm_veb 68.9 to 87.6 deg at the five
+   corners, vos_p 0.002 to 0.073 mV and power 65.2 uW at tt (78.1 before,
    since the second stage now runs less current).
 
-The op-amp's offset over 100 samples at slow, taken apart by keeping one
-group's mismatch at a time in a copy of the ota bench that was not kept,
-reads 0.204 mV for the two pair cells (0.300 for one), 0.105 mV for the
-load (0.332 before), 0.034 mV for the degeneration resistors, 0.018 mV for
-the second stage and 0.012 mV for the sink. At slow, 1.62 V and -40 C
+Taken apart by keeping one group's mismatch at a time (a copy of the ota
+bench that was not kept, one draw of 100 samples at slow), the offset is
+now mostly the two pair cells, the load's share fell about threefold as
+1 + gm R predicts, and the degeneration resistors, second stage and sink
+add little. At slow, 1.62 V and -40 C
 with the emitter at 0.85 V the load keeps 0.71 V above its saturation
 voltage, a pair device 0.31 V and the tail 0.30 V, and D1 sits at 0.70 V
 (0.66 V before). With the ota bench's ideal bias the op-amp holds its
 offset down to a 1.25 V supply (1.32 V before).
 
-The start-up lost some margin. Over 30 samples at slow the least dip is
-74.9 % (80.0 % before) and the largest settling error 0.39 % (0.14 %), and
-startup_dip_cold at fast_rchigh reads 61.1 % (72.8 %), against 50 %, 1 %
-and 50 %.
+The start-up lost some margin at the release of the kick. Over the five
+draws of ``make draws`` the least dip is 75.4 % (78.9 % before), and
+the largest settling error 0.18 % (0.22 % before), against 50 % and 1 %.
+startup_dip_cold at fast_rchigh, -40 C, reads 61.0 % against 50 % in the
+sign-off run at 0e7d13f (72.8 % on the circuit before the op-amp change,
+startup bench at that corner).
 
 With both changes every one of the 34 sampled rows and conditions holds
 on all five draws (``doc/draws.rst``, ``make draws`` on commit 0e7d13f,
@@ -1159,7 +1162,11 @@ thousands). On the CI draw every sigma it prints equals the device reads'
 to its printed digits at slow, tt and fast, and a and m_v stay within
 2e-6 of them sample by sample. The port reads carry about 1e-6 of the
 current in numerical noise (about 40 nV in v_12), so pair_dveb_sigma
-reads 0.1520028 mV at slow against the device reads' 0.1520025 mV.
+reads 0.1520028 mV at slow against the device reads' 0.1520025 mV. On
+seeds 2 to 5 at slow (``signoff sim signoff/polar_gauge.toml mirrors
+--seed N``, the old deck and the new on commit 3b9ef1c) the two differ by
+at most 3.4e-5 of pair_dveb_sigma, 3e-6 in any sample's a, m_p or m_v and
+6e-5 mV in its v_12 intercept.
 
 The row pair_dveb_sigma judges the sigma of v12_icpt_mv over 30 samples
 at slow against 0.2 mV (``signoff sim signoff/polar_gauge.toml mirrors

@@ -262,7 +262,10 @@ what stands now, since the leaves they concern are not drawn yet.
        its drain ammeters, and a second operating point of the same
        instance with GV above VDD (Mv and Mvo off) gives Mpa alone. On the
        CI draw every sigma it prints equals the device reads' to its
-       printed digits at slow, tt and fast. The tempco bench dropped the
+       printed digits at slow, tt and fast. On seeds 2 to 5 at slow the old
+       bench and the new one, run on the same circuit, differ by at most
+       3.4e-5 of pair_dveb_sigma, 3e-6 in any sample's a, m_p or m_v and
+       6e-5 mV in its v_12 intercept. The tempco bench dropped the
        mirror currents, and its figures at tt are unchanged. The error
        budget, tempco-mismatch and yield runs use ``model/budget.toml``,
        in which pg_mirrors stays a schematic.
