@@ -32,7 +32,12 @@ vtester tester 0 0.6
 * absolute temperature, for the slope
 btk tk 0 v=temper+273.15
 
-xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
+* chop held through 10 kohm: low, the static mode of the locked rows, or high (chop=1), the other static state
+.param chop=0
+vchop chop_src 0 {chop*vdd}
+rchop chop_src chop 10k
+
+xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn chop polar_gauge
 
 .tran 20n 100u 0 100n uic
 .meas tran iptat_a avg i(vadc_ptat) from=80u to=100u

@@ -7,10 +7,15 @@ vsup vsrc 0 {vdd}
 rsup vsrc vdd 10
 xpnp a eb c 0 pg_pnp_array
 xres b eb d 0 0 pg_res
-xmir gp gv a b c d ipo irefo bias vdd 0 pg_mirrors
-xotap b a op bias vdd 0 pg_ota_ptat
+xmir gp gv p1 p2 c d ipo irefo bias vdd 0 pg_mirrors
+xchop chop p1 p2 a b inp inn ph1 ph1_b ph2 ph2_b vdd 0 pg_chop
+xotap inp inn op bias vdd 0 ph1 ph1_b ph2 ph2_b pg_ota_ptat
 xotav d c ov bias vdd 0 pg_ota_veb
 xmux ipo irefo iptat iref test 0 0 vdd 0 pg_testmux
+
+* chop held low, the static mode of the locked rows, or high (chop=1), the other static state
+.param chop=0
+vchop chop 0 {chop*vdd}
 
 * probes: series voltage injection and shunt current injection, one at a time
 vprobe_p gp op dc 0 ac 0
@@ -61,7 +66,9 @@ meas ac f180_ptat when phase=-180
 meas ac mag180_ptat find mag at=f180_ptat
 let pm_ptat_deg = 180 + phase_ptat
 let gm_ptat_db = -mag180_ptat
-print pm_ptat_deg gm_ptat_db
+* real part at 100 hz: positive for negative feedback, negative for a loop that latches
+let dc_gain_ptat = real(loopgain[0])
+print pm_ptat_deg gm_ptat_db dc_gain_ptat
 
 * veb loop
 alter vprobe_v acmag=1

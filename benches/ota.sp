@@ -14,7 +14,8 @@ rcm_p cm inp_p 10k
 rcm_v cm inp_v 10k
 
 * each op-amp's output fed back to its inverting input, with its gate line's load
-xotap inp_p out_p out_p bias vdd 0 pg_ota_ptat
+* output chopper held in its chop-low state
+xotap inp_p out_p out_p bias vdd 0 vdd 0 0 vdd pg_ota_ptat
 cload_p out_p vdd 4p
 xotav inp_v out_v out_v bias vdd 0 pg_ota_veb
 cload_v out_v vdd 2p

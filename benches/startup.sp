@@ -35,7 +35,11 @@ vtester tester 0 0.6
 * time origin for the measurement
 vt0 t0 0 {ramp}
 
-xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
+* chop held low through 10 kohm, the static mode
+vchop chop_src 0 0
+rchop chop_src chop 10k
+
+xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn chop polar_gauge
 
 .tran 50n {tstop} 0 100n uic
 .save i(vadc_ptat) i(vadc_ref) i(vdds) i(vsss) i(vsup) v(t0) v(vdds) v(xdut.xpor.kick)

@@ -31,7 +31,11 @@ cpin_test test 0 5p
 rpin_test test tester 100
 vtester tester 0 0.6
 
-xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
+* chop held low through 10 kohm, the static mode
+vchop chop_src 0 0
+rchop chop_src chop 10k
+
+xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn chop polar_gauge
 
 .save i(vadc_ptat) i(vadc_ref) v(xdut.b) v(xdut.a) v(xdut.eb) v(xdut.c) v(xdut.d)
 * mirror currents of the schematic pg_mirrors, for the error budget over mismatch

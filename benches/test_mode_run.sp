@@ -69,7 +69,11 @@ rpin_test test tester 100
 cpin_test test 0 5p
 vtester tester 0 0.6
 
-xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
+* chop held low through 10 kohm, the static mode
+vchop chop_src 0 0
+rchop chop_src chop 10k
+
+xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn chop polar_gauge
 
 .csparam tptat={tptat}
 .csparam tref={tref}

@@ -34,7 +34,11 @@ vtester tester 0 pwl(0 0.6 60u 0.6 60.1u 0.3 80u 0.3 80.1u 0.65 100u 0.65 100.1u
 rpin_test test tester 100
 cpin_test test 0 5p
 
-xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn polar_gauge
+* chop held low through 10 kohm, the static mode
+vchop chop_src 0 0
+rchop chop_src chop 10k
+
+xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn chop polar_gauge
 
 .tran 50n 180u 0 200n uic
 .save i(vadc_ptat) i(vadc_ref) i(vtester) v(test)

@@ -22,6 +22,7 @@ TEMP_HIGH_C = 125.0
 TEMP_MID_C = 27.0
 TEMP_MATCH_C = 1e-3
 MIN_TEMPERATURES = 14
+MIN_CHOP_TEMPERATURES = 5
 
 # readout's fixed curvature term, subtracted from the fitted temperature t in C:
 # (t - TEMP_LOW_C) (t - TEMP_HIGH_C) (c0 + c1 (t - CURVATURE_MID_C) + ...), with CURVATURE_PER_C = (c0, c1, ...)
@@ -171,19 +172,19 @@ def startup_figures(table, temp_c):
 
 # tempco
 
-def sorted_by_temperature(table):
+def sorted_by_temperature(table, least=MIN_TEMPERATURES, mid_row=True):
     order = np.argsort(table["temp"], kind="stable")
     table = {name: column[order] for name, column in table.items()}
     temp = table["temp"]
 
-    if len(temp) < MIN_TEMPERATURES:
-        raise MeasureError(f"{len(temp)} temperatures, at least {MIN_TEMPERATURES} needed")
+    if len(temp) < least:
+        raise MeasureError(f"{len(temp)} temperatures, at least {least} needed")
     if np.any(np.diff(temp) < TEMP_MATCH_C):
         raise MeasureError("repeated temperature")
     if abs(temp[0] - TEMP_LOW_C) > TEMP_MATCH_C or abs(temp[-1] - TEMP_HIGH_C) > TEMP_MATCH_C:
         raise MeasureError(
             f"temperatures run {temp[0]:.9g} to {temp[-1]:.9g} C, not {TEMP_LOW_C:g} to {TEMP_HIGH_C:g} C")
-    if np.min(np.abs(temp - TEMP_MID_C)) > TEMP_MATCH_C:
+    if mid_row and np.min(np.abs(temp - TEMP_MID_C)) > TEMP_MATCH_C:
         raise MeasureError(f"no row at {TEMP_MID_C:g} C")
     if np.any(table["iptat"] <= 0) or np.any(table["iref"] <= 0):
         raise MeasureError("output current not positive")
@@ -249,6 +250,18 @@ def tempco_figures(table):
     }
 
 
+def tempco_chop_figures(table):
+    # averages over whole chop periods at five temperatures; no box drift without a row at 27 C
+    table = sorted_by_temperature(table, MIN_CHOP_TEMPERATURES, mid_row=False)
+    temp, iptat, iref, vos = table["temp"], table["iptat"], table["iref"], table["vos_p"]
+    return {
+        "temp_err_c": reciprocal_fit_error(temp, iptat, iref),
+        "temp_err_fixed_c": fixed_fit_error(temp, iptat, iref),
+        "vos_avg_mv": 1e3 * np.mean(vos),
+        "vos_avg_max_mv": 1e3 * np.max(np.abs(vos)),
+    }
+
+
 # command line
 
 def environment(name, given):
@@ -272,7 +285,7 @@ def temperature(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pgmeasure")
-    parser.add_argument("bench", choices=["startup", "tempco"])
+    parser.add_argument("bench", choices=["startup", "tempco", "tempco_chop"])
     parser.add_argument("--dir", help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--temp", help="startup temperature in C, default $SIGNOFF_TEMP")
     args = parser.parse_args(argv)
@@ -283,9 +296,12 @@ def main(argv=None):
             temp_c = temperature(environment("SIGNOFF_TEMP", args.temp))
             table = read_table(folder / "startup.dat", ["time", "iptat", "iref", "ivdds", "ivsss", "v(t0)", "isup"])
             figures = startup_figures(table, temp_c)
-        else:
+        elif args.bench == "tempco":
             table = read_table(folder / "tempco.dat", ["temp", "iptat", "iref"])
             figures = tempco_figures(table)
+        else:
+            table = read_table(folder / "tempco_chop.dat", ["temp", "iptat", "iref", "vos_p"])
+            figures = tempco_chop_figures(table)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")

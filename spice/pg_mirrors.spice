@@ -1,6 +1,6 @@
 * pg_mirrors: cascoded pmos mirrors of the core, cascode bias and op-amp bias
 
-.subckt pg_mirrors GP GV A B C D IPO IREFO BIAS VDD VSS
+.subckt pg_mirrors GP GV P1 P2 C D IPO IREFO BIAS VDD VSS
 * ptat mirror, gate line gp
 * at a fixed current the copy error (gm/I) dvth falls as 1/l, so l = 18 (vov near 0.35 v) cuts the
 * copies' and the pair's share of the temperature error about three times against l = 6;
@@ -16,9 +16,9 @@ xma na GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.6 l=18 nf=21 ad=3.654 as=3.65
 xmv nv GV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=18 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmvo nvo GV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=18 nf=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* cascodes, w/l = 12 keeps their vsg near vth
-xc1 A VCP n1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xc2 B VCP n2 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* cascodes, w/l = 12 keeps their vsg near vth; p1 and p2 reach a and b through pg_chop's pair swap
+xc1 P1 VCP n1 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xc2 P2 VCP n2 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc3 C VCP n3 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xco IPO VCP no VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xca IREFO VCP na VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -8,10 +8,10 @@ xcore D1 D2 S OUT BIAS VDD VSS pg_ota_core tail_w={tail_w} cc_side={cc_side} rz_
 * ptat loop: feedback factor near 0.4 (gm of the mirror times r1)
 * two pair cells in parallel halve the variance of the pair's offset, and a core of its own degenerates the load;
 * sigma(vos) at slow is about 0.25 mV against 0.41 mV with one pair and the shared core
-.subckt pg_ota_ptat INP INN OUT BIAS VDD VSS
+.subckt pg_ota_ptat INP INN OUT BIAS VDD VSS PH1 PH1_B PH2 PH2_B
 xpair1 INP INN D1 D2 S VSS pg_ota_pair
 xpair2 INP INN D1 D2 S VSS pg_ota_pair
-xcore D1 D2 S OUT BIAS VDD VSS pg_ota_core_p
+xcore D1 D2 S OUT BIAS VDD VSS PH1 PH1_B PH2 PH2_B pg_ota_core_p
 .ends pg_ota_ptat
 
 * veb loop: feedback factor near 5 (gm of the mirror times r2) and a pole near 1 MHz at node d,
