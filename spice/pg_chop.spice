@@ -21,7 +21,7 @@ xnor2_na ph2_set chop_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 xnor2_nb ph2_set PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * phase drivers
-* l = 0.5 in the first inverter sets about 1 ns between the phases at ff, 125 C
+* l = 0.5 in the first inverter keeps 0.4 to 0.8 ns between the phases at half supply (fast to slow)
 xdel1_p ph1_d1 ph1_set VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdel1_n ph1_d1 ph1_set VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrv1a_p ph1_d2 ph1_d1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,7 +54,7 @@ xin_n2_p INN PH2_B B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 
 * ptat pair swap, after the cascodes: p1 to a and p2 to b, or crossed
 * make-before-break, each gate driven by the other phase's complement, so that the cascodes' 2 to 5 uA always has
-* a path; the overlap shorts a to b for about 1 ns, and they sit within a millivolt of each other
+* a path; the overlap shorts a to b for under 1 ns, and they sit within a millivolt of each other
 * 2/0.15 and 4/0.35 drop under 10 mV at 5 uA at ss, 1.62 V, -40 C; an off switch has only the op-amp's
 * offset across it, so at 125 C it leaks through its junctions alone
 xsw_1a_n P1 PH2_B A VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
