@@ -55,8 +55,8 @@ xin_n2_p INN PH2_B B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 * ptat pair swap, after the cascodes: p1 to a and p2 to b, or crossed
 * make-before-break, each gate driven by the other phase's complement, so that the cascodes' 2 to 5 uA always has
 * a path; the overlap shorts a to b for under 1 ns, and they sit within a millivolt of each other
-* 2/0.15 and 4/0.35 drop under 10 mV at 5 uA at ss, 1.62 V, -40 C; an off switch has only the op-amp's
-* offset across it, so at 125 C it leaks through its junctions alone
+* 2/0.15 and 4/0.35 drop 12 mV at slow, where a sits near 0.82 V and both devices are weakest, and 2 mV at
+* fast; an off switch has only the op-amp's offset across it, so at 125 C it leaks through its junctions alone
 xsw_1a_n P1 PH2_B A VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw_1a_p P1 PH2 A VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw_2b_n P2 PH2_B B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -14,9 +14,9 @@ xml2 D2 G nl2 VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=9 ad=10.44 as=10.44 pd=72.5
 
 * output chopper, ph1: xml1 the diode and d2 the output; ph2: xml2 the diode and d1 the output
 * each pair device stays on its own load device; only the diode side and the output side trade places
-* d1 and d2 run 0.75 to 1.4 V over the corners, so transmission gates; none carries dc current, and each
-* has the op-amp's offset alone across it when off. in series with the 6 pF gate line 1/0.15 and 2/0.35
-* put a pole above 5 MHz, and with rz they add under 10 % to the nulling resistance
+* d1 and d2 sit near 0.69 V at slow and 1.39 V at fast, so transmission gates; none carries dc current, and
+* each has the op-amp's offset alone across it when off. 1/0.15 and 2/0.35 are about 5.4 kohm at slow, which
+* puts a pole near 5 MHz on the 6 pF gate line and adds about 4 % to rz
 xdg1_n D1 PH1 G VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdg1_p D1 PH1_B G VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdx2_n D2 PH1 X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
