@@ -41,7 +41,7 @@ xdrv2c_n PH2 PH2_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * input chopper, ph1: inp on b, inn on a; ph2: inp on a, inn on b
 * the op-amp's inputs are gates of several pF, so these carry no dc current and their charge lands on that
-* capacitance (well under 1 fC a switch); transmission gates because a and b run 0.45 to 0.85 V over the
+* capacitance (about 1 fC a device, of opposite sign in the two halves); transmission gates because a and b run 0.45 to 0.85 V over the
 * corners, where the lvt nmos alone is near cut-off at ss, 1.62 V, -40 C
 xin_p1_n INP PH1 B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin_p1_p INP PH1_B B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
