@@ -6,7 +6,15 @@ polar_gauge startup: supply ramp from zero, settling and start-up path current
 .option method=gear
 
 .param ramp=10u
-.param tstop={ramp+120u}
+
+* chop=1 runs chop from the end of the ramp
+* the mode is written into startup.dat, because signoff sets SIGNOFF_CHOP only for a row that sets chop
+.param chop=0
+.csparam chopped={chop}
+
+* a chop edge on the last time point stops the 1 ms ramp's run with a time step too small, so a chopped
+* run goes on 1 us past the measured window
+.param tstop={ramp+120u+chop*1u}
 
 * supply ramp through 10 ohm; the start-up path's rails through 0 V ammeters
 vsup vsrc 0 pwl(0 0 {ramp} {vdd})
@@ -35,25 +43,28 @@ vtester tester 0 0.6
 * time origin for the measurement
 vt0 t0 0 {ramp}
 
-* chop held low through 10 kohm, the static mode
-vchop chop_src 0 0
-rchop chop_src chop 10k
+* chop held low through 10 kohm (static), or at 50 khz with 5 ns edges through 1 kohm
+* at chop=0 the pulse's first edge lies a second past the end of the run, so the source stays at 0 V
+vchop chop_src 0 pulse(0 {chop*vdd} {ramp+1-chop} 5n 5n 9.995u 20u)
+rchop chop_src chop {10k-9k*chop}
 
 xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn chop polar_gauge
 
 .tran 50n {tstop} 0 100n uic
-.save i(vadc_ptat) i(vadc_ref) i(vdds) i(vsss) i(vsup) v(t0) v(vdds) v(xdut.xpor.kick)
+.save i(vadc_ptat) i(vadc_ref) i(vdds) i(vsss) i(vsup) v(t0) v(vdds) v(xdut.xpor.kick) v(chop)
 
 .control
 set wr_singlescale
 set wr_vecnames
+set num_threads=1
 run
 let iptat = i(vadc_ptat)
 let iref = i(vadc_ref)
 let ivdds = i(vdds)
 let ivsss = i(vsss)
 let isup = -i(vsup)
-wrdata startup.dat iptat iref ivdds ivsss v(t0) isup
+let chop_mode = chopped + 0*time
+wrdata startup.dat iptat iref ivdds ivsss v(t0) isup v(chop) chop_mode
 
 * least reference current once the kick has let go, against its final value
 let kick_edge = v(xdut.xpor.kick) - 0.5*v(vdds)

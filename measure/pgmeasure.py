@@ -17,6 +17,11 @@ WINDOW_END_S = 120e-6
 FINAL_START_S = 110e-6
 MIN_WINDOW_SAMPLES = 3
 
+STARTUP_COLUMNS = ["time", "iptat", "iref", "ivdds", "ivsss", "v(t0)", "isup", "v(chop)", "chop_mode"]
+CHOP_SWING_V = 0.5
+CHOP_SPACING_TOLERANCE = 0.02
+MIN_CHOP_PERIODS = 2
+
 TEMP_LOW_C = -40.0
 TEMP_HIGH_C = 125.0
 TEMP_MID_C = 27.0
@@ -78,7 +83,7 @@ def read_table(path, columns):
 
 # piecewise-linear waveforms
 
-def window(time, value, start, stop):
+def data_span(time, start, stop):
     if not start < stop:
         raise MeasureError(f"empty window {start:.9g} to {stop:.9g} s")
     # wrdata prints nine digits, so an edge may miss the data's end by that rounding
@@ -91,11 +96,15 @@ def window(time, value, start, stop):
         raise MeasureError(
             f"window {start:.9g} to {stop:.9g} s outside data {time[0]:.9g} to {time[-1]:.9g} s")
 
-    inside = (time > start) & (time < stop)
     samples = np.count_nonzero((time >= start) & (time <= stop))
     if samples < MIN_WINDOW_SAMPLES:
         raise MeasureError(f"{samples} samples in window {start:.9g} to {stop:.9g} s")
+    return start, stop
 
+
+def window(time, value, start, stop):
+    start, stop = data_span(time, start, stop)
+    inside = (time > start) & (time < stop)
     edges = np.interp([start, stop], time, value)
     window_time = np.concatenate(([start], time[inside], [stop]))
     window_value = np.concatenate(([edges[0]], value[inside], [edges[1]]))
@@ -119,6 +128,39 @@ def largest_abs_sum(time, first, second, start, stop):
     return np.max(np.abs(first_value) + np.abs(second_value))
 
 
+def integral_at(time, value, points):
+    # a piecewise-linear waveform integrates to a quadratic within each segment, so this is exact
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    segment = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+    step = points - time[segment]
+    slope = (value[segment + 1] - value[segment]) / (time[segment + 1] - time[segment])
+    return cumulative[segment] + value[segment] * step + 0.5 * slope * step ** 2
+
+
+def running_means(time, signals, period, start, stop):
+    # means over every window [s, s + period] with start <= s <= stop - period
+    start, stop = data_span(time, start, stop)
+    last = stop - period
+    if last < start:
+        raise MeasureError(f"no whole period of {period:.9g} s between {start:.9g} and {stop:.9g} s")
+
+    starts = np.concatenate(([start, last], time, time - period))
+    starts = np.unique(starts[(starts >= start) & (starts <= last)])
+
+    # between these starts each mean is quadratic, so its turning point is added where it falls inside
+    turns = []
+    for value in signals:
+        slope = np.interp(starts + period, time, value) - np.interp(starts, time, value)
+        change = np.flatnonzero(slope[:-1] * slope[1:] < 0)
+        share = slope[change] / (slope[change] - slope[change + 1])
+        turns.append(starts[change] + share * (starts[change + 1] - starts[change]))
+    starts = np.unique(np.concatenate([starts, *turns]))
+
+    means = [(integral_at(time, value, starts + period) - integral_at(time, value, starts)) / period
+             for value in signals]
+    return starts, means
+
+
 # startup
 
 def ptat_live(temp_c):
@@ -138,18 +180,71 @@ def settle_error_pct(time, outputs, start, stop):
                for current, final, _ in outputs)
 
 
-def startup_figures(table, temp_c):
-    if np.any(np.diff(table["time"]) < 0):
-        raise MeasureError("time decreases")
+def chop_running(mode):
+    if np.ptp(mode) != 0:
+        raise MeasureError("chop_mode column is not constant")
+    if mode[0] not in (0.0, 1.0):
+        raise MeasureError(f"chop_mode is {mode[0]:.9g}, not 0 (held low) or 1 (running)")
+    return mode[0] == 1.0
 
-    # wrdata can print two close time steps alike, so the later of each pair is kept
-    later = np.append(np.diff(table["time"]) > 0, True)
-    table = {name: column[later] for name, column in table.items()}
+
+def crossings(time, level, threshold):
+    above = level > threshold
+    index = np.flatnonzero(above[:-1] != above[1:])
+    share = (threshold - level[index]) / (level[index + 1] - level[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def chop_period(time, level, start, stop):
+    swing = np.ptp(level)
+    if swing < CHOP_SWING_V:
+        raise MeasureError(f"chop swings {swing:.3g} V, so it is not running")
+
+    edges = crossings(time, level, np.min(level) + swing / 2)
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} chop edges")
+    spacing = np.diff(edges)
+    half = np.median(spacing)
+    if np.any(np.abs(spacing - half) > CHOP_SPACING_TOLERANCE * half):
+        raise MeasureError(f"chop edges are uneven, {np.min(spacing):.9g} to {np.max(spacing):.9g} s apart")
+
+    period = 2 * half
+    if stop - start < MIN_CHOP_PERIODS * period:
+        raise MeasureError(f"fewer than {MIN_CHOP_PERIODS} chop periods of {period:.9g} s from the settling start")
+    if edges[0] > start or edges[-1] < stop - period:
+        raise MeasureError(f"chop runs {edges[0]:.9g} to {edges[-1]:.9g} s, not over {start:.9g} to {stop:.9g} s")
+    return period
+
+
+def chopped_figures(table, temp_c, settle_start, stop):
+    # each output and path current averaged over one whole chop period; the edges' displacement
+    # currents cancel within a period, so what remains of the path current is what stands
     time = table["time"]
-    t0 = time_origin(table["v(t0)"])
-    settle_start = t0 + SETTLE_START_S
-    final_start = t0 + FINAL_START_S
-    stop = t0 + WINDOW_END_S
+    period = chop_period(time, table["v(chop)"], settle_start, stop)
+    names = ["iptat", "iref", "ivdds", "ivsss"]
+    _, means = running_means(time, [table[name] for name in names], period, settle_start, stop)
+    running = dict(zip(names, means))
+    final = {name: running[name][-1] for name in ["iptat", "iref"]}
+
+    live = {"iptat": ptat_live(temp_c), "iref": REF_LIVE_A}
+    if any(final[name] < 0.5 * live[name] for name in final):
+        settle = 100.0
+    else:
+        settle = max(100.0 * np.max(np.abs(running[name] - final[name])) / final[name] for name in final)
+
+    return {
+        "iptat_ua": 1e6 * final["iptat"],
+        "iref_ua": 1e6 * final["iref"],
+        "settle_err_pct": settle,
+        "kick_na": 1e9 * np.max(np.abs(running["ivdds"]) + np.abs(running["ivsss"])),
+    }
+
+
+def static_figures(table, temp_c, settle_start, final_start, stop):
+    time = table["time"]
+    swing = np.ptp(table["v(chop)"])
+    if swing >= CHOP_SWING_V:
+        raise MeasureError(f"chop swings {swing:.3g} V in a run with chop held low")
 
     iptat_final = time_mean(time, table["iptat"], final_start, stop)
     iref_final = time_mean(time, table["iref"], final_start, stop)
@@ -157,13 +252,34 @@ def startup_figures(table, temp_c):
         (table["iptat"], iptat_final, ptat_live(temp_c)),
         (table["iref"], iref_final, REF_LIVE_A),
     ]
-
-    # peaks over the whole power-up; output current into the adc and supply current drawn are positive
     return {
         "iptat_ua": 1e6 * iptat_final,
         "iref_ua": 1e6 * iref_final,
         "settle_err_pct": settle_error_pct(time, outputs, settle_start, stop),
         "kick_na": 1e9 * largest_abs_sum(time, table["ivdds"], table["ivsss"], settle_start, stop),
+    }
+
+
+def startup_figures(table, temp_c):
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasureError("time decreases")
+
+    # wrdata can print two close time steps alike, so the later of each pair is kept
+    later = np.append(np.diff(table["time"]) > 0, True)
+    table = {name: column[later] for name, column in table.items()}
+    t0 = time_origin(table["v(t0)"])
+    settle_start = t0 + SETTLE_START_S
+    final_start = t0 + FINAL_START_S
+    stop = t0 + WINDOW_END_S
+
+    if chop_running(table["chop_mode"]):
+        figures = chopped_figures(table, temp_c, settle_start, stop)
+    else:
+        figures = static_figures(table, temp_c, settle_start, final_start, stop)
+
+    # peaks over the whole power-up; output current into the adc and supply current drawn are positive
+    return {
+        **figures,
         "iptat_peak_ua": 1e6 * np.max(table["iptat"]),
         "iref_peak_ua": 1e6 * np.max(table["iref"]),
         "supply_peak_ua": 1e6 * np.max(table["isup"]),
@@ -294,7 +410,7 @@ def main(argv=None):
         folder = Path(environment("SIGNOFF_DIR", args.dir))
         if args.bench == "startup":
             temp_c = temperature(environment("SIGNOFF_TEMP", args.temp))
-            table = read_table(folder / "startup.dat", ["time", "iptat", "iref", "ivdds", "ivsss", "v(t0)", "isup"])
+            table = read_table(folder / "startup.dat", STARTUP_COLUMNS)
             figures = startup_figures(table, temp_c)
         elif args.bench == "tempco":
             table = read_table(folder / "tempco.dat", ["temp", "iptat", "iref"])

@@ -25,10 +25,11 @@ SUPPLY = 27e-6
 
 # waveform builders
 
-def startup_table(points, t0=T0, iptat=PTAT_27, iref=REF, ivdds=0.0, ivsss=0.0, isup=SUPPLY):
+def startup_table(points, t0=T0, iptat=PTAT_27, iref=REF, ivdds=0.0, ivsss=0.0, isup=SUPPLY, chop=0.0, mode=0.0):
     # points in us after t0, each signal a constant or a function of the time after t0
     after = np.asarray(points, dtype=float) * US
-    columns = {"iptat": iptat, "iref": iref, "ivdds": ivdds, "ivsss": ivsss, "isup": isup}
+    columns = {"iptat": iptat, "iref": iref, "ivdds": ivdds, "ivsss": ivsss, "isup": isup,
+               "v(chop)": chop, "chop_mode": mode}
     table = {"time": t0 + after, "v(t0)": np.full(len(after), t0)}
     for name, signal in columns.items():
         table[name] = signal(after) if callable(signal) else np.full(len(after), float(signal))
@@ -59,6 +60,23 @@ def run(*args, env=None, temp="27"):
 def figures(stdout):
     pairs = (line.split(" = ") for line in stdout.splitlines())
     return {name: float(value) for name, value in pairs}
+
+
+def held_low(case, folder):
+    # these cases predate the chop columns, so each row gets chop held low in static mode
+    lines = (CASES / case / "startup.dat").read_text().splitlines()
+    if lines:
+        lines[0] += "  v(chop)  chop_mode"
+        lines[1:] = [line + "  0.0  0.0" if line.strip() else line for line in lines[1:]]
+    (folder / "startup.dat").write_text("".join(line + "\n" for line in lines))
+    return folder
+
+
+def write_table(table, folder):
+    names = list(table)
+    rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*table.values())]
+    (folder / "startup.dat").write_text("\n".join(rows) + "\n")
+    return folder
 
 
 # final value
@@ -281,6 +299,184 @@ def test_moving_time_origin_fails():
         pgmeasure.startup_figures(table, 27.0)
 
 
+# chopped start-up
+
+CHOP_V = 1.62
+PERIOD_US = 20.0
+EDGE_US = 0.005
+
+
+def chop_wave(period=PERIOD_US, high=0.5, begin=0.0, end=np.inf):
+    # rising edges at begin + k period after t0, 5 ns edges, low outside begin to end
+    def level(after):
+        us = np.asarray(after) / US
+        phase = np.mod(us - begin, period)
+        wave = np.clip(phase / EDGE_US, 0, 1) - np.clip((phase - high * period) / EDGE_US, 0, 1)
+        return CHOP_V * np.where((us < begin) | (us >= end), 0.0, wave)
+    return level
+
+
+def chop_points(step=0.1, start=-20.0, stop=120.0):
+    # every corner of the clock and of the edge spikes is a sample, so the tables are exact
+    edges = np.arange(0.0, stop, PERIOD_US / 2)
+    corners = np.concatenate([edges, edges + EDGE_US, edges + 0.007, edges + 0.009])
+    return np.unique(np.concatenate([np.arange(start, stop, step), [stop], corners]))
+
+
+def chopped_table(points=None, chop=None, **signals):
+    points = chop_points() if points is None else points
+    return startup_table(points, chop=chop_wave() if chop is None else chop, mode=1.0, **signals)
+
+
+def rippled(base, size, extra=None):
+    # square ripple of +-size on base, high while chop is high
+    square = lambda after: 2 * chop_wave()(after) / CHOP_V - 1
+    return lambda after: base * (1 + size * square(after)) + (0 if extra is None else extra(after))
+
+
+def decay(amplitude, tau_us):
+    return lambda after: amplitude * np.exp(-np.clip(after, 0, None) / (tau_us * US))
+
+
+def decay_mean(amplitude, tau_us, start_us):
+    # one-period mean of amplitude exp(-t / tau) from start_us on
+    return (amplitude * tau_us / PERIOD_US * math.exp(-start_us / tau_us)
+            * (1 - math.exp(-PERIOD_US / tau_us)))
+
+
+def decay_settle_pct(size, tau_us):
+    # worst window is the first, from 20 us, against the last, from 100 us
+    final = 1 + decay_mean(size, tau_us, 100.0)
+    return 100 * (decay_mean(size, tau_us, 20.0) - decay_mean(size, tau_us, 100.0)) / final
+
+
+def edge_spikes(standing, peak):
+    # displacement at each chop edge: a 4 ns triangle, one way at the rising edge and back at the falling one
+    def current(after):
+        us = np.asarray(after) / US
+        sign = np.where(np.mod(us, PERIOD_US) < PERIOD_US / 2, 1.0, -1.0)
+        triangle = np.clip(1 - np.abs(np.mod(us, PERIOD_US / 2) - 0.007) / 0.002, 0, None)
+        return standing(after) + peak * sign * triangle * (us >= 0)
+    return current
+
+
+def steady(value):
+    return lambda after: np.full(np.shape(after), value)
+
+
+def test_chopped_ripple_averages_out():
+    table = chopped_table(iptat=rippled(PTAT_27, 0.015), iref=rippled(REF, -0.015))
+    result = pgmeasure.startup_figures(table, 27.0)
+    assert np.ptp(table["iref"]) == pytest.approx(0.03 * REF, rel=1e-9)
+    assert result["settle_err_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["iptat_ua"] == pytest.approx(2.5, rel=1e-12)
+    assert result["iref_ua"] == pytest.approx(5.0, rel=1e-12)
+
+
+def test_chopped_settles():
+    # the ripple alone is 1.5 %, so only whole periods bring the figure under 1 %
+    table = chopped_table(iptat=rippled(PTAT_27, 0.015), iref=rippled(REF, 0.015, decay(0.2 * REF, 8.0)))
+    result = pgmeasure.startup_figures(table, 27.0)
+    expected = decay_settle_pct(0.2, 8.0)
+    assert expected == pytest.approx(0.6027, rel=1e-3)
+    assert result["settle_err_pct"] == pytest.approx(expected, rel=1e-3)
+    assert result["iref_ua"] == pytest.approx(5.0 * (1 + decay_mean(0.2, 8.0, 100.0)), rel=1e-9)
+
+
+def test_chopped_not_settled():
+    table = chopped_table(iptat=rippled(PTAT_27, 0.015), iref=rippled(REF, 0.015, decay(0.3 * REF, 30.0)))
+    result = pgmeasure.startup_figures(table, 27.0)
+    expected = decay_settle_pct(0.3, 30.0)
+    assert expected == pytest.approx(10.38, rel=1e-3)
+    assert result["settle_err_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("ptat_size, ref_size", [(0.3, 0.1), (0.1, 0.3)])
+def test_chopped_settle_picks_worse_output(ptat_size, ref_size):
+    table = chopped_table(iptat=rippled(PTAT_27, 0.015, decay(ptat_size * PTAT_27, 12.0)),
+                          iref=rippled(REF, -0.015, decay(ref_size * REF, 12.0)))
+    result = pgmeasure.startup_figures(table, 27.0)
+    assert result["settle_err_pct"] == pytest.approx(decay_settle_pct(0.3, 12.0), rel=1e-3)
+
+
+def test_chopped_final_value_is_last_whole_period():
+    # a 10 ns step of 10 % ending at 105 us, so 15.005 us of the last period are high
+    late_step = lambda after: np.where(after < 104.995 * US, REF, 1.1 * REF)
+    table = chopped_table(points=with_points(chop_points(), 104.99, 105.0), iref=late_step)
+    result = pgmeasure.startup_figures(table, 27.0)
+    assert result["iref_ua"] == pytest.approx(5.375125, rel=1e-9)
+    assert result["settle_err_pct"] == pytest.approx(100 * 0.375125 / 5.375125, rel=1e-9)
+
+
+def test_chopped_flat_zero_is_dead():
+    table = chopped_table(iptat=0.0, iref=0.0)
+    result = pgmeasure.startup_figures(table, 27.0)
+    assert result["settle_err_pct"] == 100.0
+    assert result["iref_ua"] == 0.0
+    assert result["iptat_ua"] == 0.0
+    assert result["kick_na"] == 0.0
+
+
+@pytest.mark.parametrize("iptat, expected", [(1.24e-6, 100.0), (1.26e-6, 0.0)])
+def test_chopped_false_point_below_half_live(iptat, expected):
+    table = chopped_table(iptat=rippled(iptat, 0.015), iref=rippled(REF, 0.015))
+    assert pgmeasure.startup_figures(table, 27.0)["settle_err_pct"] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("ivdds, ivsss", [(-3 * NA, 2 * NA), (2 * NA, -3 * NA), (3 * NA, 2 * NA)])
+def test_chopped_path_keeps_standing_current(ivdds, ivsss):
+    table = chopped_table(ivdds=edge_spikes(steady(ivdds), 5e-6), ivsss=edge_spikes(steady(ivsss), -6e-6))
+    assert np.max(np.abs(table["ivsss"])) > 5e-6
+    assert pgmeasure.startup_figures(table, 27.0)["kick_na"] == pytest.approx(5.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("standing, expected", [
+    (lambda after: np.where(after < 30 * US, -6 * NA, -1 * NA), 5.5),
+    (lambda after: np.where(after < 80 * US, -1 * NA, -6 * NA), 8.0),
+])
+def test_chopped_path_picks_worst_window(standing, expected):
+    # 6 nA for the first 10 us of the first window, or from 80 us to the end
+    points = with_points(chop_points(), 29.99, 79.99)
+    table = chopped_table(points=points, ivdds=edge_spikes(standing, 5e-6), ivsss=edge_spikes(steady(2 * NA), -6e-6))
+    assert pgmeasure.startup_figures(table, 27.0)["kick_na"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_running_mean_peak_between_samples():
+    # a triangle 20 us wide under a 15 us window peaks with the window centred, at no sample
+    time = np.array([0.0, 40.0, 50.0, 60.0, 120.0]) * US
+    value = np.array([0.0, 0.0, 1.0, 0.0, 0.0])
+    starts, (means,) = pgmeasure.running_means(time, [value], 15 * US, 20 * US, 120 * US)
+    assert np.max(means) == pytest.approx(0.625, rel=1e-12)
+    assert starts[np.argmax(means)] == pytest.approx(42.5 * US, rel=1e-12)
+    assert means[0] == 0.0
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(chop=steady(0.0)), "not running"),
+    (dict(chop=chop_wave(begin=30.0)), "chop runs"),
+    (dict(chop=chop_wave(end=60.0)), "chop runs"),
+    (dict(chop=chop_wave(high=0.3)), "uneven"),
+    (dict(chop=chop_wave(period=60.0)), "fewer than 2"),
+])
+def test_chopped_bad_clock_fails(change, message):
+    with pytest.raises(MeasureError, match=message):
+        pgmeasure.startup_figures(chopped_table(**change), 27.0)
+
+
+def test_static_with_clock_running_fails():
+    table = startup_table(chop_points(), chop=chop_wave())
+    with pytest.raises(MeasureError, match="held low"):
+        pgmeasure.startup_figures(table, 27.0)
+
+
+@pytest.mark.parametrize("mode, message", [(0.5, "not 0"), (2.0, "not 0"), (-1.0, "not 0"),
+                                           (lambda after: np.where(after < 50 * US, 1.0, 0.0), "not constant")])
+def test_bad_chop_mode_fails(mode, message):
+    table = startup_table(chop_points(), chop=chop_wave(), mode=mode)
+    with pytest.raises(MeasureError, match=message):
+        pgmeasure.startup_figures(table, 27.0)
+
+
 # tempco
 
 TEMPS = np.array([-40, -30, -20, -10, 0, 10, 20, 27, 35, 42.5, 50, 65, 80, 95, 110, 125.0])
@@ -460,26 +656,55 @@ def test_tempco_bad_rows_fail(change, message):
 
 # entry point
 
-def test_startup_entry_point_live():
-    result = run("startup", env={"SIGNOFF_DIR": str(CASES / "startup_live")})
+def test_startup_entry_point_live(tmp_path):
+    result = run("startup", env={"SIGNOFF_DIR": str(held_low("startup_live", tmp_path))})
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == pytest.approx(
         {"iptat_ua": 2.5, "iref_ua": 5.0, "settle_err_pct": 4.0, "kick_na": 4.0,
          "iptat_peak_ua": 2.5, "iref_peak_ua": 5.1, "supply_peak_ua": 84.0}, rel=1e-9)
 
 
-def test_startup_entry_point_arguments():
-    result = run("startup", "--dir", str(CASES / "startup_live"), "--temp", "125", temp=None)
+def test_startup_entry_point_arguments(tmp_path):
+    result = run("startup", "--dir", str(held_low("startup_live", tmp_path)), "--temp", "125", temp=None)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["settle_err_pct"] == pytest.approx(4.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("temp, expected", [("300", 4.0), ("400", 100.0)])
-def test_startup_entry_point_uses_temperature(temp, expected):
+def test_startup_entry_point_uses_temperature(tmp_path, temp, expected):
     # half the live PTAT current passes the case's 2.5 uA at 327.15 C
-    result = run("startup", env={"SIGNOFF_DIR": str(CASES / "startup_live")}, temp=temp)
+    result = run("startup", env={"SIGNOFF_DIR": str(held_low("startup_live", tmp_path))}, temp=temp)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["settle_err_pct"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_startup_entry_point_chopped(tmp_path):
+    table = chopped_table(iptat=rippled(PTAT_27, 0.015), iref=rippled(REF, 0.015, decay(0.2 * REF, 8.0)),
+                          ivdds=edge_spikes(steady(-3 * NA), 5e-6), ivsss=edge_spikes(steady(2 * NA), -6e-6))
+    result = run("startup", env={"SIGNOFF_DIR": str(write_table(table, tmp_path))})
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["settle_err_pct"] == pytest.approx(decay_settle_pct(0.2, 8.0), rel=1e-3)
+    assert printed["kick_na"] == pytest.approx(5.0, rel=1e-6)
+    assert printed["iptat_ua"] == pytest.approx(2.5, rel=1e-9)
+
+
+def test_startup_without_chop_columns_fails():
+    result = run("startup", env={"SIGNOFF_DIR": str(CASES / "startup_live")})
+    assert_fails(result)
+    assert "missing column v(chop), chop_mode" in result.stderr
+
+
+@pytest.mark.parametrize("token, message", [("one", "cannot parse"), ("0.5", "not constant"), ("", "fields")])
+def test_startup_garbled_chop_mode_fails(tmp_path, token, message):
+    lines = (write_table(chopped_table(), tmp_path) / "startup.dat").read_text().splitlines()
+    fields = lines[7].split()
+    fields[-1] = token
+    lines[7] = " ".join(fields)
+    (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    result = run("startup", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert_fails(result)
+    assert message in result.stderr
 
 
 def test_tempco_entry_point_live():
@@ -522,8 +747,8 @@ def assert_fails(result):
     ("startup_nan", "not finite"),
     ("startup_short", "outside data"),
 ])
-def test_startup_bad_input_fails(case, message):
-    result = run("startup", env={"SIGNOFF_DIR": str(CASES / case)})
+def test_startup_bad_input_fails(tmp_path, case, message):
+    result = run("startup", env={"SIGNOFF_DIR": str(held_low(case, tmp_path))})
     assert_fails(result)
     assert message in result.stderr
 
@@ -534,14 +759,14 @@ def test_startup_missing_file_fails(tmp_path):
     assert "no such file" in result.stderr
 
 
-def test_startup_missing_temperature_fails():
-    result = run("startup", env={"SIGNOFF_DIR": str(CASES / "startup_live")}, temp=None)
+def test_startup_missing_temperature_fails(tmp_path):
+    result = run("startup", env={"SIGNOFF_DIR": str(held_low("startup_live", tmp_path))}, temp=None)
     assert_fails(result)
     assert "SIGNOFF_TEMP" in result.stderr
 
 
-def test_startup_garbled_temperature_fails():
-    result = run("startup", env={"SIGNOFF_DIR": str(CASES / "startup_live")}, temp="27C")
+def test_startup_garbled_temperature_fails(tmp_path):
+    result = run("startup", env={"SIGNOFF_DIR": str(held_low("startup_live", tmp_path))}, temp="27C")
     assert_fails(result)
 
 
@@ -552,7 +777,7 @@ def test_missing_run_folder_variable_fails():
 
 
 def test_ragged_row_fails(tmp_path):
-    lines = (CASES / "startup_live" / "startup.dat").read_text().splitlines()
+    lines = (held_low("startup_live", tmp_path) / "startup.dat").read_text().splitlines()
     lines[5] = lines[5].rsplit(maxsplit=1)[0]
     (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
     result = run("startup", env={"SIGNOFF_DIR": str(tmp_path)})
@@ -562,7 +787,7 @@ def test_ragged_row_fails(tmp_path):
 
 @pytest.mark.parametrize("token", ["nan", "-nan", "inf"])
 def test_non_finite_before_windows_fails(tmp_path, token):
-    lines = (CASES / "startup_live" / "startup.dat").read_text().splitlines()
+    lines = (held_low("startup_live", tmp_path) / "startup.dat").read_text().splitlines()
     fields = lines[2].split()
     fields[3] = token
     lines[2] = " ".join(fields)
