@@ -5,6 +5,11 @@ polar_gauge chop: power-up from zero with chop running at 50 kHz, outputs averag
 * gear: trapezoidal integration rings in the 0 V ammeters and reads as supply current
 .option method=gear
 
+* compare=1 adds a second power-up of the same instance with chop held low, for the supply current
+* that the chopper adds
+.param compare=0
+.csparam compare_held={compare}
+
 * supply, 0 to vdd in 10 us through 10 ohm
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10
@@ -35,20 +40,26 @@ rchop chop_src chop 1k
 
 xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn chop polar_gauge
 
-.save i(vadc_ptat) i(vadc_ref) i(vsup) v(vdd) v(xdut.a) v(xdut.b)
+.save i(vadc_ptat) i(vadc_ref) i(vsup) v(xdut.a) v(xdut.b)
 
 .control
-* two whole periods, rising edge to rising edge
-let t1 = 70u
-let t2 = 110u
-let t3 = 90u
-let t4 = 100u
+set num_threads=1
+set numdgt=8
 tran 5n 110u 0 20n uic
+set chopped = $curplot
+
+* two whole periods, rising edge to rising edge
 meas tran iptat_a avg i(vadc_ptat) from=70u to=110u
 meas tran iref_a avg i(vadc_ref) from=70u to=110u
 meas tran isup_a avg i(vsup) from=70u to=110u
 let vba = v(xdut.b)-v(xdut.a)
 meas tran vos_a avg vba from=70u to=110u
+let iptat_ua = iptat_a*1e6
+let iref_ua = iref_a*1e6
+let vos_avg_mv = vos_a*1e3
+print iptat_ua iref_ua vos_avg_mv
+
+* ripple over the last whole period: chop high (crossed) from 90 us, low (straight) from 100 us
 meas tran ptat_hi avg i(vadc_ptat) from=90u to=100u
 meas tran ptat_lo avg i(vadc_ptat) from=100u to=110u
 meas tran ref_hi avg i(vadc_ref) from=90u to=100u
@@ -57,16 +68,21 @@ meas tran ptat_max max i(vadc_ptat) from=90u to=110u
 meas tran ptat_min min i(vadc_ptat) from=90u to=110u
 meas tran ref_max max i(vadc_ref) from=90u to=110u
 meas tran ref_min min i(vadc_ref) from=90u to=110u
-wrdata chop_wave.dat i(vadc_ptat) i(vadc_ref) vba
-let iptat_ua = iptat_a*1e6
-let iref_ua = iref_a*1e6
-let vos_avg_mv = vos_a*1e3
-let ptat_step_pct = 100*(ptat_hi-ptat_lo)/iptat_a
-let ref_step_pct = 100*(ref_hi-ref_lo)/iref_a
-let ptat_ripple_pct = 100*(ptat_max-ptat_min)/iptat_a
-let ref_ripple_pct = 100*(ref_max-ref_min)/iref_a
-let isup_chop = -isup_a
-set numdgt=8
-print iptat_ua iref_ua vos_avg_mv ptat_step_pct ref_step_pct ptat_ripple_pct ref_ripple_pct
+let ptat_period = (ptat_hi+ptat_lo)/2
+let ref_period = (ref_hi+ref_lo)/2
+let ptat_step_pct = 100*(ptat_hi-ptat_lo)/ptat_period
+let ref_step_pct = 100*(ref_hi-ref_lo)/ref_period
+let ptat_ripple_pct = 100*(ptat_max-ptat_min)/ptat_period
+let ref_ripple_pct = 100*(ref_max-ref_min)/ref_period
+print ptat_step_pct ref_step_pct ptat_ripple_pct ref_ripple_pct
+
+* the same instance and draw again, chop held low, over the same two periods
+if compare_held > 0
+  alter @vchop[pulse] = [ 0 0 10u 5n 5n 9.995u 20u ]
+  tran 5n 110u 0 20n uic
+  meas tran isup_held avg i(vsup) from=70u to=110u
+  let chop_supply_ua = 1e6*(isup_held - {$chopped}.isup_a)
+  print chop_supply_ua
+end
 .endc
 .end
