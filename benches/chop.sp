@@ -59,7 +59,7 @@ let iref_ua = iref_a*1e6
 let vos_avg_mv = vos_a*1e3
 print iptat_ua iref_ua vos_avg_mv
 
-* ripple over the last whole period: chop high (crossed) from 90 us, low (straight) from 100 us
+* ripple over the last whole period, chop high (crossed) from 90 us and low (straight) from 100 us
 meas tran ptat_hi avg i(vadc_ptat) from=90u to=100u
 meas tran ptat_lo avg i(vadc_ptat) from=100u to=110u
 meas tran ref_hi avg i(vadc_ref) from=90u to=100u
