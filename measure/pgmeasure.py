@@ -217,8 +217,8 @@ def chop_period(time, level, start, stop):
 
 
 def chopped_figures(table, temp_c, settle_start, stop):
-    # each output and path current averaged over one whole chop period; the edges' displacement
-    # currents cancel within a period, so what remains of the path current is what stands
+    # one-period running means, in which the displacement currents at the chop edges cancel and the
+    # standing part of the path current remains
     time = table["time"]
     period = chop_period(time, table["v(chop)"], settle_start, stop)
     names = ["iptat", "iref", "ivdds", "ivsss"]
