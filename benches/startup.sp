@@ -12,9 +12,7 @@ polar_gauge startup: supply ramp from zero, settling and start-up path current
 .param chop=0
 .csparam chopped={chop}
 
-* a chop edge on the last time point stops the 1 ms ramp's run with a time step too small, so a chopped
-* run goes on 1 us past the measured window
-.param tstop={ramp+120u+chop*1u}
+.param tstop={ramp+120u}
 
 * supply ramp through 10 ohm; the start-up path's rails through 0 V ammeters
 vsup vsrc 0 pwl(0 0 {ramp} {vdd})
@@ -45,7 +43,9 @@ vt0 t0 0 {ramp}
 
 * chop held low through 10 kohm (static), or at 50 khz with 5 ns edges through 1 kohm
 * at chop=0 the pulse's first edge lies a second past the end of the run, so the source stays at 0 V
-vchop chop_src 0 pulse(0 {chop*vdd} {ramp+1-chop} 5n 5n 9.995u 20u)
+* the clock starts 2.5 us after the ramp, since an edge on the ramp's corner or on the last time point
+* stopped the 1 ms run with a time step too small
+vchop chop_src 0 pulse(0 {chop*vdd} {ramp+2.5u+1-chop} 5n 5n 9.995u 20u)
 rchop chop_src chop {10k-9k*chop}
 
 xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn chop polar_gauge

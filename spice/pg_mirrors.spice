@@ -30,6 +30,10 @@ xcvo IREFO VCP nvo VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=2
 xmb nb GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=18 nf=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * about 300 kohm at the drawable w = 0.35; with gp pulled low it holds the bias to three times its live value, which the op-amps' loads can carry
 xrb nb BIAS VSS sky130_fd_pr__res_high_po w=0.35 l=308.3
+* 1 pF on the copy's drain puts a pole near 0.5 MHz in the op-amps' tail current, which otherwise follows gp at
+* once and peaked the ptat loop's closed-loop response 2.5 times (8 dB) near 400 khz at slow; with it 1.33 times.
+* 2 pF or more slows the bias at the release of the kick and deepens the dip on the 10 us ramp
+xcnb nb VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xnb BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * wide-swing cascode bias: the diode runs at four times the mirrors' current density, for about twice their overdrive,
