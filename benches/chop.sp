@@ -47,6 +47,11 @@ set num_threads=1
 set numdgt=8
 tran 5n 110u 0 20n uic
 set chopped = $curplot
+set wr_singlescale
+set wr_vecnames
+let iptat = i(vadc_ptat)
+let iref = i(vadc_ref)
+wrdata chop_wave.dat iptat iref
 
 * two whole periods, rising edge to rising edge
 meas tran iptat_a avg i(vadc_ptat) from=70u to=110u

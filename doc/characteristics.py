@@ -73,9 +73,36 @@ MISMATCH = [
      EXTRACTED),
 ]
 
+CHOPPED = [
+    ("chop_live", "reference current, CHOP at 50 kHz", "every corner, whole-period average", EXTRACTED),
+    ("chop_temp_error", "temperature error, reciprocal two-point fit", "every corner, 1.62 and 1.98 V, five temperatures",
+     EXTRACTED),
+    ("chop_temp_error_fixed", "temperature error, with the fixed curvature term",
+     "every corner, 1.62 and 1.98 V, five temperatures", EXTRACTED),
+    ("chop_temp_error_sigma", "temperature error, sigma over the samples", "slow, 1.62 V, 30 samples", EXTRACTED),
+    ("chop_temp_error_fixed_samples", "temperature error with the fixed term, every sample", "slow, 1.62 V, 30 samples",
+     EXTRACTED),
+    ("chop_vos_avg", "ptat loop offset averaged over whole periods, every sample", "slow, 1.62 V, 30 samples",
+     EXTRACTED),
+    ("chop_vos_avg_sigma", "ptat loop offset averaged over whole periods, sigma", "slow, 1.62 V, 30 samples",
+     EXTRACTED),
+    ("chop_ripple_ptat", "PTAT output ripple, peak to peak over one period", "slow, 30 samples", EXTRACTED),
+    ("chop_ripple_ref", "reference output ripple, peak to peak over one period", "slow, 30 samples", EXTRACTED),
+    ("chop_supply", "supply current added by CHOP at 50 kHz", "tt, nominal", EXTRACTED),
+    ("chop_startup_settle", "settling error of the one-period average from 20 us after the ramp",
+     "slow, -40 and 125 C, 10 us and 1 ms", EXTRACTED),
+    ("chop_startup_path", "start-up path current once settled, whole-period average",
+     "slow, -40 and 125 C, both ramps", EXTRACTED),
+    ("chop_high_live", "reference current, CHOP held high", "every corner", EXTRACTED),
+    ("ptat_loop_sign", "ptat loop gain at 100 Hz, real part", "every corner, CHOP held low and high", EXTRACTED),
+    ("pm_ptat_chop_high", "phase margin, ptat loop, CHOP held high", "every corner", EXTRACTED),
+    ("pm_veb_chop_high", "phase margin, veb loop, CHOP held high", "every corner", EXTRACTED),
+]
+
 TABLES = [
     ("Electrical characteristics", ELECTRICAL),
     ("Temperature error over mismatch", MISMATCH),
+    ("Chopped mode", CHOPPED),
     ("Start-up", STARTUP),
     ("Test mode", TEST_MODE),
 ]

@@ -82,7 +82,40 @@ def startup():
     figure.savefig(ROOT / "doc/startup_slow.png")
 
 
+def chopped():
+    # the slow samples with the least, the median and the largest PTAT ripple
+    folders = sorted((RUNS / "chop").glob("slow_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(folders) < 3:
+        sys.exit(f"plots: {RUNS / 'chop'} holds {len(folders)} slow samples, at least 3 needed")
+    swings = []
+    for folder in folders:
+        table = read(folder / "chop_wave.dat")
+        inside = (table["time"] >= 90e-6) & (table["time"] <= 110e-6)
+        current = table["iptat"][inside]
+        swings.append((np.ptp(current) / np.mean(current), folder))
+    swings.sort(key=lambda item: item[0])
+    chosen = [swings[0], swings[len(swings) // 2], swings[-1]]
+
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=100)
+    for axis, column, name in ((axes[0], "iptat", "IPTAT"), (axes[1], "iref", "IREF")):
+        for _, folder in chosen:
+            table = read(folder / "chop_wave.dat")
+            inside = (table["time"] >= 70e-6) & (table["time"] <= 110e-6)
+            current = table[column][inside]
+            axis.plot((table["time"][inside] - 70e-6) * 1e6, 100 * (current / np.mean(current) - 1),
+                      label=folder.name.replace("slow_", "").replace("_", " "))
+        axis.set_xlabel("time from a rising CHOP edge (us)")
+        axis.set_ylabel(f"{name} against its two-period mean (%)")
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle(f"CHOP at 50 kHz, extracted core, slow corner, least, median and largest ripple of {len(folders)} "
+                    "samples", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/chopped_ripple.png")
+
+
 if __name__ == "__main__":
     tempco()
     temperature_error()
     startup()
+    chopped()
