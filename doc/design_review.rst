@@ -9,8 +9,7 @@ reading of the plan and the specification; L1 to L5 from the review of the
 later-work plan, made after the first circuit; C1 to C5 from the review of
 the plan for accuracy over mismatch, made once the whole specification
 stood; D1 to D5 from the review of the plan to draw the remaining leaves,
-made once the static resize had landed. C1 concerns the chopped mode,
-which is not built, and is not entered here. D3 and D4 are entered with
+made once the static resize had landed. D3 and D4 are entered with
 what stands now, since the leaves they concern are not drawn yet.
 
 .. list-table::
@@ -191,6 +190,23 @@ what stands now, since the leaves they concern are not drawn yet.
        supply is steady. Every dip of the record now recovers within 1 %.
      - ``make brownout`` (outside CI), recorded in the crossings page;
        por_idle in CI
+   * - C1
+     - An output chopper that swaps the pair's drains between the load
+       devices and also which load is the diode makes two crossings, so
+       with the inputs crossed the op-amp's sign reverses in one state and
+       the ptat loop latches on.
+     - serious
+     - Each pair device stays on its own load device. The output chopper
+       in pg_ota_core_p moves only the diode connection (D1 or D2 to the
+       gate line G) and the output (D2 or D1 to the second stage and the
+       Miller network), and the second stage's sink hangs on G, the diode
+       side in either state. CHOP held at either level is a whole loop of
+       negative feedback: the loop gain at 100 Hz is positive at both
+       levels at every corner, and CHOP held high is live with the phase
+       margins of CHOP held low.
+     - rows ptat_loop_sign (CHOP low and high), chop_high_live,
+       pm_ptat_chop_high and pm_veb_chop_high at every corner; the planted
+       fault output_chopper_static (row chop_live)
    * - C2
      - Mp1 and Mp2 already run near 0.2 V of overdrive (gm/I about 10/V),
        so more overdrive alone cuts VT times their mismatch only about 1.5
