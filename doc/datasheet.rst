@@ -75,6 +75,10 @@ Ports
    * - PORN
      - output
      - low until the power-up pulse has ended, resets pg_test_ctrl
+   * - CHOP
+     - input
+     - chopper clock from the radio, VDD logic, 10 to 50 kHz; held low or
+       high it leaves the core static
 
 The test-mode controller pg_test_ctrl is a separate logic block with the
 ports below. Its outputs drive TM_PTAT, TM_REF and RST, and PORN resets it.
@@ -233,6 +237,73 @@ temp_error_fixed_samples). Four more draws of 30 samples (``make draws``,
 ``signoff sim --seed`` 2 to 5, extracted core, record in draws.rst) read
 up to 0.623 C at slow, so every sample of the five draws lies within 1 C. The spread and its terms are in the
 section on mismatch below.
+
+Chopped mode
+------------
+
+With CHOP running, the core swaps the inputs of the PTAT loop's op-amp,
+which of its load devices is the diode and which drives the second stage,
+and which of the PTAT pair's devices feeds Q1 and which R1. Each swap
+happens on both edges of CHOP. The op-amp's offset and the pair's mismatch
+then enter the loop with one sign while CHOP is low and the other while it
+is high, and their mean over a whole period cancels. The VEB loop is not
+chopped, because an offset added to VEB is removed by the two-point fit.
+
+Each output therefore carries a square ripple at the CHOP frequency, with
+a short overshoot after every edge that settles well inside a half period. The
+ADC must integrate each output over a whole number of CHOP periods,
+starting and ending on the same CHOP edge. The readout's calibration and
+the fixed curvature term are the same as in static mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - CHOP frequency
+     - 10
+     - 50
+     - 50
+     - kHz
+   * - CHOP duty cycle
+     - 45
+     - 50
+     - 55
+     - %
+   * - CHOP rise and fall time, 10 to 90 %
+     -
+     - 5
+     - 50
+     - ns
+   * - gap between the internal phases, at half supply
+     - 0.39
+     - 0.50
+     - 0.76
+     - ns
+   * - integration window of the ADC
+     - 1
+     -
+     -
+     - CHOP periods
+
+The benches drive CHOP at 50 kHz from a source of 1 kOhm with 5 ns edges
+and average each output over two whole periods. The internal phases'
+gap comes from the chop bench at tt, slow and fast without mismatch, with
+the phases saved. The duty cycle and the slowest edge are the design's
+limits for the radio's clock and have not been simulated away from 50 %
+and 5 ns. A duty cycle d leaves (2d - 1) of the offset in the mean, a
+tenth of it at 45 or 55 %.
+
+.. image:: chopped_ripple.png
+
+Both outputs over two CHOP periods at the slow corner for three mismatch
+samples of the sign-off run (chop bench, extracted core). Each output
+steps between two levels that differ by the loop's offset over delta VEB,
+and overshoots after every edge. The rows of the chopped mode, with their
+corners and samples, are in the tables of characteristics.
 
 Start-up
 --------
