@@ -94,14 +94,17 @@ cosim:
 	mkdir -p build
 	iverilog -g2012 -o build/pg_test_ctrl.vvp -s pg_test_ctrl_cosim benches/pg_test_ctrl_cosim.sv rtl/pg_test_ctrl.sv
 
-# the 500-sample temperature-error yield of the model at slow, outside CI;
-# it is judged against the transistor runs that make tempco-mismatch leaves in build/tempco_mismatch
+# the 500-sample temperature-error yield of the model at slow, static and chopped, outside CI;
+# it is judged against the transistor runs that make tempco-mismatch leaves in build/tempco_mismatch,
+# and the chopped draws of vos_p and v_12 come from those runs too
 .PHONY: yield tempco-mismatch
 yield: $(PY) layout model
-	$(PY) model/yield_record.py --samples 500 --seed 1 --cores $(RECORD_CORES) --also build/tempco_mismatch/tempco_seed2
+	$(PY) model/yield_record.py --samples 500 --seed 1 --cores $(RECORD_CORES) --also build/tempco_mismatch/tempco_seed2 \
+		--also-chopped build/tempco_mismatch/tempco_chop_seed2
 
-# the tempco bench on the 30 slow samples at 1.62 V, and on a second draw, beside the model, outside CI;
-# it runs in model/budget.toml, where pg_mirrors stays a schematic, since the model's mirror terms need its devices
+# the tempco bench, static and chopped, on the 30 slow samples at 1.62 V and on a second draw, beside the model,
+# outside CI; it runs in model/budget.toml, where pg_mirrors stays a schematic, since the model's mirror terms need
+# its devices
 tempco-mismatch: $(PY) layout model
 	$(PY) model/tempco_mismatch.py --cores $(RECORD_CORES) --seed 2
 

@@ -1,3 +1,4 @@
+import argparse
 import os
 import subprocess
 import sys
@@ -16,6 +17,8 @@ PARAMS_FILE = "model_params.json"
 REPORT_FILE = "model_report.txt"
 
 SETTLE_WINDOWS = ("80u", "90u", "100u")
+# chopped: one whole period in each half, rising chop edges at 10 us + k 20 us
+CHOP_WINDOWS = ("70u", "90u", "110u")
 SETTLE_TOLERANCE = 1e-4
 LIVE_PTAT_A = 1e-6
 MODEL_AGREEMENT = 1e-6
@@ -83,10 +86,13 @@ def deck(title, body, control):
 
 # whole circuit
 
-def circuit_deck(env, root):
+def circuit_deck(env, root, chop=False):
     measures = {"iptat": "i(vadc_ptat)", "iref": "i(vadc_ref)"}
     measures.update({f"v_{node}": f"v({node})" if node == "vdd" else f"v(xdut.{node})" for node in NODES})
     names = [f"{name}_{half}" for name in ("iptat", "iref") for half in ("early", "late")] + list(measures)
+    # the loop's own differences, averaged as they are rather than from two rounded node voltages
+    loop = {"vos_p": "v(xdut.b) - v(xdut.a)", "dveb": "v(xdut.a) - v(xdut.eb)"} if chop else {}
+    names += list(loop)
 
     body = [
         f".include {env['SIGNOFF_HEADER']}",
@@ -116,40 +122,53 @@ def circuit_deck(env, root):
         "rpin_test test tester 100",
         "vtester tester 0 0.6",
         "",
-        "* chop held low through 10 kohm, the static mode",
-        "vchop chop_src 0 0",
-        "rchop chop_src chop 10k",
+        *chop_source(chop),
         "",
         "xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn chop polar_gauge",
         "",
         ".save " + " ".join(measures.values()),
     ]
 
-    start, middle, stop = SETTLE_WINDOWS
+    start, middle, stop = CHOP_WINDOWS if chop else SETTLE_WINDOWS
     control = table_control(names, len(TEMPS_C))
     control += ["let row = 0", f"foreach t {' '.join(str(t) for t in TEMPS_C)}",
                 "  option temp=$t",
-                "  tran 20n 100u 0 100n uic"]
+                f"  tran 20n {stop} 0 100n uic"]
     for name in ("iptat", "iref"):
         control += [f"  meas tran m_{name}_early avg {measures[name]} from={start} to={middle}",
                     f"  meas tran m_{name}_late avg {measures[name]} from={middle} to={stop}"]
     control += [f"  meas tran m_{name} avg {expression} from={start} to={stop}"
                 for name, expression in measures.items()]
+    for name, expression in loop.items():
+        control += [f"  let loop_{name} = {expression}", f"  meas tran m_{name} avg loop_{name} from={start} to={stop}"]
     control += ["  let {$table}.temp[{$table}.row] = $t"]
     control += [f"  let {{$table}}.{name}[{{$table}}.row] = m_{name}" for name in names]
     control += ["  let {$table}.row = {$table}.row + 1", "  destroy $curplot", "end"]
     control += write_out(names, "circuit.dat")
-    return deck("polar_gauge model bench: whole circuit, power-up from zero at each temperature", body, control)
+    title = "whole circuit with chop running, power-up from zero at each temperature" if chop else \
+        "whole circuit, power-up from zero at each temperature"
+    return deck(f"polar_gauge model bench: {title}", body, control)
 
 
-def check_circuit(table, vdd):
+def chop_source(chop):
+    if not chop:
+        return ["* chop held low through 10 kohm, the static mode",
+                "vchop chop_src 0 0",
+                "rchop chop_src chop 10k"]
+    return ["* chop at 50 kHz from the supply's end, 5 ns edges through 1 kohm, as the chopped tempco bench drives it",
+            "vchop chop_src 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)",
+            "rchop chop_src chop 1k"]
+
+
+def check_circuit(table, vdd, chop=False):
+    start, middle, stop = (window.rstrip("u") for window in (CHOP_WINDOWS if chop else SETTLE_WINDOWS))
     for name in ("iptat", "iref"):
         early, late = table[f"{name}_early"], table[f"{name}_late"]
         drift = np.abs(late / early - 1.0)
         if np.any(drift > SETTLE_TOLERANCE):
             worst = int(np.argmax(drift))
             raise BenchError(f"circuit: {name} still moves {drift[worst] * 100:.3g} % at "
-                             f"{table['temp'][worst]:g} C between 80-90 and 90-100 us")
+                             f"{table['temp'][worst]:g} C between {start}-{middle} and {middle}-{stop} us")
     if np.any(table["iptat"] < LIVE_PTAT_A):
         worst = int(np.argmin(table["iptat"]))
         raise BenchError(f"circuit: iptat {table['iptat'][worst]:.4g} A at {table['temp'][worst]:g} C, "
@@ -319,13 +338,22 @@ def positive(name, table, columns):
             raise BenchError(f"{name}: {column} not positive: {table[column]}")
 
 
-def simulate_circuit(env, root, vdd):
-    run_deck("circuit", circuit_deck(env, root))
+def simulate_circuit(env, root, vdd, chop=False):
+    run_deck("circuit", circuit_deck(env, root, chop))
     columns = [f"{name}_{half}" for name in ("iptat", "iref") for half in ("early", "late")]
     columns += ["iptat", "iref"] + [f"v_{node}" for node in NODES]
+    if chop:
+        columns += ["vos_p", "dveb"]
     settled = read("circuit", columns)
-    check_circuit(settled, vdd)
+    check_circuit(settled, vdd, chop)
     return settled
+
+
+def chopped_values(settled, blocks):
+    # the loop's averages for vos_p and v_12, and the mirrors' copies against the pair's mean
+    mirrors = blocks["mirrors"]
+    return fit.chopped_terms(settled["vos_p"], settled["dveb"], blocks["pnp"]["dveb"], mirrors["i_a"],
+                             mirrors["i_b"], mirrors["i_ipo"], mirrors["i_weight"])
 
 
 def simulate_blocks(env, root, settled):
@@ -372,7 +400,12 @@ def write_report(path, corner, columns, residuals, cpu_s):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fit the polar_gauge model at the corner and compare it with the circuit")
+    parser.add_argument("--chop", action="store_true",
+                        help="chopped mode: chop running at 50 kHz, every figure averaged over whole periods")
+    args = parser.parse_args(argv)
+
     started = time.process_time()
     env = corner_environment()
     root = Path.cwd()
@@ -382,15 +415,21 @@ def main():
         raise BenchError(f"{osdi} missing: run make model")
     os.chdir(env["SIGNOFF_DIR"])
 
-    settled = simulate_circuit(env, root, float(env["SIGNOFF_VDD"]))
+    settled = simulate_circuit(env, root, float(env["SIGNOFF_VDD"]), args.chop)
     blocks = simulate_blocks(env, root, settled)
+    temps = settled["temp"]
     params = fit.fit_model(blocks)
+    chopped = None
+    if args.chop:
+        chopped = chopped_values(settled, blocks)
+        params = fit.with_curves(params, temps, chopped)
     rho_model = simulate_model(osdi, params)
 
-    temps = settled["temp"]
     rho_circuit = settled["iref"] / settled["iptat"]
-    rho_blocks = fit.currents(fit.measured_terms(blocks, temps))[2]
-    residuals = fit.term_residuals_pct(params, blocks, temps)
+    measured = fit.measured_terms(blocks, temps)
+    measured.update(chopped or {})
+    rho_blocks = fit.currents(measured)[2]
+    residuals = fit.term_residuals_pct(params, blocks, temps, chopped)
     error_pct = np.abs(rho_model / rho_circuit - 1.0) * 100.0
     ota = blocks["ota"]
     loop = {"p": settled["v_b"] - settled["v_a"], "v": settled["v_d"] - settled["v_c"]}
@@ -398,21 +437,30 @@ def main():
     columns = {"temp_c": temps, "rho_circuit": rho_circuit, "rho_model": rho_model,
                "err_pct": (rho_model / rho_circuit - 1.0) * 100.0,
                "blocks_pct": (rho_blocks / rho_circuit - 1.0) * 100.0}
-    for name in ("p", "v"):
+    if args.chop:
+        columns["vos_p_avg_uv"] = chopped["vos_p"] * 1e6
+        columns["v_12_avg_uv"] = chopped["v_12"] * 1e6
+        columns["a_pair_mean"] = chopped["a"]
+        columns["m_p_pair_mean"] = chopped["m_p"]
+    for name in ("v",) if args.chop else ("p", "v"):
         columns[f"vos_{name}_loop_uv"] = loop[name] * 1e6
         columns[f"vos_{name}_gate_uv"] = ota[f"vos_{name}"] * 1e6
         columns[f"vos_{name}_unity_uv"] = ota[f"vos_{name}_unity"] * 1e6
     cpu_s = time.process_time() - started + children_cpu()
-    write_report(REPORT_FILE, env["SIGNOFF_CORNER"], columns, residuals, cpu_s)
-    fit.save_params(PARAMS_FILE, params, corner=env["SIGNOFF_CORNER"], vdd=float(env["SIGNOFF_VDD"]), temps_c=temps.tolist(),
-                    rho_circuit=rho_circuit.tolist(), rho_model=rho_model.tolist(),
+    mode = "chopped" if args.chop else "static"
+    write_report(REPORT_FILE, f"{env['SIGNOFF_CORNER']}, {mode}", columns, residuals, cpu_s)
+    fit.save_params(PARAMS_FILE, params, corner=env["SIGNOFF_CORNER"], vdd=float(env["SIGNOFF_VDD"]), mode=mode,
+                    temps_c=temps.tolist(), rho_circuit=rho_circuit.tolist(), rho_model=rho_model.tolist(),
                     ratio_err_pct=float(np.max(error_pct)), term_residuals_pct=residuals)
 
     print(f"ratio_err_pct = {np.max(error_pct):.8g}")
     print(f"blocks_err_pct = {np.max(np.abs(columns['blocks_pct'])):.8g}")
     for name, value in residuals.items():
         print(f"term_{name}_pct = {value:.8g}")
-    for name in ("p", "v"):
+    if args.chop:
+        print(f"vos_p_avg_max_uv = {np.max(np.abs(chopped['vos_p'])) * 1e6:.8g}")
+        print(f"v_12_avg_max_uv = {np.max(np.abs(chopped['v_12'])) * 1e6:.8g}")
+    for name in ("v",) if args.chop else ("p", "v"):
         print(f"vos_{name}_gate_gap_uv = {np.max(np.abs(ota[f'vos_{name}'] - loop[name])) * 1e6:.8g}")
         print(f"vos_{name}_unity_gap_uv = {np.max(np.abs(ota[f'vos_{name}_unity'] - loop[name])) * 1e6:.8g}")
     return 0

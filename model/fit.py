@@ -32,6 +32,10 @@ POLYNOMIALS = ("n_f", "v_12", "vos_p", "vos_v", "a", "m_p", "m_v")
 # zero in the fitted model; only a mismatch draw gives them a value
 DRAWN_ONLY = ("v_12",)
 
+# chopped mode: the terms that the loop's own averages over whole CHOP periods replace
+CHOPPED_LOOP_TERMS = ("vos_p", "v_12")
+CHOPPED_COPY_TERMS = ("a", "m_p")
+
 
 def coefficient_name(name, power):
     # v_12 takes a separator, so its coefficients read v_12_0, not v_120
@@ -216,16 +220,52 @@ def measured_terms(blocks, temp_c):
     }
 
 
-def term_residuals_pct(params, blocks, temp_c):
-    # largest change of rho when one fitted term is replaced by its block run
+def term_residuals_pct(params, blocks, temp_c, chopped=None):
+    # largest change of rho when one fitted term is replaced by its block run, or in chopped mode by the
+    # value that chopped_terms gives it
     fitted = model_terms(params, temp_c)
     measured = measured_terms(blocks, temp_c)
+    skipped = DRAWN_ONLY
+    if chopped is not None:
+        measured.update(chopped)
+        skipped = ()
     base = currents(fitted)[2]
     result = {}
-    for name in (name for name in measured if name not in DRAWN_ONLY):
+    for name in (name for name in measured if name not in skipped):
         swapped = dict(fitted, **{name: measured[name]})
         result[name] = float(np.max(np.abs(currents(swapped)[2] / base - 1.0)) * 100.0)
     result["all"] = float(np.max(np.abs(currents(measured)[2] / base - 1.0)) * 100.0)
+    return result
+
+
+# chopped mode
+
+def pair_mean_copies(i_mp1, i_mp2, i_ptat_copy, i_weight):
+    # R1 carries Mp2 in the straight state and Mp1 in the crossed one, so over whole periods its current is
+    # the pair's mean, and a and m_p are taken against that mean rather than against Mp2 as in static mode
+    mean = 0.5 * (np.asarray(i_mp1, dtype=float) + np.asarray(i_mp2, dtype=float))
+    if np.any(mean <= 0):
+        raise FitError("pair current is not positive")
+    return {"a": np.asarray(i_weight, dtype=float) / mean, "m_p": np.asarray(i_ptat_copy, dtype=float) / mean}
+
+
+def chopped_terms(loop_vos_p, loop_dveb, pnp_dveb, i_mp1, i_mp2, i_ptat_copy, i_weight):
+    # loop_vos_p and loop_dveb are V(B) - V(A) and V(A) - V(EB) averaged over whole periods; R1 is linear, so
+    # their sum over R1 is the averaged R1 current, and v_12 is what the loop's delta VEB holds beyond the
+    # pnp array's own at the mirrors' currents (the pair's residue after the swap, and any phase-to-phase change)
+    terms = {"vos_p": np.asarray(loop_vos_p, dtype=float),
+             "v_12": np.asarray(loop_dveb, dtype=float) - np.asarray(pnp_dveb, dtype=float)}
+    terms.update(pair_mean_copies(i_mp1, i_mp2, i_ptat_copy, i_weight))
+    return terms
+
+
+def with_curves(params, temp_c, curves):
+    # each named term's quadratic through the values given, in place of its fitted one
+    result = dict(params)
+    for name, values in curves.items():
+        for power, value in enumerate(fit_polynomial(temp_c, values, POLYNOMIAL_ORDER, params["tnom"])):
+            result[coefficient_name(name, power)] = value
+    check_params(result)
     return result
 
 

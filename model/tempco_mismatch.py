@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""The tempco bench over 30 mismatch samples at slow and 1.62 V, beside the model with each sample's own terms.
+"""The tempco bench over 30 mismatch samples at slow and 1.62 V, static and chopped, beside the model with each
+sample's own terms.
 
-The runs are the error budget's (tempco_budget bench of model/budget.toml), where pg_mirrors stays a schematic,
-because the model's mirror terms come from its devices' currents. Writes doc/tempco_mismatch.rst. Run by
-make tempco-mismatch, outside CI.
+The runs are the error budget's (tempco_budget and tempco_chop_budget benches of model/budget.toml), where pg_mirrors
+stays a schematic, because the model's mirror terms come from its devices' currents. Writes doc/tempco_mismatch.rst.
+Run by make tempco-mismatch, outside CI.
 """
 
 import argparse
@@ -20,30 +21,32 @@ ROOT = record.ROOT
 SAMPLES = record.BLOCK_SAMPLES
 VDD = "1.62"
 COLUMNS = ("temp", "iptat", "iref", "vos_p", "vos_v", "dveb", "i1", "i2", "io", "ia", "iv", "ivo")
+CHOP_COLUMNS = COLUMNS + ("pair",)
 LOOP_TERMS = ("vos_p", "vos_v")
 MIRROR_TERMS = ("v_12", "a", "m_p", "m_v")
+CHOPPED_MIRROR_TERMS = ("a", "m_p", "m_v")
 
 
-def transistor_runs(out, cores, seed, again, count=SAMPLES):
+def transistor_runs(out, cores, seed, again, count=SAMPLES, mode="static"):
+    bench, _, temps = record.TRANSISTOR_BENCHES[mode]
+    columns = CHOP_COLUMNS if mode == "chopped" else COLUMNS
     if again:
-        record.budget_runs(out, "slow", VDD, count, seed, cores)
-    nominal_folder, sample_folders = record.budget_folders(out, "slow", VDD, count)
-    runs = [record.budget_table(folder, COLUMNS) for folder in sample_folders]
-    nominal = record.budget_table(nominal_folder, COLUMNS)
-    if any(not np.allclose(table["temp"], record.TEMPS_C) for table in [nominal, *runs]):
-        raise RecordError(f"{out}: the tempco_budget bench ran at other temperatures than the model")
+        record.budget_runs(out, "slow", VDD, count, seed, cores, bench)
+    nominal_folder, sample_folders = record.budget_folders(out, "slow", VDD, count, bench)
+    runs = [record.budget_table(folder, columns, bench) for folder in sample_folders]
+    nominal = record.budget_table(nominal_folder, columns, bench)
+    if any(len(table["temp"]) != len(temps) or not np.allclose(table["temp"], temps) for table in [nominal, *runs]):
+        raise RecordError(f"{out}: the {bench} bench ran at other temperatures than {temps}")
     return runs, nominal
 
 
-def model_parameters(work, cores, again):
-    out = work / "model"
+def model_parameters(work, cores, again, mode="static"):
+    bench = record.MODEL_BENCHES[mode]
+    out = work / bench
     if again:
-        record.run(["signoff", "sim", record.CONFIG, "model", "--corner", "slow", "--at", f"vdd={VDD}",
-                    "-j", str(cores), "--out", str(out)], work / "model.log")
-    found = sorted((out / "spec" / "model").glob("*/model_params.json"))
-    if len(found) != 1:
-        raise RecordError(f"{out}: {len(found)} parameter files from the model bench")
-    return fit.load_params(found[0])
+        record.run(["signoff", "sim", record.CONFIG, bench, "--corner", "slow", "--at", f"vdd={VDD}",
+                    "-j", str(cores), "--out", str(out)], work / f"{bench}.log")
+    return record.parameter_file(out, bench, VDD, mode)
 
 
 def mirror_terms(table):
@@ -56,41 +59,52 @@ def mirror_terms(table):
     }
 
 
+def chopped_mirror_terms(table):
+    # currents averaged over whole periods; R1 carries the pair's mean
+    terms = fit.pair_mean_copies(table["i1"], table["i2"], table["io"], table["ia"])
+    terms["m_v"] = table["ivo"] / table["iv"]
+    return terms
+
+
 def intercept_mv(temp_c, values):
     # value at 0 K of the least-squares line against absolute temperature, as the mirrors bench prints it
     slope, offset = np.polyfit(fit.kelvin(temp_c), values, 1)
     return offset * 1e3
 
 
-def own_terms(params, table, nominal):
-    # the loop's own offsets replace the fitted ones; the mirror terms add their change from the nominal run
+def own_terms(params, table, nominal, mode="static"):
+    # the loop's own offsets replace the fitted ones; the mirror terms add their change from the nominal run, and
+    # in chopped mode v_12 adds the change of the loop's averaged delta VEB
     sample = dict(params)
-    fitted = {name: table[name] for name in LOOP_TERMS}
-    own, reference = mirror_terms(table), mirror_terms(nominal)
     temp = table["temp"]
-    for name in MIRROR_TERMS:
+    if mode == "chopped":
+        names, own, reference = CHOPPED_MIRROR_TERMS, chopped_mirror_terms(table), chopped_mirror_terms(nominal)
+        own["v_12"], reference["v_12"] = table["dveb"], nominal["dveb"]
+        names += ("v_12",)
+    else:
+        names, own, reference = MIRROR_TERMS, mirror_terms(table), mirror_terms(nominal)
+    for name in names:
         change = fit.fit_polynomial(temp, own[name] - reference[name], fit.POLYNOMIAL_ORDER, params["tnom"])
         for power, value in enumerate(change):
             sample[fit.coefficient_name(name, power)] += value
-    for name, values in fitted.items():
-        for power, value in enumerate(fit.fit_polynomial(temp, values, fit.POLYNOMIAL_ORDER, params["tnom"])):
-            sample[fit.coefficient_name(name, power)] = value
-    fit.check_params(sample)
-    return sample
+    return fit.with_curves(sample, temp, {name: table[name] for name in LOOP_TERMS})
 
 
-def draw_rows(work, osdi, params, runs, nominal, label):
-    samples = [own_terms(params, table, nominal) for table in runs]
-    iptat, iref = record.model_currents(work, osdi, samples, f"{VDD}_{label}")
-    model = record.temperature_errors(iptat, iref)
+def draw_rows(work, osdi, params, runs, nominal, label, mode="static"):
+    samples = [own_terms(params, table, nominal, mode) for table in runs]
+    temps = record.TRANSISTOR_BENCHES[mode][2]
+    iptat, iref = record.model_currents(work, osdi, samples, f"{VDD}_{label}", temps)
+    model = record.temperature_errors(iptat, iref, temps)
     rows = []
     for index, table in enumerate(runs):
-        terms = mirror_terms(table)
-        reference = mirror_terms(nominal)
+        if mode == "chopped":
+            pair = table["pair"] - nominal["pair"]
+        else:
+            pair = mirror_terms(table)["v_12"] - mirror_terms(nominal)["v_12"]
         rows.append({
             "sample": index + 1,
             "vos_p_mv": np.mean(table["vos_p"]) * 1e3,
-            "v_12_mv": intercept_mv(table["temp"], terms["v_12"] - reference["v_12"]),
+            "v_12_mv": intercept_mv(table["temp"], pair),
             "dveb_mv": intercept_mv(table["temp"], table["dveb"] - nominal["dveb"]),
             "plain": pgmeasure.reciprocal_fit_error(table["temp"], table["iptat"], table["iref"]),
             "model_plain": model["plain"][index],
@@ -147,19 +161,26 @@ def write_record(path, command, draws, reread, count=SAMPLES):
         "==============================================================",
         "",
         f"Made by ``{command}``. {again}The tempco bench runs on {count} mismatch samples of the slow corner at",
-        f"{VDD} V in the error budget's configuration (tempco_budget bench of ``{record.BUDGET_CONFIG}``: pg_mirrors",
-        "a schematic, so that its devices' currents can be read, and the rest of the core extracted), and each",
-        "sample's error after the reciprocal two-point fit, and after the same fit less the readout's fixed",
-        "curvature term, is set beside the model's with that sample's own terms. The model is the one the model",
-        "bench fits at slow and 1.62 V. Its vos_p(T) and vos_v(T) are replaced by quadratics through the sample's",
-        "own V(B) - V(A) and V(D) - V(C), and v_12(T), a(T), m_p(T) and m_v(T) get the quadratic of their change",
-        "from the nominal run, from the device currents of the schematic pg_mirrors that the bench writes:",
-        "v_12 = VT ln(I(Mp1)/I(Mp2)), a = I(Mpa)/I(Mp2), m_p = I(Mpo)/I(Mp2) and m_v = I(Mvo)/I(Mv). The",
+        f"{VDD} V in the error budget's configuration (``{record.BUDGET_CONFIG}``: pg_mirrors a schematic, so that its",
+        "devices' currents can be read, and the rest of the core extracted), in static mode (tempco_budget bench,",
+        "14 temperatures) and in chopped mode (tempco_chop_budget bench: CHOP at 50 kHz, five temperatures,",
+        "every figure averaged over two whole periods). Each sample's error after the reciprocal two-point fit,",
+        "and after the same fit less the readout's fixed curvature term, is set beside the model's with that",
+        "sample's own terms, read at the same temperatures. The model is the one that the model bench (static) or",
+        "the model_chop bench (chopped) fits at slow and 1.62 V. Its vos_p(T) and vos_v(T) are replaced by",
+        "quadratics through the sample's own V(B) - V(A) and V(D) - V(C), and the mirror terms get the quadratic",
+        "of their change from the nominal run, from the device currents of the schematic pg_mirrors that the",
+        "bench writes. In static mode these are v_12 = VT ln(I(Mp1)/I(Mp2)), a = I(Mpa)/I(Mp2),",
+        "m_p = I(Mpo)/I(Mp2) and m_v = I(Mvo)/I(Mv). In chopped mode R1 carries Mp2 in one state and Mp1 in the",
+        "other, so a and m_p are taken against the mean of I(Mp1) and I(Mp2), and v_12 gets the change of the",
+        "loop's own V(A) - V(EB), since the pair swap leaves only a residue of VT ln(I(Mp1)/I(Mp2)). The",
         "resistors and the pnps keep their fitted values.",
         "",
         "An intercept is the value at 0 K of the least-squares line of a sample's change against",
         "absolute temperature. It is the part that the two-point fit cannot take out as a gain. The",
-        "delta VEB change is that of V(A) - V(EB), the pair's and the pnps' share together.",
+        "delta VEB change is that of V(A) - V(EB), the pair's and the pnps' share together. In chopped mode the",
+        "pair's share is VT ln(I(Mp1)/I(Mp2)) with the sign of the state that steers Mp1 to A, averaged over",
+        "whole periods.",
         "",
     ]
     for title, source, rows in draws:
@@ -183,16 +204,18 @@ def main(argv=None):
         raise RecordError(f"{osdi} missing: run make model")
     args.work.mkdir(parents=True, exist_ok=True)
 
-    params = model_parameters(args.work, args.cores, not args.reread)
     draws = []
-    picks = [(None, "tempco", "Fixed seeds", f"The {args.samples} fixed-seed samples (ngspice seed = sample number).")]
-    if args.seed is not None:
-        picks.append((args.seed, f"tempco_seed{args.seed}", f"Draw of seed {args.seed}",
-                      f"Another {args.samples} samples, from ``signoff sim ... --seed {args.seed}``."))
-    for seed, name, title, source in picks:
-        runs, nominal = transistor_runs(args.work / name, args.cores, seed, not args.reread, args.samples)
-        source += f" Run folder ``{record.shown(args.work / name)}``."
-        draws.append((title, source, draw_rows(args.work, osdi, params, runs, nominal, name)))
+    for mode, prefix, label in (("static", "tempco", ""), ("chopped", "tempco_chop", "Chopped, ")):
+        params = model_parameters(args.work, args.cores, not args.reread, mode)
+        picks = [(None, prefix, f"{label}fixed seeds".capitalize(),
+                  f"The {args.samples} fixed-seed samples (ngspice seed = sample number).")]
+        if args.seed is not None:
+            picks.append((args.seed, f"{prefix}_seed{args.seed}", f"{label}draw of seed {args.seed}".capitalize(),
+                          f"Another {args.samples} samples, from ``signoff sim ... --seed {args.seed}``."))
+        for seed, name, title, source in picks:
+            runs, nominal = transistor_runs(args.work / name, args.cores, seed, not args.reread, args.samples, mode)
+            source += f" Run folder ``{record.shown(args.work / name)}``."
+            draws.append((title, source, draw_rows(args.work, osdi, params, runs, nominal, name, mode)))
     write_record(args.record, args.command, draws, args.reread, args.samples)
     for title, _, rows in draws:
         for name in ("plain", "fixed"):

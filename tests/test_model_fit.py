@@ -167,3 +167,74 @@ def test_missing_table_exits_nonzero():
 def test_too_few_temperatures_raise():
     with pytest.raises(FitError, match="temperatures"):
         fit.fit_veb(TEMPS_C[:3], fit.veb_curve(TEMPS_C[:3], 1.16, 0.7038, 4.2))
+
+
+# chopped mode
+
+def test_pair_mean_copies_of_known_currents():
+    copies = fit.pair_mean_copies(1.02e-6, 0.98e-6, 1.01e-6, 1.05e-6)
+    assert copies["a"] == pytest.approx(1.05, rel=1e-12)
+    assert copies["m_p"] == pytest.approx(1.01, rel=1e-12)
+
+
+def test_pair_mean_copies_refuse_a_dead_pair():
+    with pytest.raises(FitError, match="not positive"):
+        fit.pair_mean_copies([1e-6, 0.0], [1e-6, 0.0], [1e-6, 1e-6], [1e-6, 1e-6])
+
+
+def test_chopped_v_12_is_the_loop_delta_veb_beyond_the_pnp_array():
+    terms = fit.chopped_terms(2e-5, [0.0538, 0.0540], [0.0537, 0.0541], 1e-6, 1e-6, 1e-6, 1.05e-6)
+    assert terms["vos_p"] == pytest.approx(2e-5)
+    assert terms["v_12"] == pytest.approx([1e-4, -1e-4], abs=1e-12)
+
+
+def test_with_curves_puts_in_the_quadratic_of_the_values():
+    delta = TEMPS_C + fit.KELVIN_OFFSET - fit.T0_KELVIN
+    params = fit.with_curves(known_params(), TEMPS_C, {"v_12": 3e-5 - 1e-7 * delta + 2e-10 * delta**2})
+    assert [params[f"v_12_{power}"] for power in range(3)] == pytest.approx([3e-5, -1e-7, 2e-10], rel=1e-6)
+    assert params["vos_p0"] == KNOWN["vos_p0"]
+
+
+def chopped_loop(delta, offset=0.0):
+    # the ideal ptat loop in its two states with Mp1 = (1 + delta) Mp2 and every copy counted in units of Mp2,
+    # averaged; straight, R1 carries Mp2 and q1 gets Mp1, crossed the other way round
+    params = dict(known_params(), n_f0=1.0, n_f1=0.0, n_f2=0.0)
+    terms = fit.model_terms(params, TEMPS_C)
+    vt = fit.thermal_voltage(TEMPS_C)
+    ratio = 1.0 + delta + offset * (TEMPS_C + 40.0)
+    unit_straight = (vt * np.log(8 * ratio) + terms["vos_p"]) / terms["r1"]
+    unit_crossed = (vt * np.log(8 / ratio) + terms["vos_p"]) / terms["r1"] / ratio
+    unit = 0.5 * (unit_straight + unit_crossed)
+    i_v = (terms["veb3"] + terms["vos_v"]) / terms["r2"]
+    rho = (terms["a"] * unit + terms["m_v"] * i_v) / (terms["m_p"] * unit)
+    loop_dveb = 0.5 * (vt * np.log(8 * ratio) + vt * np.log(8 / ratio))
+    return params, terms, ratio, loop_dveb, rho
+
+
+@pytest.mark.parametrize("delta, offset", [(0.01, 0.0), (-0.01, 0.0), (0.01, 2e-5), (0.0, -3e-5)])
+def test_chopped_terms_against_the_pair_mean_give_the_averaged_loop(delta, offset):
+    params, terms, ratio, loop_dveb, rho_loop = chopped_loop(delta, offset)
+    pnp_dveb = fit.thermal_voltage(TEMPS_C) * np.log(8)
+    i_mp2 = np.ones_like(TEMPS_C)
+    i_mp1 = ratio * i_mp2
+    copy_p, weight = terms["m_p"] * i_mp2, terms["a"] * i_mp2
+    chopped = fit.chopped_terms(terms["vos_p"], loop_dveb, pnp_dveb, i_mp1, i_mp2, copy_p, weight)
+    model = fit.with_curves(params, TEMPS_C, chopped)
+    # what is left is second order in the pair's ratio
+    assert fit.rho(model, TEMPS_C) == pytest.approx(rho_loop, rel=1e-4)
+
+    # against Mp2 alone, as in static mode, the copies are half the pair's ratio high, which moves the VEB/R
+    # part of rho by as much
+    static = fit.with_curves(model, TEMPS_C, {"a": weight / i_mp2, "m_p": copy_p / i_mp2})
+    miss = fit.rho(static, TEMPS_C) / rho_loop - 1.0
+    expected = -(ratio - 1.0) / 2 * (rho_loop - terms["a"]) / rho_loop
+    assert miss == pytest.approx(expected, rel=0.05, abs=1e-6)
+
+
+def test_chopped_term_residuals_include_v_12():
+    blocks = fit.read_blocks(CASES / "model_synthetic")
+    params = fit.fit_model(blocks)
+    chopped = {"v_12": np.full_like(TEMPS_C, 1e-4), "vos_p": np.full_like(TEMPS_C, KNOWN["vos_p0"])}
+    residuals = fit.term_residuals_pct(params, blocks, TEMPS_C, chopped)
+    assert residuals["v_12"] > 0.1
+    assert "v_12" not in fit.term_residuals_pct(params, blocks, TEMPS_C)
