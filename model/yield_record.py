@@ -99,8 +99,8 @@ def chopped_ota_terms(table):
 
 
 def chopped_loop_terms(table):
-    # V(B) - V(A) and V(A) - V(EB) averaged over whole periods; less the nominal run's, the second is the
-    # change of v_12 (the pnp array's own mismatch rides along in it, nearly proportional to T, which the fit removes)
+    # V(B) - V(A) and V(A) - V(EB) averaged over whole periods; less the nominal run's, the second is the change
+    # of v_12, which holds the pnp array's own mismatch beside the pair's residue, since chopping leaves the pnps
     return {"vos_p": table["vos_p"], "v_12": table["dveb"]}
 
 
@@ -542,9 +542,10 @@ def write_record(path, command, seed, scalars, curves, errors, worst, independen
         "their covariance. The terms of one run are drawn together and the runs independently. In chopped mode",
         "vos_p and v_12 come from the chopped loop itself: the tempco_chop_budget bench of",
         f"``{BUDGET_CONFIG}`` at 1.62 V, V(B) - V(A) and V(A) - V(EB) averaged over whole periods. The change of",
-        "the second from the nominal run carries the pnp array's own mismatch too, which is nearly proportional",
-        "to T and drawn again in n_f, and the two-point fit removes it. The columns give the spread and the mean",
-        "deviation at -40 and 125 C.",
+        "the second from the nominal run holds the pnp array's own mismatch beside the pair's residue, because",
+        "chopping leaves the pnps. Its part that is not proportional to T reaches the error, and its gain, drawn",
+        "once more in n_f, is removed by the fit. The columns give the spread and the mean deviation at -40 and",
+        "125 C.",
         "",
         *table(("model term", "run", "sigma at -40, 125 C", "mean deviation"), draw_rows(scalars, curves)),
         "A constant current ratio of the pair adds a delta VEB proportional to T, and a constant",
