@@ -32,10 +32,6 @@ POLYNOMIALS = ("n_f", "v_12", "vos_p", "vos_v", "a", "m_p", "m_v")
 # zero in the fitted model; only a mismatch draw gives them a value
 DRAWN_ONLY = ("v_12",)
 
-# chopped mode: the terms that the loop's own averages over whole CHOP periods replace
-CHOPPED_LOOP_TERMS = ("vos_p", "v_12")
-CHOPPED_COPY_TERMS = ("a", "m_p")
-
 
 def coefficient_name(name, power):
     # v_12 takes a separator, so its coefficients read v_12_0, not v_120

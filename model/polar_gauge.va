@@ -32,7 +32,7 @@ module polar_gauge(iptat, iref, vss);
     parameter real n_f1 = 0;
     parameter real n_f2 = 0;
 
-    // delta veb added by a mismatch of the ptat pair mp1, mp2, V
+    // delta veb beyond the pnp array's own, V (the ptat pair's mismatch, or in chopped mode the loop's averaged residue)
     parameter real v_12_0 = 0;
     parameter real v_12_1 = 0;
     parameter real v_12_2 = 0;
