@@ -250,6 +250,21 @@ def curve_spreads(mode, folders):
     return spreads
 
 
+def loop_intercepts(loop_folder, count=BLOCK_SAMPLES):
+    # sigma of the intercept at 0 K of the change of V(A) - V(EB) in the chopped loop run, and of the pair's
+    # averaged share of it, in mV
+    nominal_folder, sample_folders_ = budget_folders(loop_folder, "slow", TRANSISTOR_VDD, count, CHOP_BUDGET_BENCH)
+    columns = ("temp", "iptat", "iref", "dveb", "pair")
+    nominal = budget_table(nominal_folder, columns, CHOP_BUDGET_BENCH)
+    intercepts = {"dveb": [], "pair": []}
+    for folder in sample_folders_:
+        table = budget_table(folder, columns, CHOP_BUDGET_BENCH)
+        for name in intercepts:
+            slope, offset = np.polyfit(fit.kelvin(table["temp"]), table[name] - nominal[name], 1)
+            intercepts[name].append(offset * 1e3)
+    return {name: float(np.std(values, ddof=1)) for name, values in intercepts.items()}
+
+
 def check_spread(bench, terms, deviations):
     width = fit.POLYNOMIAL_ORDER + 1
     if len(deviations) < 2:
@@ -512,7 +527,7 @@ def comparison_rows(comparison):
     return rows
 
 
-def write_record(path, command, seed, scalars, curves, errors, worst, independent, wide, comparison,
+def write_record(path, command, seed, scalars, curves, errors, worst, independent, wide, comparison, intercepts,
                  count=BLOCK_SAMPLES):
     lines = [
         ".. written by model/yield_record.py; do not edit",
@@ -548,6 +563,11 @@ def write_record(path, command, seed, scalars, curves, errors, worst, independen
         "125 C.",
         "",
         *table(("model term", "run", "sigma at -40, 125 C", "mean deviation"), draw_rows(scalars, curves)),
+        f"In the chopped loop run the change of V(A) - V(EB) has an intercept at 0 K of {intercepts['dveb']:.3f} mV",
+        f"sigma, of which the pair's own share (VT ln(I(Mp1)/I(Mp2)) with the sign of the state, averaged) is",
+        f"{intercepts['pair']:.4f} mV. The rest is the pnp array's, which static mode draws only as the constant",
+        "scale of n_f, so the static yield lacks that term.",
+        "",
         "A constant current ratio of the pair adds a delta VEB proportional to T, and a constant",
         "change of a, m_p, m_v or R2/R1 an affine change of the ratio; the two-point fit removes",
         "both. Only the parts of these terms that change with temperature otherwise reach the error.",
@@ -653,9 +673,10 @@ def main(argv=None):
                 results[name] = (model_sigma, transistor_sigma, holds, allowed)
             comparison.append((mode, folder, index == 0, results))
 
+    intercepts = loop_intercepts(args.chopped, args.block_samples)
     histogram(worst, args.histogram, args.seed)
     write_record(args.record, args.command, args.seed, scalars, curves, errors, worst, independent, wide,
-                 comparison, args.block_samples)
+                 comparison, intercepts, args.block_samples)
     for mode in MODES:
         for name in READOUTS:
             values = worst[mode][name]

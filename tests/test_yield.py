@@ -300,3 +300,11 @@ def test_chopped_own_terms_add_the_loop_delta_veb_change_to_v_12():
     assert sample["a0"] == pytest.approx(PARAMS["a0"], rel=1e-9)
     unchanged = tempco_mismatch.own_terms(params, nominal, nominal, "chopped")
     assert unchanged["v_12_0"] == pytest.approx(1e-5, rel=1e-9)
+
+
+def test_loop_intercepts_of_a_constant_delta_veb_change(tmp_path):
+    shifts = np.array([1e-4, -2e-4, 4e-4])
+    chopped_runs(tmp_path, [chopped_table(dveb_shift=shift) for shift in shifts])
+    intercepts = yield_record.loop_intercepts(tmp_path, 3)
+    assert intercepts["dveb"] == pytest.approx(np.std(shifts, ddof=1) * 1e3, rel=1e-6)
+    assert intercepts["pair"] == pytest.approx(0.0, abs=1e-9)
