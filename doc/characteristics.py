@@ -37,6 +37,7 @@ ELECTRICAL = [
     ("pm_ptat", "phase margin, ptat loop", "every corner", EXTRACTED),
     ("pm_veb", "phase margin, veb loop", "every corner", EXTRACTED),
     ("model_ratio", "model ratio against the transistors", "every corner, -40 to 125 C", MODEL),
+    ("model_ratio_chop", "chopped model ratio against the chopped transistors", "tt, -40 to 125 C", MODEL),
 ]
 
 STARTUP = [
