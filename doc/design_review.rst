@@ -263,10 +263,17 @@ what stands now, since the leaves they concern are not drawn yet.
        cancels them by construction, so a chopped model would report a
        yield that is perfect by construction.
      - medium
-     - Not built: the chopped mode is later work. The static yield is
-       judged by the same rule the chopped one will be, model sigma within
-       20 % of the transistors' or within 0.05 C below 0.25 C.
-     - none yet
+     - Chopped mode is its own parameter set of the same model. vos_p and
+       v_12 come from a 30-sample chopped run of the whole loop (the
+       averages over whole periods of V(B) - V(A) and V(A) - V(EB), less
+       the nominal run's), and a and m_p are taken against the mean of
+       Mp1 and Mp2, which R1 carries over a period. ``make yield`` gives
+       both modes and both readouts at 1.62 and 1.98 V and judges each
+       against the 30-sample transistor tempco at slow, static and chopped,
+       with the rule of L2 (figures in the design notes, yield record).
+     - ``make yield`` against ``make tempco-mismatch`` in both modes
+       (outside CI); row model_ratio_chop at tt; pytest cases of a chopped
+       run with no spread and of a missing chopped run
    * - D1
      - tempco.sp and mirrors.sp read the mirror devices by name, and Magic
        renames the fingers of a drawn cell, so once pg_mirrors is drawn
