@@ -1324,6 +1324,56 @@ drawn independently, the final model's sigma is 0.311 C (plain) and
 0.176 C (fixed). With the fixed term 99.8 % of the model's samples lie
 within 1 C, the largest at 1.204 C.
 
+Chopped mode uses the same model with its own parameter set, fitted by the
+model_chop bench (``model/bench.py --chop``), which runs the whole circuit
+with CHOP at 50 kHz and averages over 70 to 110 us. vos_p(T) is the loop's
+averaged V(B) - V(A). v_12(T) is the loop's averaged V(A) - V(EB) less the
+pnp array's own delta VEB at the mirrors' currents, and for a mismatch
+sample the change of that average from the nominal chopped run. a and m_p
+are taken against the mean of I(Mp1) and I(Mp2), because R1 carries Mp2
+in one state and Mp1 in the other. In the chopped run at slow and 1.62 V
+(tempco_chop_budget bench of ``model/budget.toml``, 30 samples) the pair's
+own averaged term has an intercept of 0.0006 mV sigma, while the change of
+the averaged delta VEB has 0.242 mV: chopping removes the pair and leaves
+the pnp array's own mismatch, which static mode draws only as a constant
+scale of n_f. Given each sample's own terms, this decomposition follows
+the transistors with a difference of 0.004 C sigma (plain) and 0.013 C
+(fixed term); a and m_p against Mp2 alone gave 0.057 and 0.037 C, and
+v_12 from the pair term alone 0.077 and 0.058 C. model_ratio_chop reads
+0.0028 % at tt (0.0021 % at slow and 0.0082 % at fast, model_chop bench
+run with ``signoff sim``).
+
+``make yield`` now gives both modes and both readouts. Sigma at slow and
+1.62 V (``make tempco-mismatch`` and ``make yield``, RECORD_CORES=2, on the
+circuit of commit bb5ab7d, before the bias filter of the chopped-mode
+section; neither record was run again on the filter's new draw):
+
+==============  ===========  ==========  =========  ==========  =========
+mode            readout      transistors  model,     model,      within
+                             (seed 1 /   own terms  500 drawn   2 C
+                             seed 2)
+==============  ===========  ==========  =========  ==========  =========
+static          plain        0.184 /     0.194 C    0.220 C     100 %
+                             0.214 C
+static          fixed term   0.092 /     0.106 C    0.122 C     100 %
+                             0.117 C
+chopped         plain        0.137 /     0.138 C    0.157 C     100 %
+                             0.146 C
+chopped         fixed term   0.081 /     0.083 C    0.088 C     100 %
+                             0.076 C
+==============  ===========  ==========  =========  ==========  =========
+
+Every comparison holds under the rule of 0.05 C, since every transistor
+sigma is below 0.25 C. The largest of the 500 drawn parts is 1.926 C
+(static, plain), 0.715 C (static, fixed), 1.767 C (chopped, plain) and
+0.552 C (chopped, fixed). Taken apart on the static runs
+(``model/error_budget.py``, no new simulation), the static sigma at slow
+is mostly the IPTAT copy (0.131 C), OTA-P's offset (0.110 C), the pnp
+array (0.075 C), the VEB/R copy (0.064 C) and the pair (0.055 C). The
+pnp array's part that is not proportional to T is not drawn in static
+mode; it needs a 30-sample block run of pg_pnp_array over temperature,
+which has not been made.
+
 Model against the transistors, sample by sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
