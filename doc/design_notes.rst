@@ -1350,7 +1350,7 @@ section; neither record was run again on the filter's new draw):
 
 ==============  ===========  ==========  =========  ==========  =========
 mode            readout      transistors  model,     model,      within
-                             (seed 1 /   own terms  500 drawn   2 C
+                             (CI draw /  own terms  500 drawn   2 C
                              seed 2)
 ==============  ===========  ==========  =========  ==========  =========
 static          plain        0.184 /     0.194 C    0.220 C     100 %
