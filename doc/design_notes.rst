@@ -1348,20 +1348,14 @@ run with ``signoff sim``).
 circuit of commit bb5ab7d, before the bias filter of the chopped-mode
 section; neither record was run again on the filter's new draw):
 
-==============  ===========  ==========  =========  ==========  =========
-mode            readout      transistors  model,     model,      within
-                             (CI draw /  own terms  500 drawn   2 C
-                             seed 2)
-==============  ===========  ==========  =========  ==========  =========
-static          plain        0.184 /     0.194 C    0.220 C     100 %
-                             0.214 C
-static          fixed term   0.092 /     0.106 C    0.122 C     100 %
-                             0.117 C
-chopped         plain        0.137 /     0.138 C    0.157 C     100 %
-                             0.146 C
-chopped         fixed term   0.081 /     0.083 C    0.088 C     100 %
-                             0.076 C
-==============  ===========  ==========  =========  ==========  =========
+=======  ==========  ==============================  ================  ================  ==========
+mode     readout     transistors (CI draw / seed 2)  model, own terms  model, 500 drawn  within 2 C
+=======  ==========  ==============================  ================  ================  ==========
+static   plain       0.184 / 0.214 C                 0.194 C           0.220 C           100 %
+static   fixed term  0.092 / 0.117 C                 0.106 C           0.122 C           100 %
+chopped  plain       0.137 / 0.146 C                 0.138 C           0.157 C           100 %
+chopped  fixed term  0.081 / 0.076 C                 0.083 C           0.088 C           100 %
+=======  ==========  ==============================  ================  ================  ==========
 
 Every comparison holds under the rule of 0.05 C, since every transistor
 sigma is below 0.25 C. The largest of the 500 drawn parts is 1.926 C
