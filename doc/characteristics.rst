@@ -1,4 +1,4 @@
-.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone at 0e7d13f
+.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone of commit 0d05afc
 
 Electrical characteristics
 --------------------------
@@ -36,7 +36,7 @@ Electrical characteristics
      - extracted core
    * - PTAT current over absolute temperature
      - every corner
-     - 6.912
+     - 6.913
      - 8.378
      - 10.16
      - nA/K
@@ -50,37 +50,37 @@ Electrical characteristics
      - extracted core
    * - reference drift, box method, -40 to 125 C
      - every corner
-     - 77.07
+     - 77.04
      - 77.96
      - 79.15
      - ppm/C
      - extracted core
    * - temperature error, reciprocal two-point fit
      - every corner, 1.62 and 1.98 V
-     - 1.218
-     - 1.27
-     - 1.316
+     - 1.221
+     - 1.273
+     - 1.319
      - C
      - extracted core
    * - temperature error, with the fixed curvature term
      - every corner, 1.62 and 1.98 V
-     - 0.06707
-     - 0.0922
-     - 0.1252
+     - 0.06854
+     - 0.09553
+     - 0.129
      - C
      - extracted core
    * - reference mismatch, sigma over mean
      - slow, 30 samples
      - 
      - 
-     - 0.4936
+     - 0.5198
      - %
      - extracted core
    * - reference change from 1.62 to 1.98 V
      - every corner's process and temperature
-     - 0.02439
-     - 0.02466
-     - 0.02883
+     - 0.02396
+     - 0.02455
+     - 0.02874
      - %
      - extracted core
    * - test-pin current against its own output
@@ -92,37 +92,44 @@ Electrical characteristics
      - extracted core
    * - ptat loop offset, systematic
      - every corner
-     - 0.002356
+     - 0.002357
      - 0.03042
-     - 0.07317
+     - 0.07318
      - mV
      - extracted core
    * - ptat loop op-amp offset, sigma
      - slow, 30 samples
      - 
      - 
-     - 0.2458
+     - 0.2502
      - mV
      - extracted core
    * - phase margin, ptat loop
      - every corner
-     - 64.27
-     - 71.83
-     - 79.84
+     - 63.69
+     - 94.07
+     - 99
      - deg
      - extracted core
    * - phase margin, veb loop
      - every corner
-     - 68.92
-     - 77.63
-     - 87.64
+     - 68.93
+     - 77.64
+     - 87.65
      - deg
      - extracted core
    * - model ratio against the transistors
      - every corner, -40 to 125 C
-     - 0.001091
-     - 0.001471
-     - 0.007783
+     - 0.00126
+     - 0.001297
+     - 0.007904
+     - %
+     - model against extracted core
+   * - chopped model ratio against the chopped transistors
+     - tt, -40 to 125 C
+     - 
+     - 0.002764
+     - 
      - %
      - model against extracted core
 
@@ -141,24 +148,150 @@ Temperature error over mismatch
      - source
    * - temperature error, reciprocal two-point fit
      - tt and slow, 1.62 V, 30 samples
-     - 0.8547
-     - 1.27
-     - 1.68
+     - 0.8954
+     - 1.291
+     - 1.648
      - C
      - extracted core
    * - temperature error, sigma over the samples
      - tt and slow, 1.62 V, 30 samples
-     - 0.1911
-     - 0.1911
-     - 0.2075
+     - 0.2082
+     - 0.2082
+     - 0.2234
      - C
      - extracted core
    * - temperature error, with the fixed curvature term
      - slow, 1.62 V, 30 samples
-     - 0.06307
+     - 0.06483
      - 
-     - 0.4703
+     - 0.4381
      - C
+     - extracted core
+
+Chopped mode
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source
+   * - reference current, CHOP at 50 kHz
+     - every corner, whole-period average
+     - 4.372
+     - 5.052
+     - 5.891
+     - uA
+     - extracted core
+   * - temperature error, reciprocal two-point fit
+     - every corner, 1.62 and 1.98 V, five temperatures
+     - 1.213
+     - 1.273
+     - 1.327
+     - C
+     - extracted core
+   * - temperature error, with the fixed curvature term
+     - every corner, 1.62 and 1.98 V, five temperatures
+     - 0.06901
+     - 0.1008
+     - 0.1355
+     - C
+     - extracted core
+   * - temperature error, sigma over the samples
+     - slow, 1.62 V, 30 samples
+     - 
+     - 
+     - 0.1377
+     - C
+     - extracted core
+   * - temperature error with the fixed term, every sample
+     - slow, 1.62 V, 30 samples
+     - 0.06062
+     - 
+     - 0.3153
+     - C
+     - extracted core
+   * - ptat loop offset averaged over whole periods, every sample
+     - slow, 1.62 V, 30 samples
+     - 0.0126
+     - 
+     - 0.08444
+     - mV
+     - extracted core
+   * - ptat loop offset averaged over whole periods, sigma
+     - slow, 1.62 V, 30 samples
+     - 
+     - 
+     - 0.02646
+     - mV
+     - extracted core
+   * - PTAT output ripple, peak to peak over one period
+     - slow, 30 samples
+     - 0.6038
+     - 
+     - 5.838
+     - %
+     - extracted core
+   * - reference output ripple, peak to peak over one period
+     - slow, 30 samples
+     - 0.3595
+     - 
+     - 4.247
+     - %
+     - extracted core
+   * - supply current added by CHOP at 50 kHz
+     - tt, nominal
+     - 
+     - 0.02606
+     - 
+     - uA
+     - extracted core
+   * - settling error of the one-period average from 20 us after the ramp
+     - slow, -40 and 125 C, 10 us and 1 ms
+     - 5.467e-07
+     - 
+     - 0.002272
+     - %
+     - extracted core
+   * - start-up path current once settled, whole-period average
+     - slow, -40 and 125 C, both ramps
+     - 0.1399
+     - 
+     - 2.51
+     - nA
+     - extracted core
+   * - reference current, CHOP held high
+     - every corner
+     - 4.371
+     - 5.051
+     - 5.891
+     - uA
+     - extracted core
+   * - ptat loop gain at 100 Hz, real part
+     - every corner, CHOP held low and high
+     - 661.1
+     - 951.7
+     - 1260
+     - 
+     - extracted core
+   * - phase margin, ptat loop, CHOP held high
+     - every corner
+     - 63.69
+     - 94.08
+     - 99.03
+     - deg
+     - extracted core
+   * - phase margin, veb loop, CHOP held high
+     - every corner
+     - 68.93
+     - 77.64
+     - 87.65
+     - deg
      - extracted core
 
 Start-up
@@ -176,30 +309,30 @@ Start-up
      - source
    * - settling error from 20 us after the ramp
      - slow, -40 and 125 C, 10 us and 1 ms, 30 samples
-     - 2.845e-08
+     - 2.746e-08
      - 
-     - 0.1499
+     - 0.09389
      - %
      - extracted core
    * - start-up path current once settled
      - slow, -40 and 125 C, both ramps, 30 samples
-     - 0.158
+     - 0.1581
      - 
-     - 3.354
+     - 3.366
      - nA
      - extracted core
    * - final reference current after power-up
      - slow, -40 and 125 C, both ramps, 30 samples
-     - 4.389
+     - 4.368
      - 
-     - 4.476
+     - 4.479
      - uA
      - extracted core
    * - least reference current after the kick, of final
      - slow, -40 and 125 C, both ramps, 30 samples
-     - 77.59
+     - 77.3
      - 
-     - 97.08
+     - 96.95
      - %
      - extracted core
    * - power-on trip level
@@ -232,9 +365,9 @@ Start-up
      - extracted core
    * - settling error 20 us after the release of RST
      - slow, -40 and 125 C, after a 100 ms hold
-     - 0.02138
+     - 0.01924
      - 
-     - 0.09298
+     - 0.1101
      - %
      - extracted core
 
@@ -297,28 +430,28 @@ Test mode
      - slow, -40 and 125 C
      - 3.581e-05
      - 
-     - 0.001181
+     - 0.001125
      - %
      - extracted core, controller in d_cosim
    * - reference current on TEST against its own pin
      - slow, -40 and 125 C
      - 0.0009235
      - 
-     - 0.004319
+     - 0.004297
      - %
      - extracted core, controller in d_cosim
    * - output current in the hold mode
      - slow, -40 and 125 C
-     - 0.004486
+     - 0.004539
      - 
-     - 0.3464
+     - 0.3649
      - nA
      - extracted core, controller in d_cosim
    * - settling error from 20 us after the release word
      - slow, -40 and 125 C
-     - 0.002759
+     - 0.003301
      - 
-     - 0.04865
+     - 0.02005
      - %
      - extracted core, controller in d_cosim
    * - lowest TM_REF through the release

@@ -149,7 +149,7 @@ Sources and runs
 
 Every figure in the tables above comes from one sign-off run,
 ``signoff run signoff/polar_gauge.toml`` made by ``.ci/run`` on a fresh
-clone of commit 0e7d13f, and is written into the tables by
+clone of commit 0d05afc, and is written into the tables by
 ``doc/characteristics.py``. "Extracted core" means that pg_pnp_array, pg_ota_pair and pg_res are
 simulated from their layouts, extracted with capacitance only, and every
 other block from its schematic with junction areas and estimated wire
@@ -223,7 +223,8 @@ them as ``measure/pgmeasure.py`` holds them. On that run the term took the
 error from 1.233 C to 0.061 C. The coefficient was found before Q1 moved
 to two units and the ptat loop's op-amp gained its degenerated load, and
 has not been derived again. On the present circuit the corrected error
-is 0.067 to 0.125 C over the corners and both supplies.
+is 0.069 to 0.129 C over the corners and both supplies in static mode,
+and 0.069 to 0.136 C in chopped mode.
 
 The tempco bench prints the error after the term as temp_err_fixed_c,
 beside the plain temp_err_c that the locked rows judge. Both are in the
@@ -491,6 +492,13 @@ model_ratio figure of the electrical characteristics at -40, -20, 0, 27,
 50, 75, 100 and 125 C at each of the five corners. The model has no supply
 input, so a fit holds at the supply it was made at.
 
+Chopped mode is the same model with a second parameter set, fitted by the
+model_chop bench with CHOP at 50 kHz: vos_p and the pair term v_12
+come from the loop's averages over whole periods, and a and m_p are taken
+against the mean of the PTAT pair, which R1 carries over a period. At tt
+its ratio agrees with the chopped circuit within the model_ratio_chop
+figure.
+
 Yield over mismatch
 ~~~~~~~~~~~~~~~~~~~
 
@@ -498,26 +506,26 @@ Yield over mismatch
 
 The worst temperature error of 500 model samples at the slow corner, over
 1.62 and 1.98 V, from ``make yield``, through the reciprocal fit and
-through the same fit less the readout's fixed curvature term. Each sample
-draws the PTAT pair's delta VEB, the mirror ratios and both op-amp offsets
-as functions of temperature from 30-sample block runs at slow. Through the
-reciprocal fit 99.4 % of the samples lie within 2 C (largest 2.42 C), and
-with the fixed curvature term 99.8 % lie within 1 C (largest 1.20 C). The
-draws and the full distribution are in the yield record (yield.rst).
+through the same fit less the readout's fixed curvature term, in static
+and in chopped mode. Each static sample draws the PTAT pair's delta VEB,
+the mirror ratios and both op-amp offsets as functions of temperature from
+30-sample block runs at slow. A chopped sample takes the ptat loop's
+offset and delta VEB from a 30-sample chopped run of the whole loop,
+averaged over whole periods. Every sample of both modes lies within 2 C.
+With the fixed curvature term the largest is 0.715 C in static mode and
+0.552 C in chopped mode. The draws and the full distribution are in the
+yield record (yield.rst).
 
-The model's sigma at 1.62 V, 0.314 C (reciprocal fit) and 0.179 C (fixed
-term), lies within 20 % of the transistors' 0.340 C and 0.181 C, from the
-tempco bench over the 30 mismatch samples of the same corner
-(tempco_mismatch.rst, ``make tempco-mismatch``, extracted core). A second
-draw of 30 transistor samples spreads wider (0.392 C and 0.221 C), and one
-sample of 30 reads beyond 2 C at slow and at tt on either draw.
+The model's sigma at 1.62 V lies within 0.05 C of the transistors' 30
+mismatch samples at the same corner (tempco_mismatch.rst, ``make
+tempco-mismatch``): 0.220 against 0.184 C static and 0.157 against
+0.137 C chopped through the reciprocal fit, and 0.122 against 0.092 C
+static and 0.088 against 0.081 C chopped with the fixed term.
 
-The yield and tempco-mismatch records were made on the circuit before
-Q1 moved to two units and the ptat loop's op-amp gained its degenerated
-load, and have not been run again. On the present circuit the tempco
-bench spreads 0.188 to 0.249 C sigma at slow and 1.62 V on five draws of
-30 samples, and every sample lies within 1.833 C (draws.rst, ``make
-draws``, extracted core).
+Both records were made on the circuit of commit e993e1b, before the 1 pF
+filter on the op-amp bias, and have not been run again. On the present
+circuit the sign-off run reads 0.223 C (static) and 0.138 C (chopped)
+sigma at slow and 1.62 V, and DRAWS_SENTENCE
 
 Layout
 ------

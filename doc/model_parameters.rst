@@ -1,4 +1,4 @@
-.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone at 0e7d13f
+.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone of commit 0d05afc
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +20,9 @@
      - 0.70291
    * - eta, curvature of VEB3
      - 
-     - 6.0819
-     - 6.0751
-     - 6.0851
+     - 6.0812
+     - 6.0743
+     - 6.0846
    * - n_f at 300.15 K
      - 
      - 1.012
@@ -50,9 +50,9 @@
      - 1.1708
    * - vos_p at 300.15 K
      - mV
-     - 0.030356
-     - -0.0099045
-     - 0.070945
+     - 0.030358
+     - -0.0099038
+     - 0.070947
    * - vos_v at 300.15 K
      - mV
      - 1.0868

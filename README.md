@@ -25,48 +25,72 @@ the reciprocal two-point fit 1/T = A (IREF / IPTAT) + B.
 ## Results
 
 Every figure below comes from the whole sign-off run `signoff run signoff/polar_gauge.toml`, made by `.ci/run` on
-a fresh clone of commit 0e7d13f, the run the datasheet's tables come from. The drawn core cells (pg_pnp_array,
+a fresh clone of commit 0d05afc, the run the datasheet's tables come from. The drawn core cells (pg_pnp_array,
 pg_ota_pair and pg_res) are simulated from their extracted layouts, capacitance only; every other block is its
 schematic, with junction areas and estimated wire loads. Each output drives the ADC input of 10 kOhm into 0.6 V
 with 2 pF at the pin. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high),
 fast (ff, 1.98 V, 125 C, low), and two crossings kept from the crossings record, slow_rclow (ss, 1.62 V, -40 C,
 low) and fast_rchigh (ff, 1.98 V, 125 C, high). Mismatch uses 30 fixed-seed samples (seeds 1 to 30). In the
 source column, "extracted core" means the three drawn cells from their extracted layouts and the other blocks
-from their schematics.
+from their schematics. The locked rows judge the static mode, CHOP held low.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | PTAT current, typical | 2.425 to 2.575 uA | 2.5148 uA | tt | extracted core |
 | reference current, typical | 4.85 to 5.15 uA | 5.0514 uA | tt | extracted core |
-| reference current, corners | 3.75 to 6.25 uA | 5.8914 uA (least 4.3711) | slow_rclow (fast_rchigh) | extracted core |
-| PTAT current over absolute temperature | 7 to 10 nA/K | 10.156 nA/K (least 6.912), missed | slow_rclow (fast_rchigh) | extracted core |
+| reference current, corners | 3.75 to 6.25 uA | 5.8914 uA (least 4.3712) | slow_rclow (fast_rchigh) | extracted core |
+| PTAT current over absolute temperature | 7 to 10 nA/K | 10.156 nA/K (least 6.913), missed | slow_rclow (fast_rchigh) | extracted core |
 | power | at most 120 uW | 65.2 uW | tt | extracted core |
 | reference drift, box method | at most 150 ppm/C | 79.2 ppm/C | fast | extracted core |
-| temperature error, reciprocal fit | at most 2 C | 1.316 C | fast_rchigh, 1.98 V | extracted core |
-| reference mismatch, sigma over mean | at most 3 % | 0.49 % | slow, 30 samples | extracted core |
-| settling 20 us after the ramp, both ramps | at most 1 % | 0.150 % | slow, -40 C, 10 us | extracted core |
-| start-up path current once settled | at most 10 nA | 3.35 nA | slow, 125 C, 10 us | extracted core |
-| final reference current of every start-up | 3.75 to 6.25 uA | 4.3891 uA | slow, -40 C | extracted core |
+| temperature error, reciprocal fit | at most 2 C | 1.319 C | fast_rchigh, 1.98 V | extracted core |
+| reference mismatch, sigma over mean | at most 3 % | 0.52 % | slow, 30 samples | extracted core |
+| settling 20 us after the ramp, both ramps | at most 1 % | 0.094 % | slow, -40 C, 10 us | extracted core |
+| start-up path current once settled | at most 10 nA | 3.37 nA | slow, 125 C, 10 us | extracted core |
+| final reference current of every start-up | 3.75 to 6.25 uA | 4.368 uA | slow, -40 C | extracted core |
 | reference change from 1.62 to 1.98 V | at most 1 % | 0.029 % | fast | extracted core |
 | test pin against its own output, 0.3 to 1.0 V | at most 1 % | 0.045 % | slow | extracted core |
-| phase margin, ptat loop | at least 45 deg | 64.3 deg | fast | extracted core |
+| phase margin, ptat loop | at least 45 deg | 63.7 deg | fast_rchigh | extracted core |
 | phase margin, veb loop | at least 45 deg | 68.9 deg | slow_rclow | extracted core |
 
 Further rows of the same run:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| model ratio against the transistors, -40 to 125 C | at most 0.5 % | 0.0078 % | fast_rchigh | model against extracted core |
+| model ratio against the transistors, -40 to 125 C | at most 0.5 % | 0.0079 % | fast_rchigh | model against extracted core |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | setup and hold slack, 100 ns TCK, 5 % derate | at least 0 ns | 75.81 ns, 0.116 ns | ss 100 C and ff -40 C | routed controller |
 | routing violations | 0 | 0 | detailed route | routed controller |
-| test pin against its own output, with the controller | at most 1 % | 0.0043 % | slow, -40 C | extracted core, controller in d_cosim |
-| reference settled 20 us after the release of RST | at most 1 % | 0.049 % | slow, 125 C | extracted core, controller in d_cosim |
-| temperature error with the fixed curvature term | at most 0.3 C | 0.125 C | fast_rchigh, 1.98 V | extracted core |
-| temperature error, every mismatch sample | at most 2 C | 1.680 C (sample 14) | slow, 1.62 V | extracted core |
-| temperature error, sigma over the samples | at most 0.35 C | 0.208 C (0.191 at tt) | slow, 1.62 V | extracted core |
-| with the fixed term, every mismatch sample | at most 1 C | 0.470 C (sample 14) | slow, 1.62 V | extracted core |
+| test pin against its own output, with the controller | at most 1 % | 0.0011 % | slow, -40 C | extracted core, controller in d_cosim |
+| reference settled 20 us after the release of RST | at most 1 % | 0.020 % | slow, 125 C | extracted core, controller in d_cosim |
 | PTAT pair's delta VEB intercept, sigma | at most 0.2 mV | 0.152 mV | slow | pg_mirrors schematic |
+
+### Static and chopped mode
+
+With CHOP running (50 kHz, 5 ns edges through 1 kOhm) the ptat loop's op-amp and the PTAT pair are chopped, and
+the ADC integrates each output over whole CHOP periods. The same sign-off run judges both modes. The chopped
+benches average over two whole periods and read the temperature error at five temperatures (-40, 0, 42.5, 85 and
+125 C), the static tempco bench at fourteen.
+
+| figure | limit | static | chopped | where |
+|---|---|---|---|---|
+| temperature error, reciprocal fit, no mismatch | at most 2 C | 1.221 to 1.319 C | 1.213 to 1.327 C | every corner, 1.62 and 1.98 V |
+| with the fixed curvature term, no mismatch | at most 0.3 C | 0.069 to 0.129 C | 0.069 to 0.136 C | every corner, 1.62 and 1.98 V |
+| temperature error, sigma over 30 samples | 0.35 C static, 0.2 C chopped | 0.223 C | 0.138 C | slow, 1.62 V |
+| every sample, reciprocal fit | at most 2 C | 1.648 C | - | slow, 1.62 V |
+| every sample, with the fixed term | at most 1 C | 0.438 C | 0.315 C | slow, 1.62 V |
+| ptat loop offset, sigma over 30 samples | 0.65 mV static, 0.05 mV chopped | 0.250 mV (op-amp alone, unity gain) | 0.026 mV (loop's V(B) - V(A), period average) | slow |
+| ptat loop offset, every sample | at most 0.1 mV chopped | - | 0.084 mV | slow, 1.62 V |
+| output ripple, peak to peak over one period | at most 10 % | - | 5.84 % (PTAT), 4.25 % (reference) | slow, 30 samples |
+| settling 20 us after the ramp, both ramps | at most 1 % | 0.094 % (30 samples) | 0.0023 % of the period average (nominal) | slow, -40 and 125 C |
+| start-up path current once settled | at most 10 nA | 3.37 nA (30 samples) | 2.51 nA, period average (nominal) | slow, -40 and 125 C |
+| reference current after power-up | 3.75 to 6.25 uA | 4.371 to 5.891 uA | 4.372 to 5.891 uA | every corner |
+| supply current added by the chopper | at most 0.3 uA | - | 0.026 uA | tt, nominal |
+| model ratio against the transistors, -40 to 125 C | at most 0.5 % | 0.0013 % | 0.0028 % | tt |
+| model sigma at slow, 1.62 V (500 samples), against the transistors' | within 0.05 C | 0.220 against 0.184 C | 0.157 against 0.137 C | `make yield`, commit e993e1b |
+
+CHOP held high is the other static state and a whole loop too: its reference current after power-up lies in
+4.371 to 5.891 uA, the ptat loop's gain at 100 Hz is positive (661 to 1260) at every corner with CHOP low and
+high, and its phase margins are 63.7 to 99.0 deg (ptat) and 68.9 to 87.6 deg (veb).
 
 The PTAT slope misses its window only at the two kept crossings, where the resistors go against the
 transistors, and stands in `signoff/pending` with its analysis in the design notes. The stretch rows are missed:
@@ -75,14 +99,12 @@ signs off alone (`signoff run signoff/CELL.toml`: zero DRC errors, an LVS match 
 `doc/datasheet.rst`, gives every characteristic with its minimum, typical and maximum over the corners and the
 main curves.
 
-Every sampled row also holds on four more mismatch draws (`make draws`, `signoff sim --seed` 2 to 5, record in
-`doc/draws.rst`, extracted core). Over them the temperature error spreads 0.188 to 0.249 C sigma at slow and
-1.62 V, every sample lies within 1.833 C, and within 0.623 C with the readout's fixed curvature term, one
-coefficient found on the typical corner. Before Q1 moved to two units and the ptat loop's op-amp to two pair cells
-and a degenerated load, the same draws spread 0.254 to 0.438 C and two of them held samples beyond 2 C
-(`doc/draws_before_margin.rst`, commit 8c2f05c). The design notes take the spread apart term by term and give the
-attempts. The model's yield (`make yield`) and the term-by-term budget were made on the circuit before that change
-and have not been run again.
+DRAWS_PARAGRAPH
+
+The yield record (`make yield`, `doc/yield.rst`) and the transistor runs it is judged against (`make
+tempco-mismatch`, `doc/tempco_mismatch.rst`) were made on the circuit of commit e993e1b, which lacks the 1 pF
+filter on the op-amp bias that came after it, and have not been run again. The design notes take the spread
+apart term by term and give the attempts.
 
 ## Ports
 
@@ -97,6 +119,7 @@ and have not been run again.
 | TM_REF | input | 1 routes the reference current to TEST |
 | RST | input | 1 holds the core off; its falling edge fires the kick |
 | PORN | output | low until the power-up pulse has ended, resets the test controller |
+| CHOP | input | chopper clock from the radio, 10 to 50 kHz; held low or high the core is static |
 
 The test-mode controller `rtl/pg_test_ctrl.sv` takes TCK, TDI, TLD, TRST_N and PORN and drives TM_PTAT, TM_REF
 and RST; its word format and modes are in the datasheet.
