@@ -472,12 +472,12 @@ placed as ``N1 iptat iref vss pgmodel`` with a ``.model pgmodel
 polar_gauge`` card. It drives both output currents into its pins, with T
 from the simulator's temperature and dT = T - 300.15 K::
 
-    I_P   = (n_f VT ln 8 + vos_p) / R1        R(T) = R(T0) (1 + tc1 dT + tc2 dT^2)
+    I_P   = (n_f VT ln 8 + v_12 + vos_p) / R1 R(T) = R(T0) (1 + tc1 dT + tc2 dT^2)
     VEB3  = VG0 - (VG0 - VEB0) T/T0 - (eta - 1) VT ln(T/T0)
     IPTAT = m_p I_P
     IREF  = a I_P + m_v (VEB3 + vos_v) / R2
 
-n_f, vos_p, vos_v, a, m_p and m_v are quadratics in dT. The model bench
+n_f, v_12, vos_p, vos_v, a, m_p and m_v are quadratics in dT. The model bench
 fits every parameter at each corner from block runs of the same netlists
 (the drawn core extracted): the pnp array at its operating currents, the
 resistors, each op-amp with its output held at its gate-line level, and
