@@ -1146,13 +1146,13 @@ and loop benches at the five corners).
 The chop bench powers the core up from zero with CHOP at 50 kHz and
 averages over whole periods, and the tempco_chop bench does so at five
 temperatures (-40, 0, 42.5, 85 and 125 C, both fit points among them).
-On the CI draw at slow and 1.62 V the chopped error after the reciprocal
-fit spreads 0.137 C sigma over 30 samples, and with the fixed curvature
-term every sample lies within 0.344 C, against 0.208 C and 0.470 C in
-static mode on the same corner (circuit before the bias filter below).
-The averaged V(B) - V(A) spreads 0.021 mV sigma, against 0.208 to 0.265
-mV for the static op-amp's offset. What is left is mostly the output
-copies, which chopping does not touch.
+In the sign-off run of ``.ci/run`` at 0d05afc (CI draw, slow, 1.62 V, 30
+samples) the chopped error after the reciprocal fit spreads 0.138 C sigma,
+and with the fixed curvature term every sample lies within 0.315 C,
+against 0.223 C and 0.438 C in static mode on the same corner and draw.
+The averaged V(B) - V(A) spreads 0.026 mV sigma (every sample within
+0.084 mV), against 0.250 mV for the static op-amp's offset in unity gain.
+What is left is mostly the output copies, which chopping does not touch.
 
 Ringing after each transition.
   The chop bench over 30 samples at slow showed each output ringing after
