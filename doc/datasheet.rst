@@ -23,6 +23,7 @@ Block diagram
         │    Q1 2x    Q2 16x   Q3 1x   pg_testmux: IPO to IPTAT or TEST,                 │
         │    pg_pnp_array              IREFO to IREF or TEST        R2 to VSS (pg_res)   │
         │    pg_ota_ptat: in+ B, in- A, out GP      pg_ota_veb: in+ D, in- C, out GV     │
+        │    pg_chop: CHOP high crosses A and B at pg_ota_ptat and Mp1, Mp2              │
    VDDS ┴── pg_por: trip at 1.40 V, kick on GP and GV, RST hold, PORN ──────────── VSSS ─┘
 
    TCK, TDI, TLD, TRST_N, PORN ── pg_test_ctrl ── TM_PTAT, TM_REF, RST

@@ -14,6 +14,7 @@ over a few microseconds, and no start-up branch draws current afterwards.
       │   Q1 2x    Q2 16x   Q3 1x     pg_testmux: IPO to IPTAT or TEST, IREFO to IREF or TEST            │
       │   pg_pnp_array (5x8 grid, centroid, dummies)      R2 to VSS (pg_res, 60-segment row)              │
       │   pg_ota_ptat: in+ B, in- A, out GP                pg_ota_veb: in+ D, in- C, out GV               │
+      │   pg_chop: CHOP high crosses A and B at the op-amp's inputs and at Mp1 and Mp2                    │
  VDDS ┴── pg_por: trip at 1.40 V, kick on GP and GV, RST hold, PORN ─────────────────────────────── VSSS ─┘
 ```
 
