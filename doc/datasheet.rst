@@ -237,7 +237,8 @@ under it. On the 30 samples of the sign-off run at slow and 1.62 V the
 corrected error stays within 1 C on every sample (row
 temp_error_fixed_samples). Four more draws of 30 samples (``make draws``,
 ``signoff sim --seed`` 2 to 5, extracted core, record in draws.rst) read
-up to 0.623 C at slow, so every sample of the five draws lies within 1 C. The spread and its terms are in the
+up to 0.730 C at slow in static mode and 0.403 C in chopped mode, so every
+sample of the five draws lies within 1 C. The spread and its terms are in the
 section on mismatch below.
 
 Chopped mode
@@ -526,7 +527,9 @@ static and 0.088 against 0.081 C chopped with the fixed term.
 Both records were made on the circuit of commit e993e1b, before the 1 pF
 filter on the op-amp bias, and have not been run again. On the present
 circuit the sign-off run reads 0.223 C (static) and 0.138 C (chopped)
-sigma at slow and 1.62 V, and DRAWS_SENTENCE
+sigma at slow and 1.62 V on the CI draw, and 0.193 to 0.274 C (static)
+and 0.126 to 0.167 C (chopped) over five draws of 30 samples (draws.rst,
+``make draws``, extracted core).
 
 Layout
 ------

@@ -1153,6 +1153,15 @@ against 0.223 C and 0.438 C in static mode on the same corner and draw.
 The averaged V(B) - V(A) spreads 0.026 mV sigma (every sample within
 0.084 mV), against 0.250 mV for the static op-amp's offset in unity gain.
 What is left is mostly the output copies, which chopping does not touch.
+Over the CI draw and seeds 2 to 5 (``doc/draws.rst``, ``make draws`` on
+commit 3a96cb1, extracted core) the chopped sigma reads 0.138, 0.135,
+0.167, 0.126 and 0.147 C, the largest sample with the fixed term 0.247 to
+0.403 C, the averaged V(B) - V(A) 0.063 to 0.084 mV at most, and the
+ripple 5.55 to 7.22 % at most. On the same draws the static sigma reads
+0.193 to 0.274 C and the largest sample with the fixed term 0.438 to
+0.730 C. Every one of the 30 sampled rows and conditions holds on all five
+draws. The least start-up dip is 69.5 % (seed 5, 10 us ramp, -40 C),
+against 75.4 % before the chopper.
 
 Ringing after each transition.
   The chop bench over 30 samples at slow showed each output ringing after

@@ -100,7 +100,12 @@ signs off alone (`signoff run signoff/CELL.toml`: zero DRC errors, an LVS match 
 `doc/datasheet.rst`, gives every characteristic with its minimum, typical and maximum over the corners and the
 main curves.
 
-DRAWS_PARAGRAPH
+Every sampled row, static and chopped, also holds on four more mismatch draws (`make draws`, `signoff sim --seed`
+2 to 5, record in `doc/draws.rst`, extracted core). Over the five draws at slow and 1.62 V the temperature error
+spreads 0.193 to 0.274 C sigma in static mode and 0.126 to 0.167 C chopped, and with the fixed curvature term
+every sample lies within 0.730 C static and 0.403 C chopped. The chopped mode's averaged V(B) - V(A) stays within
+0.084 mV and its ripple within 7.22 % peak to peak. The por rows were not run again, since pg_por and its bench
+are unchanged; they held on all five draws of the record at commit 33b6d9c.
 
 The yield record (`make yield`, `doc/yield.rst`) and the transistor runs it is judged against (`make
 tempco-mismatch`, `doc/tempco_mismatch.rst`) were made on the circuit of commit e993e1b, which lacks the 1 pF
