@@ -1212,6 +1212,17 @@ Start-up path with CHOP running.
   stopped the 1 ms run with a time step too small at VSSS. The clock now
   starts 2.5 us after the end of the ramp.
 
+CI time.
+  ``.ci/run`` on a fresh clone of 13500bb with an empty HOME took 1,981 s
+  on 8 cores (the whole sign-off's spec stage 1,707 s), against 1,180 s
+  before chopped mode. The chopped rows add the five-temperature tempco
+  at every corner and both supplies with 30 samples at slow, the chop
+  bench with 30 samples at slow, the chopped start-up and the chopped
+  model bench. That misses the aim of 30 minutes by about 3 minutes and
+  stays under 45. The largest shares are the 30-sample chopped tempco
+  (about 1,500 CPU-s) and the chop bench's samples (about 600 CPU-s);
+  neither has been shortened yet.
+
 Block runs over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
