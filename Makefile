@@ -6,9 +6,11 @@ CROSSINGS := build/crossings/crossings.toml
 CROSSINGS_CORES ?= 2
 BROWNOUT := build/brownout/brownout.toml
 BROWNOUT_CORES ?= 2
+POWERCYCLE := build/powercycle/powercycle.toml
+POWERCYCLE_CORES ?= 2
 RECORD_CORES ?= 2
 
-.PHONY: setup function test signoff devices slope-terms resistors layout layout-plot crossings brownout plots clean
+.PHONY: setup function test signoff devices slope-terms resistors layout layout-plot crossings brownout powercycle plots clean
 
 $(PY): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -66,6 +68,16 @@ brownout: layout $(PY)
 	signoff run -j $(BROWNOUT_CORES) $(BROWNOUT) || test $$? -eq 1
 	$(PY) crossings/brownout_table.py $(BROWNOUT:.toml=.json) build/signoff/brownout/report.json doc/brownout.rst \
 		--command "make brownout" --run "signoff run -j $(BROWNOUT_CORES) $(BROWNOUT)"
+
+# power-up after a power-down, over supply falls and off times at slow, outside CI
+# signoff exits 1 on a miss, which the record keeps, so only a higher code stops it
+powercycle: layout $(PY)
+	$(PY) crossings/powercycle_config.py $(POWERCYCLE)
+	rm -f build/signoff/powercycle/report.json
+	signoff run -j $(POWERCYCLE_CORES) $(POWERCYCLE) || test $$? -eq 1
+	$(PY) crossings/powercycle_table.py $(POWERCYCLE:.toml=.json) build/signoff/powercycle/report.json doc/powercycle.rst \
+		--command "make powercycle" --run "signoff run -j $(POWERCYCLE_CORES) $(POWERCYCLE)" \
+		--circuit "the circuit of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice layout benches signoff || echo ', with uncommitted changes')"
 
 resistors: $(PY)
 	$(PY) spice/gen_pg_res.py

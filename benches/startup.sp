@@ -7,15 +7,23 @@ polar_gauge startup: supply ramp from zero, settling and start-up path current
 
 .param ramp=10u
 
+* cycle=1 runs a power-down first: 0 to vdd in 10 us, settled, down to 0 V over fall, and off for off
+* before the ramp, so the ramp finds whatever charge the fall left in the core
+.param cycle=0
+.param fall=1m
+.param off=20u
+.param before={cycle*(10u+100u+fall+off)}
+
 * chop=1 runs chop from the end of the ramp
 * the mode is written into startup.dat, because signoff sets SIGNOFF_CHOP only for a row that sets chop
 .param chop=0
 .csparam chopped={chop}
 
-.param tstop={ramp+120u}
+.param tstop={before+ramp+120u}
 
-* supply ramp through 10 ohm; the start-up path's rails through 0 V ammeters
-vsup vsrc 0 pwl(0 0 {ramp} {vdd})
+* supply ramp through 10 ohm, after the power-down in series with it; the start-up path's rails through 0 V ammeters
+vdown vsrc vramp pwl(0 0 10u {cycle*vdd} 110u {cycle*vdd} {110u+fall} 0)
+vsup vramp 0 pwl(0 0 {ramp} {vdd}) td={before}
 rsup vsrc vdd 10
 vdds vdd vdds 0
 vsss vsss 0 0
@@ -39,13 +47,13 @@ rpin_test test tester 100
 vtester tester 0 0.6
 
 * time origin for the measurement
-vt0 t0 0 {ramp}
+vt0 t0 0 {before+ramp}
 
 * chop held low through 10 kohm (static), or at 50 khz with 5 ns edges through 1 kohm
 * at chop=0 the pulse's first edge lies a second past the end of the run, so the source stays at 0 V
 * the clock starts 2.5 us after the ramp, since an edge on the ramp's corner or on the last time point
 * stopped the 1 ms run with a time step too small
-vchop chop_src 0 pulse(0 {chop*vdd} {ramp+2.5u+1-chop} 5n 5n 9.995u 20u)
+vchop chop_src 0 pulse(0 {chop*vdd} {before+ramp+2.5u+1-chop} 5n 5n 9.995u 20u)
 rchop chop_src chop {10k-9k*chop}
 
 xdut vdd 0 vdds vsss iptat iref test tm_ptat tm_ref rst porn chop polar_gauge

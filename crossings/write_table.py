@@ -99,6 +99,7 @@ def arguments(script):
     parser.add_argument("output", type=Path)
     parser.add_argument("--command", required=True, help="the make command, for the document")
     parser.add_argument("--run", required=True, help="the signoff command inside it")
+    parser.add_argument("--circuit", help="the circuit that the record was made on, for the document")
     return parser.parse_args()
 
 
