@@ -10,7 +10,7 @@ xres b eb d 0 0 pg_res
 xmir gp gv p1 p2 c d ipo irefo bias vdd 0 pg_mirrors
 xchop chop p1 p2 a b inp inn ph1 ph1_b ph2 ph2_b vdd 0 pg_chop
 xotap inp inn op bias vdd 0 ph1 ph1_b ph2 ph2_b pg_ota_ptat
-xotav d c ov bias vdd 0 pg_ota_veb
+xotav d c ov bias vdd 0 0 pg_ota_veb
 xmux ipo irefo iptat iref test 0 0 vdd 0 pg_testmux
 
 * chop held low, the static mode of the locked rows, or high (chop=1), the other static state

@@ -17,7 +17,7 @@ rcm_v cm inp_v 10k
 * output chopper held in its chop-low state
 xotap inp_p out_p out_p bias vdd 0 vdd 0 0 vdd pg_ota_ptat
 cload_p out_p vdd 4p
-xotav inp_v out_v out_v bias vdd 0 pg_ota_veb
+xotav inp_v out_v out_v bias vdd 0 0 pg_ota_veb
 cload_v out_v vdd 2p
 
 .control

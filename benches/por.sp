@@ -10,7 +10,7 @@ vsss vsss_pin 0 0
 vrst rst_source 0 pwl(0 0 300u 0 300.01u {vdd} 400u {vdd} 400.01u 0)
 rrst rst_source rst 1k
 
-xdut vdds_pin vsss_pin rst gp gv porn pg_por
+xdut vdds_pin vsss_pin rst gp gv porn clear pg_por
 
 * gate line stand-ins: gates, mirror diode, a weak op-amp pull-up, and the live op-amp's 5 uA sink
 * that the rst hold must hold each line against
@@ -27,13 +27,17 @@ isink_gv gv 0 5u
 vsupply2 supply2 0 pwl(0 0 200u {vdd})
 rsupply2 supply2 vdd2 10
 rrst2 vdd2 rst2 1k
-xdut2 vdd2 0 rst2 gp2 gv2 porn2 pg_por
+xdut2 vdd2 0 rst2 gp2 gv2 porn2 clear2 pg_por
 cgp2 gp2 vdd2 2p
 xgp2 gp2 gp2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 rgp2 vdd2 gp2 200k
 cgv2 gv2 vdd2 2p
 xgv2 gv2 gv2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 rgv2 vdd2 gv2 200k
+
+* clear loads: the veb op-amp's miller clear switch
+xclear clear 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear2 clear2 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gear integration: trapezoidal rings in the loops of 0 V sources and line capacitors
 * and shows microamps of false supply current after each edge

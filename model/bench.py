@@ -240,7 +240,7 @@ def ota_deck(env, root, settled):
         "vcm_p cm_p 0 dc 0.7",
         "xotap_unity cm_p out_p out_p bias vdd 0 vdd 0 0 vdd pg_ota_ptat",
         "vcm_v cm_v 0 dc 0.7",
-        "xotav_unity cm_v out_v out_v bias vdd 0 pg_ota_veb",
+        "xotav_unity cm_v out_v out_v bias vdd 0 0 pg_ota_veb",
         "",
         "* the same op-amps with the output held at the loop's gate line by a servo on the input",
         "vinn_p inn_p 0 dc 0.7",
@@ -250,7 +250,7 @@ def ota_deck(env, root, settled):
         "vinn_v inn_v 0 dc 0.7",
         "vline_v line_v 0 dc 0.5",
         "eservo_v inp_v inn_v line_v gate_v 1e3",
-        "xotav inp_v inn_v gate_v bias vdd 0 pg_ota_veb",
+        "xotav inp_v inn_v gate_v bias vdd 0 0 pg_ota_veb",
     ]
     values = {"vos_p": "v(inp_p) - v(inn_p)", "vos_v": "v(inp_v) - v(inn_v)",
               "vos_p_unity": "v(cm_p) - v(out_p)", "vos_v_unity": "v(cm_v) - v(out_v)",

@@ -1,8 +1,8 @@
 * pg_ota: two-stage miller op-amp, pair and core
 
-.subckt pg_ota INP INN OUT BIAS VDD VSS tail_w=8 cc_side=30 rz_l=20 ab_w=32 bias_w=0.42 stage_w=18
+.subckt pg_ota INP INN OUT BIAS VDD VSS CLEAR tail_w=8 cc_side=30 rz_l=20 ab_w=32 bias_w=0.42 stage_w=18
 xpair INP INN D1 D2 S VSS pg_ota_pair
-xcore D1 D2 S OUT BIAS VDD VSS pg_ota_core tail_w={tail_w} cc_side={cc_side} rz_l={rz_l} ab_w={ab_w} bias_w={bias_w} stage_w={stage_w}
+xcore D1 D2 S OUT BIAS VDD VSS CLEAR pg_ota_core tail_w={tail_w} cc_side={cc_side} rz_l={rz_l} ab_w={ab_w} bias_w={bias_w} stage_w={stage_w}
 .ends pg_ota
 
 * ptat loop: feedback factor near 0.4 (gm of the mirror times r1)
@@ -16,6 +16,6 @@ xcore D1 D2 S OUT BIAS VDD VSS PH1 PH1_B PH2 PH2_B pg_ota_core_p
 
 * veb loop: feedback factor near 5 (gm of the mirror times r2) and a pole near 1 MHz at node d,
 * so an eighth of the ptat op-amp's tail current and 24 pF, which the doubled input pair needs
-.subckt pg_ota_veb INP INN OUT BIAS VDD VSS
-xota INP INN OUT BIAS VDD VSS pg_ota tail_w=2 cc_side=110 rz_l=137.63 ab_w=0.84 bias_w=16
+.subckt pg_ota_veb INP INN OUT BIAS VDD VSS CLEAR
+xota INP INN OUT BIAS VDD VSS CLEAR pg_ota tail_w=2 cc_side=110 rz_l=137.63 ab_w=0.84 bias_w=16
 .ends pg_ota_veb

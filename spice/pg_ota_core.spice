@@ -1,6 +1,6 @@
 * pg_ota_core: load, tail, second stage and miller compensation of the veb loop's op-amp
 
-.subckt pg_ota_core D1 D2 S OUT BIAS VDD VSS tail_w=8 cc_side=30 rz_l=20 ab_w=32 bias_w=0.42 stage_w=18
+.subckt pg_ota_core D1 D2 S OUT BIAS VDD VSS CLEAR tail_w=8 cc_side=30 rz_l=20 ab_w=32 bias_w=0.42 stage_w=18
 * load mirror, 96 um^2 a device; w/l = 2/3 lowers its gm against the pair's, so its share of sigma(vos) is about 0.4 mV
 * at tail_w = 8 and 0.28 mV at 16
 xml1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -35,6 +35,12 @@ xp11 n5 n9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58
 * 65.3 kohm at tt
 xrz D2 nz VSS sky130_fd_pr__res_high_po w=0.69 l={rz_l}
 xcc nz OUT sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
+
+* miller capacitor clear, on from power-up until pg_por trips
+* a slow supply fall leaves xcc charged, and after the next power-up the first stage's tail needs tens of
+* microseconds to slew that charge off, so the clear empties it before the kick, as in a start from zero.
+* standard vt keeps the leakage into nz at picoamperes once off
+xclear nz CLEAR OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, estimated until drawn
 cwd1 D1 VSS 10f

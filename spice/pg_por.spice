@@ -1,4 +1,4 @@
-.subckt pg_por VDDS VSSS RST GP GV PORN
+.subckt pg_por VDDS VSSS RST GP GV PORN CLEAR
 
 * sense supply switch
 * pfet_01v8 because it leaks far less than lvt at 125 C. Its on resistance is part of the top divider resistor.
@@ -56,14 +56,16 @@ xtripclamp trip sense_off VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12
 * comparator sees the node cross half the sense supply, so it lasts rc ln 2. An inverter's threshold moves
 * from 0.35 to 0.5 vdd over process, supply and temperature, which with the rc spread of about +-25 % could
 * not keep every pulse inside 2.3 to 4.7 us.
+* CLEAR is high from power-up until the trip; besides holding the timer empty it clears the veb op-amp's
+* miller capacitor
 xpucharge_p1 pucharge_mid trip VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpucharge_p2 pu_charge_n done pucharge_mid VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpucharge_n1 pu_charge_n trip VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpucharge_n2 pu_charge_n done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpucharge pu_top pu_charge_n VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpucharge_p2 CLEAR done pucharge_mid VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpucharge_n1 CLEAR trip VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpucharge_n2 CLEAR done VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpucharge pu_top CLEAR VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrpu pu_top pu_timer VSSS sky130_fd_pr__res_high_po w=0.35 l=903
 xcpu pu_timer VSSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xpudischarge pu_timer pu_charge_n VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpudischarge pu_timer CLEAR VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * half-supply reference and crossing comparator, powered with the sense branch
 * pu_cross_n is an open drain pulled up to vdds and armed by the trip, so it reads high at low supply
@@ -225,7 +227,7 @@ cw_tail tail VSSS 5f
 cw_mirror mirror VSSS 5f
 cw_stage stage VSSS 5f
 cw_trip trip VSSS 5f
-cw_pu_charge_n pu_charge_n VSSS 5f
+cw_clear CLEAR VSSS 30f
 cw_pu_top pu_top VSSS 5f
 cw_pu_timer pu_timer VSSS 10f
 cw_pu_active pu_active VSSS 5f

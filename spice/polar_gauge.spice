@@ -10,9 +10,9 @@ xmir GP GV P1 P2 C D IPO IREFO BIAS VDD VSS pg_mirrors
 * chop low leaves the ptat op-amp's inp on b and p1 on a, chop high crosses both, and either level is a whole loop
 xchop CHOP P1 P2 A B INP INN PH1 PH1_B PH2 PH2_B VDD VSS pg_chop
 xotap INP INN GP BIAS VDD VSS PH1 PH1_B PH2 PH2_B pg_ota_ptat
-xotav D C GV BIAS VDD VSS pg_ota_veb
+xotav D C GV BIAS VDD VSS CLEAR pg_ota_veb
 
 * start-up and test
-xpor VDDS VSSS RST GP GV PORN pg_por
+xpor VDDS VSSS RST GP GV PORN CLEAR pg_por
 xmux IPO IREFO IPTAT IREF TEST TM_PTAT TM_REF VDD VSS pg_testmux
 .ends polar_gauge
