@@ -1,8 +1,4 @@
-import argparse
-import json
-from pathlib import Path
-
-from make_config import CONFIG, head, read, table, value
+from make_config import config_path, head, sign_off, table, write
 
 CORNERS = ("slow", "fast")
 DEPTHS = (1.0, 0.6, 0)
@@ -19,13 +15,9 @@ ROWS = (
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("config", type=Path, help="configuration to write, for example build/brownout/brownout.toml")
-    args = parser.parse_args()
+    config = config_path("build/brownout/brownout.toml")
 
-    project = read(CONFIG)
-    limits = read(Path(project["include"]))
-    corners = {entry["name"]: entry for entry in limits["corner"]}
+    project, limits, corners = sign_off()
 
     lines = head(project, limits)
     for name in CORNERS:
@@ -45,11 +37,7 @@ def main():
                     rows.append({"name": split, "row": name, "corner": corner, "depth": depth, "length": length,
                                  "figure": figure, "unit": unit, "min": bounds.get("min"), "max": bounds.get("max")})
 
-    args.config.parent.mkdir(parents=True, exist_ok=True)
-    args.config.write_text("\n".join(lines))
-    args.config.with_suffix(".json").write_text(json.dumps({
-        "config": str(args.config), "corners": [corners[name] for name in CORNERS], "rows": rows,
-    }, indent=1) + "\n")
+    write(config, lines, {"corners": [corners[name] for name in CORNERS], "rows": rows})
 
 
 if __name__ == "__main__":

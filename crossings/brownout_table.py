@@ -1,4 +1,4 @@
-from write_table import arguments, listed, load, simple_table, verdicts, wrap
+from write_table import arguments, listed, load, record_page, verdicts
 
 
 def depth_words(depth):
@@ -40,13 +40,8 @@ def main():
         f"is {report['verdict']}, and {failures} of {len(body)} items fail."
     )
 
-    lines = [title, "~" * len(title), ""]
-    lines += [wrap(paragraphs[0]), "", wrap(paragraphs[1]), "", wrap(paragraphs[2]) + ":", "", f"    {args.run}", ""]
-    lines += [wrap(description), ""]
-    lines += simple_table(["corner", "depth", "length", "figure", "value", "limit", "verdict"], body) + [""]
-    if unmeasured:
-        lines += ["signoff's reason for each item that has no value:", ""]
-        lines += [wrap(entry, "* ", "  ") for entry in unmeasured] + [""]
+    header = ["corner", "depth", "length", "figure", "value", "limit", "verdict"]
+    lines = record_page(title, paragraphs, args.run, description, header, body, unmeasured)
     args.output.write_text("\n".join(lines))
 
 

@@ -78,6 +78,26 @@ def table(header, entries):
     return [header, *(f"{key} = {value(part)}" for key, part in entries.items()), ""]
 
 
+def config_path(example):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("config", type=Path, help=f"configuration to write, for example {example}")
+    return parser.parse_args().config
+
+
+def sign_off():
+    """The sign-off configuration, its locked limits and their corners by name."""
+    project = read(CONFIG)
+    limits = read(Path(project["include"]))
+    return project, limits, {entry["name"]: entry for entry in limits["corner"]}
+
+
+def write(config, lines, plan):
+    """The configuration, and beside it the .json that the table script reads."""
+    config.parent.mkdir(parents=True, exist_ok=True)
+    config.write_text("\n".join(lines))
+    config.with_suffix(".json").write_text(json.dumps({"config": str(config)} | plan, indent=1) + "\n")
+
+
 def head(project, limits):
     lines = [f"kind = {value(limits['kind'])}", f"kit = {value(limits['kit'])}", ""]
     lines += table("[models]", limits["models"])
@@ -90,9 +110,7 @@ def head(project, limits):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("config", type=Path, help="configuration to write, for example build/crossings/crossings.toml")
-    args = parser.parse_args()
+    config = config_path("build/crossings/crossings.toml")
 
     project = read(CONFIG)
     limits_path = Path(project["include"])
@@ -126,12 +144,8 @@ def main():
             rows.append({"name": split["name"], "row": row["name"], "crossing": name, "figure": row["figure"],
                          "unit": row.get("unit", ""), "min": row.get("min"), "max": row.get("max")})
 
-    args.config.parent.mkdir(parents=True, exist_ok=True)
-    args.config.write_text("\n".join(lines))
-    args.config.with_suffix(".json").write_text(json.dumps({
-        "config": str(args.config), "benches": list(BENCHES), "ramp": RAMP,
-        "crossings": [corner(*entry) for entry in CROSSINGS], "record": record, "rows": rows,
-    }, indent=1) + "\n")
+    write(config, lines, {"benches": list(BENCHES), "ramp": RAMP, "crossings": [corner(*entry) for entry in CROSSINGS],
+                          "record": record, "rows": rows})
 
 
 if __name__ == "__main__":

@@ -1,8 +1,4 @@
-import argparse
-import json
-from pathlib import Path
-
-from make_config import CONFIG, head, read, table
+from make_config import config_path, head, sign_off, table, write
 
 CORNER = "slow"
 TEMPS = (-40, 125)
@@ -20,13 +16,9 @@ ROWS = (
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("config", type=Path, help="configuration to write, for example build/powercycle/powercycle.toml")
-    args = parser.parse_args()
+    config = config_path("build/powercycle/powercycle.toml")
 
-    project = read(CONFIG)
-    limits = read(Path(project["include"]))
-    corners = {entry["name"]: entry for entry in limits["corner"]}
+    project, limits, corners = sign_off()
     bench = next(entry for entry in project["bench"] if entry["name"] == "startup")
 
     lines = head(project, limits)
@@ -47,11 +39,7 @@ def main():
                         rows.append({"name": split, "row": name, "temp": temp, "ramp": ramp, "fall": fall, "off": off,
                                      "figure": figure, "unit": unit, "min": bounds.get("min"), "max": bounds.get("max")})
 
-    args.config.parent.mkdir(parents=True, exist_ok=True)
-    args.config.write_text("\n".join(lines))
-    args.config.with_suffix(".json").write_text(json.dumps({
-        "config": str(args.config), "corner": corners[CORNER], "rows": rows,
-    }, indent=1) + "\n")
+    write(config, lines, {"corner": corners[CORNER], "rows": rows})
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-from write_table import arguments, listed, load, simple_table, verdicts, wrap
+from write_table import arguments, listed, load, record_page, verdicts
 
 
 def main():
@@ -12,7 +12,7 @@ def main():
     corner = plan["corner"]
     drawn = listed(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
     failures = sum(line[-1] != "pass" for line in body)
-    title = "Power-up after a power-down"
+    title = "Power-down runs"
     paragraphs = [
         "Each run powers the whole circuit (the polar_gauge top with the source impedance, loads and test pins of "
         "the startup bench) from zero to 1.62 V in 10 us and lets it settle for 100 us. VDD and VDDS then fall "
@@ -31,13 +31,8 @@ def main():
         f"verdict on the whole run is {report['verdict']}, and {failures} of {len(body)} items fail."
     )
 
-    lines = [title, "=" * len(title), ""]
-    lines += [wrap(paragraphs[0]), "", wrap(paragraphs[1]) + ":", "", f"    {args.run}", ""]
-    lines += [wrap(description), ""]
-    lines += simple_table(["temperature", "ramp", "fall", "off", "figure", "value", "limit", "verdict"], body) + [""]
-    if unmeasured:
-        lines += ["signoff's reason for each item that has no value:", ""]
-        lines += [wrap(entry, "* ", "  ") for entry in unmeasured] + [""]
+    header = ["temperature", "ramp", "fall", "off", "figure", "value", "limit", "verdict"]
+    lines = record_page(title, paragraphs, args.run, description, header, body, unmeasured)
     args.output.write_text("\n".join(lines))
 
 

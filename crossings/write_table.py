@@ -54,6 +54,19 @@ def simple_table(header, body):
     return [rule, show(header), rule, *map(show, body), rule]
 
 
+def record_page(title, opening, run, description, header, body, unmeasured):
+    """A record's page: the opening paragraphs, the signoff command, the configuration and the table."""
+    lines = [title, "~" * len(title), ""]
+    for paragraph in opening[:-1]:
+        lines += [wrap(paragraph), ""]
+    lines += [wrap(opening[-1]) + ":", "", f"    {run}", "", wrap(description), ""]
+    lines += simple_table(header, body) + [""]
+    if unmeasured:
+        lines += ["signoff's reason for each item that has no value:", ""]
+        lines += [wrap(entry, "* ", "  ") for entry in unmeasured] + [""]
+    return lines
+
+
 def crossing_words(corner):
     passives = f", res and cap {corner['res']}" if "res" in corner else ""
     return f"``{corner['name']}``: {corner['process']}, {corner['vdd']:g} V, {corner['temp']} C{passives}"

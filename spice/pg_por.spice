@@ -56,7 +56,7 @@ xtripclamp trip sense_off VSSS VSSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12
 * comparator sees the node cross half the sense supply, so it lasts rc ln 2. An inverter's threshold moves
 * from 0.35 to 0.5 vdd over process, supply and temperature, which with the rc spread of about +-25 % could
 * not keep every pulse inside 2.3 to 4.7 us.
-* CLEAR is high from power-up until the trip; besides holding the timer empty it clears the veb op-amp's
+* CLEAR is high from power-up until the trip. Besides holding the timer empty, it clears the veb op-amp's
 * miller capacitor
 xpucharge_p1 pucharge_mid trip VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpucharge_p2 CLEAR done pucharge_mid VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
