@@ -1,4 +1,4 @@
-.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone of commit 0d05afc
+.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone of commit dbdf2e9
 
 Electrical characteristics
 --------------------------
@@ -64,9 +64,9 @@ Electrical characteristics
      - extracted core
    * - temperature error, with the fixed curvature term
      - every corner, 1.62 and 1.98 V
-     - 0.06854
-     - 0.09553
-     - 0.129
+     - 0.06848
+     - 0.09593
+     - 0.1294
      - C
      - extracted core
    * - reference mismatch, sigma over mean
@@ -120,15 +120,15 @@ Electrical characteristics
      - extracted core
    * - model ratio against the transistors
      - every corner, -40 to 125 C
-     - 0.00126
-     - 0.001297
-     - 0.007904
+     - 0.001277
+     - 0.001345
+     - 0.007915
      - %
      - model against extracted core
    * - chopped model ratio against the chopped transistors
      - tt, -40 to 125 C
      - 
-     - 0.002764
+     - 0.002787
      - 
      - %
      - model against extracted core
@@ -148,7 +148,7 @@ Temperature error over mismatch
      - source
    * - temperature error, reciprocal two-point fit
      - tt and slow, 1.62 V, 30 samples
-     - 0.8954
+     - 0.8957
      - 1.291
      - 1.648
      - C
@@ -157,14 +157,14 @@ Temperature error over mismatch
      - tt and slow, 1.62 V, 30 samples
      - 0.2082
      - 0.2082
-     - 0.2234
+     - 0.2235
      - C
      - extracted core
    * - temperature error, with the fixed curvature term
      - slow, 1.62 V, 30 samples
-     - 0.06483
+     - 0.06487
      - 
-     - 0.4381
+     - 0.4384
      - C
      - extracted core
 
@@ -191,15 +191,15 @@ Chopped mode
    * - temperature error, reciprocal two-point fit
      - every corner, 1.62 and 1.98 V, five temperatures
      - 1.213
-     - 1.273
+     - 1.274
      - 1.327
      - C
      - extracted core
    * - temperature error, with the fixed curvature term
      - every corner, 1.62 and 1.98 V, five temperatures
-     - 0.06901
-     - 0.1008
-     - 0.1355
+     - 0.06886
+     - 0.1012
+     - 0.136
      - C
      - extracted core
    * - temperature error, sigma over the samples
@@ -211,9 +211,9 @@ Chopped mode
      - extracted core
    * - temperature error with the fixed term, every sample
      - slow, 1.62 V, 30 samples
-     - 0.06062
+     - 0.06053
      - 
-     - 0.3153
+     - 0.3156
      - C
      - extracted core
    * - ptat loop offset averaged over whole periods, every sample
@@ -253,9 +253,9 @@ Chopped mode
      - extracted core
    * - settling error of the one-period average from 20 us after the ramp
      - slow, -40 and 125 C, 10 us and 1 ms
-     - 5.467e-07
+     - 5.509e-07
      - 
-     - 0.002272
+     - 0.002719
      - %
      - extracted core
    * - start-up path current once settled, whole-period average
@@ -309,16 +309,16 @@ Start-up
      - source
    * - settling error from 20 us after the ramp
      - slow, -40 and 125 C, 10 us and 1 ms, 30 samples
-     - 2.746e-08
+     - 5.168e-08
      - 
-     - 0.09389
+     - 0.117
      - %
      - extracted core
    * - start-up path current once settled
      - slow, -40 and 125 C, both ramps, 30 samples
-     - 0.1581
+     - 0.1576
      - 
-     - 3.366
+     - 3.387
      - nA
      - extracted core
    * - final reference current after power-up
@@ -330,10 +330,24 @@ Start-up
      - extracted core
    * - least reference current after the kick, of final
      - slow, -40 and 125 C, both ramps, 30 samples
-     - 77.3
+     - 68.76
      - 
-     - 96.95
+     - 96.85
      - %
+     - extracted core
+   * - settling error after a power-down, 1 ms fall and 20 us off
+     - slow, -40 and 125 C, both ramps, 30 samples
+     - 2.398e-08
+     - 
+     - 0.02912
+     - %
+     - extracted core
+   * - start-up path current after a power-down
+     - slow, -40 and 125 C, both ramps, 30 samples
+     - 0.1514
+     - 
+     - 3.37
+     - nA
      - extracted core
    * - power-on trip level
      - tt, slow and fast, 200 us ramp, -40 and 125 C, 30 samples
@@ -344,9 +358,9 @@ Start-up
      - extracted core
    * - power-up kick
      - tt, -40 and 125 C, 30 samples
-     - 3.154
-     - 3.34
-     - 3.533
+     - 3.179
+     - 3.361
+     - 3.553
      - us
      - extracted core
    * - kick after the release of RST
@@ -365,9 +379,9 @@ Start-up
      - extracted core
    * - settling error 20 us after the release of RST
      - slow, -40 and 125 C, after a 100 ms hold
-     - 0.01924
+     - 0.0204
      - 
-     - 0.1101
+     - 0.1025
      - %
      - extracted core
 
@@ -437,21 +451,21 @@ Test mode
      - slow, -40 and 125 C
      - 0.0009235
      - 
-     - 0.004297
+     - 0.004319
      - %
      - extracted core, controller in d_cosim
    * - output current in the hold mode
      - slow, -40 and 125 C
-     - 0.004539
+     - 0.004536
      - 
-     - 0.3649
+     - 0.3653
      - nA
      - extracted core, controller in d_cosim
    * - settling error from 20 us after the release word
      - slow, -40 and 125 C
-     - 0.003301
+     - 0.003256
      - 
-     - 0.02005
+     - 0.02007
      - %
      - extracted core, controller in d_cosim
    * - lowest TM_REF through the release

@@ -362,3 +362,12 @@ The whole circuit is also taken through dips of its supply at the slow and fast 
 is written by ``make brownout`` and is kept in its own file, included here.
 
 .. include:: brownout.rst
+
+Power-up after a power-down
+---------------------------
+
+The whole circuit is also powered up after its supply has fallen to zero at different rates and stayed
+off for different times, at the slow corner. That record is written by ``make powercycle`` and is kept in
+its own file, included here.
+
+.. include:: powercycle.rst

@@ -24,7 +24,7 @@ Block diagram
         │    pg_pnp_array              IREFO to IREF or TEST        R2 to VSS (pg_res)   │
         │    pg_ota_ptat: in+ B, in- A, out GP      pg_ota_veb: in+ D, in- C, out GV     │
         │    pg_chop: CHOP high crosses A and B at pg_ota_ptat and Mp1, Mp2              │
-   VDDS ┴── pg_por: trip at 1.40 V, kick on GP and GV, RST hold, PORN ──────────── VSSS ─┘
+   VDDS ┴── pg_por: trip at 1.40 V, kick on GP and GV, CLEAR, RST hold, PORN ───── VSSS ─┘
 
    TCK, TDI, TLD, TRST_N, PORN ── pg_test_ctrl ── TM_PTAT, TM_REF, RST
 
@@ -150,7 +150,7 @@ Sources and runs
 
 Every figure in the tables above comes from one sign-off run,
 ``signoff run signoff/polar_gauge.toml`` made by ``.ci/run`` on a fresh
-clone of commit 0d05afc, and is written into the tables by
+clone of commit dbdf2e9, and is written into the tables by
 ``doc/characteristics.py``. "Extracted core" means that pg_pnp_array, pg_ota_pair and pg_res are
 simulated from their layouts, extracted with capacitance only, and every
 other block from its schematic with junction areas and estimated wire
@@ -316,11 +316,24 @@ pulls both gate lines low, and the pull then fades over about 4 us, so the
 loops take over without a large step. The same kick fires on each falling
 edge of RST. After the pulse the sensing branch is off, and pg_por draws
 at most a few nA. The pulse is held to 2.3 to 4.7 us. Over 30 samples at
-each of the five corners, -40 and 125 C, it lies in 2.33 to 4.63 us (por
-bench run with 30 samples outside the sign-off, pg_por schematic). When
+each of the five corners, -40 and 125 C, it lay in 2.33 to 4.63 us (por
+bench run with 30 samples outside the sign-off, pg_por schematic) before
+CLEAR drove the Miller switch, whose load lengthens the pulse by about
+0.02 us at tt. When
 VDDS dips under about 1.0 to 1.15 V, pg_por re-arms from the supply level
 it stored at its last pulse, and the next rise gives a whole pulse
 (supply-dip record).
+
+The veb loop's op-amp keeps charge on its 24 pF Miller capacitor when the
+supply falls slowly, and at -40 C that charge stays while the supply is
+off. pg_por therefore shorts the capacitor from the first supply until its
+trip (CLEAR), so each power-up starts the loops as from zero, whatever the
+supply did before. After falls of 1 us to 1 ms and off times of 20 us to
+5 ms, both outputs settle within 0.017 % 20 us after either ramp at slow,
+-40 and 125 C, without mismatch (crossings record, section Power-up after
+a power-down). The rows powercycle_settle and powercycle_path hold the
+history that was worst without the clear, a 1 ms fall and 20 us off, over
+30 samples.
 
 .. image:: startup_slow.png
 
@@ -329,8 +342,11 @@ and 125 C (startup bench, extracted core, mismatch sample 1). The kick is
 asserted from the first supply until the pulse ends, so on the 1 ms ramp it
 starts the core at about 1.0 V, before the trip. Until about 1.25 V the
 op-amps have no headroom to regulate, and the outputs run at what the
-mirror devices carry with their gate lines near VSS. The end of the pulse
-then leaves a small step.
+mirror devices carry with their gate lines near VSS. From there to the
+trip, CLEAR keeps the veb op-amp's Miller capacitor shorted, so its output
+stage runs as a diode, and at -40 C the reference stays below its final
+value. At the trip the veb loop takes over and settles within about 15 us,
+and the end of the pulse leaves a small step.
 
 Peak currents during power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -339,9 +355,11 @@ The startup bench prints the largest current into each ADC input
 (iptat_peak_ua, iref_peak_ua) and the largest supply current drawn from the
 source (supply_peak_ua) over the whole power-up, from zero to 120 us after
 the ramp. The figures below are from the slow corner at 1.62 V and -40 C,
-extracted core, made by ``signoff sim signoff/polar_gauge.toml startup
---corner slow --samples 0 --at temp=-40 --at ramp=10u,1m`` (nominal) and
-the same command with ``--samples 30`` (fixed seeds 1 to 30).
+extracted core. The nominal column is made by ``signoff sim
+signoff/polar_gauge.toml startup --corner slow --samples 0 --at temp=-40
+--at ramp=10u,1m``, and the sample columns come from the same bench's 30
+samples (fixed seeds 1 to 30) in the sign-off run of ``.ci/run`` on a
+fresh clone of commit dbdf2e9.
 
 .. list-table::
    :header-rows: 1
@@ -353,42 +371,43 @@ the same command with ``--samples 30`` (fixed seeds 1 to 30).
      - 30 samples, largest
    * - IPTAT peak
      - 10 us
-     - 2.73 uA
-     - 2.54 uA
-     - 2.89 uA
+     - 4.14 uA
+     - 3.89 uA
+     - 4.33 uA
    * - IPTAT peak
      - 1 ms
-     - 4.32 uA
-     - 3.37 uA
-     - 5.36 uA
+     - 3.94 uA
+     - 3.05 uA
+     - 4.80 uA
    * - IREF peak
      - 10 us
-     - 5.90 uA
-     - 5.36 uA
-     - 6.34 uA
+     - 8.97 uA
+     - 7.91 uA
+     - 9.84 uA
    * - IREF peak
      - 1 ms
-     - 11.29 uA
-     - 10.12 uA
-     - 12.59 uA
+     - 6.04 uA
+     - 4.91 uA
+     - 7.04 uA
    * - supply peak
      - 10 us
-     - 162.1 uA
-     - 100.3 uA
-     - 167.0 uA
+     - 157.5 uA
+     - 152.8 uA
+     - 170.5 uA
    * - supply peak
      - 1 ms
-     - 91.3 uA
-     - 83.3 uA
-     - 103.7 uA
+     - 85.5 uA
+     - 76.7 uA
+     - 97.2 uA
 
 The final values are 1.78 uA (IPTAT) and 4.42 uA (IREF) at this corner
-without mismatch, and 1.73 to 1.83 uA and 4.36 to 4.47 uA over the samples.
-A second draw of 30 samples (the same command with ``--seed 2``, -40 C)
-reads IREF peaks of 5.38 to 6.66 uA (10 us) and 9.79 to 12.86 uA (1 ms),
-IPTAT peaks up to 5.66 uA and supply peaks up to 165.5 uA. The largest
-supply peaks are spikes of a few nanoseconds in pg_por as its pulse ends.
-The design notes give the cause of the output peaks.
+without mismatch, and 1.75 to 1.81 uA and 4.37 to 4.47 uA over the samples.
+A second draw of 30 samples (the startup bench with ``--seed 2`` in the
+mismatch-draw record, -40 C) reads IREF peaks of 8.21 to 9.70 uA (10 us)
+and 5.34 to 7.20 uA (1 ms), IPTAT peaks up to 4.86 uA and supply peaks up
+to 168.3 uA. The largest supply peaks are spikes of a few nanoseconds in
+pg_por as its pulse ends. The design notes give the cause of the output
+peaks.
 
 Test mode
 ---------
@@ -528,8 +547,10 @@ Both records were made on the circuit of commit e993e1b, before the 1 pF
 filter on the op-amp bias, and have not been run again. On the present
 circuit the sign-off run reads 0.223 C (static) and 0.138 C (chopped)
 sigma at slow and 1.62 V on the CI draw, and 0.193 to 0.274 C (static)
-and 0.126 to 0.167 C (chopped) over five draws of 30 samples (draws.rst,
-``make draws``, extracted core).
+and 0.126 to 0.167 C (chopped) over five draws of 30 samples on the
+circuit of commit 3a96cb1, before the Miller clear (mismatch-draw record
+of that commit, ``make draws``, extracted core). The clear moved the CI
+draw's sigmas by less than 0.001 C.
 
 Layout
 ------

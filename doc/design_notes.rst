@@ -255,13 +255,97 @@ Outputs above their final value during the ramp.
   peak on slow ramps, but it was not tried.
 
   The figures above are from the circuit before the mirror resize under
-  Temperature error over mismatch. With every GP and GV device on 0.6/18
-  fingers, a mirror device with its gate near VSS carries about half as
-  much, and the 1 ms ramp's peaks fall to 3.4 to 5.4 uA (IPTAT) and 10.1 to
-  12.6 uA (IREF) over the same 30 samples; on the 10 us ramp IREF peaks at
-  5.4 to 6.3 uA (``signoff sim signoff/polar_gauge.toml startup --corner
-  slow --samples 30``, extracted core). The datasheet gives the final
-  figures.
+  Temperature error over mismatch and before the Miller clear under Charge
+  left by a slow supply fall. With every GP and GV device on 0.6/18 fingers,
+  a mirror device with its gate near VSS carries about half as much, and the
+  Miller clear lowers the 1 ms ramp's IREF peak from 10.8 to 6.0 uA (slow,
+  -40 C, nominal startup runs before and after it). Over the 30 samples of
+  the sign-off run of ``.ci/run`` at commit dbdf2e9 (slow, -40 C, extracted
+  core) the peaks are 3.05 to 4.80 uA (IPTAT) and 4.91 to 7.04 uA (IREF) on
+  the 1 ms ramp, and 3.89 to 4.33 uA and 7.91 to 9.84 uA on the 10 us ramp.
+  The datasheet gives the nominal figures.
+
+Charge left by a slow supply fall.
+  Found by a power-up that followed a power-down (startup bench with
+  ``cycle=1``, slow, -40 C, nominal, core extracted). After the supply fell
+  from 1.62 V to 0 V over 1 ms and stayed off for 50 us, the reference was
+  54.9 % above its final 4.42 uA 20 us after a 10 us ramp, while the PTAT
+  output was within 0.014 %. Every other start-up run began with all nodes
+  at zero, and the supply-dip record moves the supply with 1 us edges.
+
+  While the supply falls slowly the veb loop regulates until it runs out
+  of headroom, and at -40 C the nodes keep their charge with the supply at
+  zero. In a copy of the run's deck that saves the inner nodes, nz of
+  OTA-V's Miller network sat at 0.36 V and GV at -0.13 V at the end of the
+  fall, so the 24 pF capacitor held 0.49 V against 0.14 V in the live
+  state. On the return the kick held GV at 0.18 V as the ramp ended and node
+  D ran up to 1.49 V. Once the kick faded, the first stage, with an eighth
+  of OTA-P's tail current, slewed the extra charge off at 12 to 19 mV/us,
+  and 20 us after the ramp GV was still 0.13 V short of its live 0.61 V.
+
+  The power-down record (``make powercycle`` on the circuit of commit
+  c5e2ea6, falls of 1 us to 1 ms and off times of 20 us to 5 ms, -40 and
+  125 C, both ramps, nominal) missed
+  only with the 1 ms fall on the 10 us ramp at -40 C: 58.9 % at 20 us off,
+  54.9 % at 50 us, 42.4 % at 200 us, 21.5 % at 1 ms and 5.4 % at 5 ms. A
+  100 us fall left 0.37 %, the 1 ms ramp and 125 C at most 0.26 %, and the
+  PTAT output was within 0.015 % after every history. The rows
+  powercycle_settle and powercycle_path take the worst of these, the 1 ms
+  fall with 20 us off, over 30 samples at slow.
+
+  A first fix put a switch across the capacitor, driven by pg_por's kick,
+  which is high from the first supply to the end of the pulse. It mended
+  the power-up (0.075 %), but the capacitor was then still empty when the
+  kick let go, and the dip after the release fell from 93.9 % to 75.4 % on
+  the 1 ms ramp and from 81.4 % to 77.6 % on the 10 us ramp (slow, -40 C,
+  from zero, nominal).
+
+  Fix: the switch (nfet_01v8, 1/0.5, from nz to OUT in pg_ota_core) is
+  driven by CLEAR, pg_por's timer charge enable, which is high from the
+  first supply until the trip. The capacitor is empty when the kick starts,
+  as in a start from zero, and the op-amp charges it while it holds GV
+  against the kick. The same power-up then reads 0.0042 %, and from zero
+  the settling is 0.033 % (0.026 % before) with dips of 80.6 % (10 us) and
+  87.7 % (1 ms). The phase margins are unchanged (loop bench, five
+  corners). Once off, the switch's leakage into nz must come from the first
+  stage, but the output currents after power-up read as before the clear to
+  every printed digit at the five corners (function bench, sign-off run
+  below). OTA-P's capacitor is not cleared, since the PTAT output settled
+  after every history of the record.
+
+  With the clear, the power-down record (``make powercycle`` on commit
+  dbdf2e9) reads at most 0.017 % of settling error and 3.42 nA of start-up
+  path current over 78 of its 80 histories. The other two (125 C, 10 us
+  ramp, a 100 us fall with 5 ms off and a 1 ms fall with 200 us off) timed
+  out at signoff's 30 minutes while the mismatch draws and a sign-off run
+  shared the machine. Run alone afterwards (``signoff sim
+  signoff/polar_gauge.toml startup --corner slow --samples 0 --at cycle=1
+  --at fall=100u --at off=5m --at temp=125 --at ramp=10u``, and the same
+  with ``fall=1m`` and ``off=200u``) they read 0.013 and 0.014 % and 3.27
+  and 3.26 nA. In the sign-off run of ``.ci/run`` on a fresh clone of
+  dbdf2e9 (CI draw, 30 samples, slow) powercycle_settle reads at most
+  0.029 % and powercycle_path 3.37 nA. From zero, startup_settle reads
+  0.117 % (0.094 % before the clear) and the least dip after the kick
+  68.8 % (77.3 %), and startup_dip_cold reads 59.9 % at fast_rchigh and
+  -40 C (60.0 %).
+
+  The switch is a new device, so a new mismatch draw. On the CI draw and
+  seeds 2 to 4 of the startup bench (``doc/draws.rst``, extracted core) the
+  least dip after the kick is 68.4 % (seed 2), the largest settling error
+  from zero 0.204 % and after the power-down 0.040 %, and the start-up path
+  at most 3.41 nA. On seed 3 four of the 120 power-down runs (1 ms ramp,
+  125 C) timed out at 30 minutes under load, and the other 116 read at most
+  0.042 % and 3.35 nA. The function and ota benches' sampled rows hold on
+  seeds 2 to 5. Seed 5 of the startup bench and seeds 2 to 5 of the
+  tempco, chopped, mirrors and por benches were not run on the clear. It
+  follows every device of the core in the netlist, and on the CI draw it
+  moved the tempco, chopped and mirrors figures by less than 0.001 C,
+  0.001 mV and 0.01 %. The power-up kick is about 0.02 us longer (3.179 to
+  3.553 us at tt over 30 samples, against 3.154 to 3.533 us), because
+  CLEAR now carries the switch's gate and its wire. The pulse record under
+  Open points was made before this and was not run again.
+  The crossings, supply-dip, yield and tempco-mismatch records were not run
+  again on it.
 
 Power-on reset timers
 ---------------------

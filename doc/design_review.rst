@@ -10,7 +10,8 @@ later-work plan, made after the first circuit; C1 to C5 from the review of
 the plan for accuracy over mismatch, made once the whole specification
 stood; D1 to D5 from the review of the plan to draw the remaining leaves,
 made once the static resize had landed. D3 and D4 are entered with
-what stands now, since the leaves they concern are not drawn yet.
+what stands now, since the leaves they concern are not drawn yet. P1 came
+from a later start-up run.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +338,9 @@ what stands now, since the leaves they concern are not drawn yet.
        five corners with the new widths alone (OTA-P unchanged), within
        0.3 deg of before.
      - rows pm_ptat and pm_veb at every corner; LVS of each cell when drawn
+   * - P1
+     - After a 1 ms supply fall, OTA-V's Miller capacitor stays charged at
+       -40 C, and the reference is 59 % off 20 us after a 10 us ramp.
+     - high
+     - CLEAR from pg_por empties it until the trip.
+     - rows powercycle_settle and powercycle_path, ``make powercycle``

@@ -3,7 +3,7 @@
 Sampled rows on 5 mismatch draws
 ================================
 
-Made by ``make draws DRAW_BENCHES='tempco_chop chop tempco function ota startup mirrors'`` on the circuit of commit 3a96cb1 (the startup draws of seeds 4 and 5 from the same command on a checkout of 735b3cc, whose netlists and decks are the same; the por rows were not run again, because pg_por and its bench are unchanged since the record at commit 33b6d9c, where they held on all five draws). Each sampled row of the sign-off configuration runs on
+Made by ``signoff sim signoff/polar_gauge.toml BENCH --seed N`` on the circuit of commit dbdf2e9. The draw ci is the sign-off run of .ci/run on a fresh clone of that commit, which runs every sampled row. On the other draws the startup bench ran with seeds 2, 3 and 4 and the function and ota benches with seeds 2 to 5; the other benches were not run on them. On seed 3 four of the 120 power-down runs (1 ms ramp, 125 C) timed out at 30 minutes while the machine was loaded, so that draw has no value for powercycle_settle and powercycle_path. Each sampled row of the sign-off configuration runs on
 the draw that CI runs (ci) and on the draws of ``signoff sim --seed`` 2, 3, 4, 5. A cell gives the worst
 of the 30 samples, or the row's statistic over them, and is starred where it misses the row's limit.
 A dash means that the draw did not run the row.
@@ -21,46 +21,226 @@ A dash means that the draw did not run the row.
      - 4
      - 5
      - draws met
+   * - por_trip
+     - fast temp=-40
+     - 1.3 to 1.5
+     - V
+     - 1.377
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
+   * - por_trip
+     - fast temp=125
+     - 1.3 to 1.5
+     - V
+     - 1.429
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
+   * - por_trip
+     - slow temp=-40
+     - 1.3 to 1.5
+     - V
+     - 1.427
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
+   * - por_trip
+     - slow temp=125
+     - 1.3 to 1.5
+     - V
+     - 1.429
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
+   * - por_trip
+     - tt temp=-40
+     - 1.3 to 1.5
+     - V
+     - 1.424
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
+   * - por_trip
+     - tt temp=125
+     - 1.3 to 1.5
+     - V
+     - 1.428
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
+   * - por_pulse
+     - tt temp=-40
+     - 2.3 to 4.7
+     - us
+     - 3.179
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
+   * - por_pulse
+     - tt temp=125
+     - 2.3 to 4.7
+     - us
+     - 3.402
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
+   * - por_rst_pulse
+     - tt temp=-40
+     - 2.3 to 4.7
+     - us
+     - 3.138
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
+   * - por_rst_pulse
+     - tt temp=125
+     - 2.3 to 4.7
+     - us
+     - 3.365
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - startup_dip
      - slow ramp=10u temp=-40
      - at least 50
      - %
-     - 77.3
-     - 76.13
-     - 74.7
-     - 75.15
-     - 69.46
-     - 5 of 5
+     - 68.76
+     - 68.44
+     - 75.08
+     - 75.44
+     - -
+     - 4 of 4
    * - startup_dip
      - slow ramp=10u temp=125
      - at least 50
      - %
-     - 95.56
-     - 95.56
-     - 95.58
-     - 95.76
-     - 95.63
-     - 5 of 5
+     - 95.42
+     - 95.64
+     - 95.43
+     - 95.66
+     - -
+     - 4 of 4
    * - startup_dip
      - slow ramp=1m temp=-40
      - at least 50
      - %
-     - 92.93
-     - 92.37
-     - 92.74
-     - 92.72
-     - 92.16
-     - 5 of 5
+     - 83.28
+     - 83.34
+     - 82.17
+     - 83.66
+     - -
+     - 4 of 4
    * - startup_dip
      - slow ramp=1m temp=125
      - at least 50
      - %
-     - 96.36
-     - 96.27
-     - 96.33
-     - 96.35
-     - 96.23
-     - 5 of 5
+     - 96.28
+     - 96.39
+     - 96.26
+     - 96.29
+     - -
+     - 4 of 4
+   * - powercycle_settle
+     - slow cycle=1 fall=1m off=20u ramp=10u temp=-40
+     - at most 1
+     - %
+     - 0.02912
+     - 0.03583
+     - -
+     - 0.03972
+     - -
+     - 3 of 3
+   * - powercycle_settle
+     - slow cycle=1 fall=1m off=20u ramp=10u temp=125
+     - at most 1
+     - %
+     - 0.01827
+     - 0.01668
+     - -
+     - 0.01802
+     - -
+     - 3 of 3
+   * - powercycle_settle
+     - slow cycle=1 fall=1m off=20u ramp=1m temp=-40
+     - at most 1
+     - %
+     - 7.202e-08
+     - 7.749e-08
+     - -
+     - 6.476e-08
+     - -
+     - 3 of 3
+   * - powercycle_settle
+     - slow cycle=1 fall=1m off=20u ramp=1m temp=125
+     - at most 1
+     - %
+     - 1.048e-06
+     - 1.335e-06
+     - -
+     - 1.002e-06
+     - -
+     - 3 of 3
+   * - powercycle_path
+     - slow cycle=1 fall=1m off=20u ramp=10u temp=-40
+     - at most 10
+     - nA
+     - 0.4377
+     - 0.4426
+     - -
+     - 0.4448
+     - -
+     - 3 of 3
+   * - powercycle_path
+     - slow cycle=1 fall=1m off=20u ramp=10u temp=125
+     - at most 10
+     - nA
+     - 3.37
+     - 3.379
+     - -
+     - 3.409
+     - -
+     - 3 of 3
+   * - powercycle_path
+     - slow cycle=1 fall=1m off=20u ramp=1m temp=-40
+     - at most 10
+     - nA
+     - 0.1531
+     - 0.1534
+     - -
+     - 0.1536
+     - -
+     - 3 of 3
+   * - powercycle_path
+     - slow cycle=1 fall=1m off=20u ramp=1m temp=125
+     - at most 10
+     - nA
+     - 2.035
+     - 2.039
+     - -
+     - 2.019
+     - -
+     - 3 of 3
    * - vos_p_sigma
      - slow, sigma
      - at most 0.65
@@ -76,121 +256,121 @@ A dash means that the draw did not run the row.
      - at most 2
      - C
      - 1.648
-     - 1.787
-     - 1.774
-     - 1.684
-     - 1.589
-     - 5 of 5
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - temp_error_samples
      - tt vdd=1.62
      - at most 2
      - C
      - 1.619
-     - 1.743
-     - 1.723
-     - 1.638
-     - 1.513
-     - 5 of 5
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - temp_error_sigma
      - slow vdd=1.62, sigma
      - at most 0.35
      - C
-     - 0.2234
-     - 0.2199
-     - 0.2736
-     - 0.1927
-     - 0.2401
-     - 5 of 5
+     - 0.2235
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - temp_error_sigma
      - tt vdd=1.62, sigma
      - at most 0.35
      - C
      - 0.2082
-     - 0.202
-     - 0.2452
-     - 0.1797
-     - 0.2133
-     - 5 of 5
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - temp_error_fixed_samples
      - slow vdd=1.62
      - at most 1
      - C
-     - 0.4381
-     - 0.5766
-     - 0.5642
-     - 0.4739
-     - 0.73
-     - 5 of 5
+     - 0.4384
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - pair_dveb_sigma
      - slow, sigma
      - at most 0.2
      - mV
      - 0.1519
-     - 0.1116
-     - 0.1195
-     - 0.1089
-     - 0.1065
-     - 5 of 5
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - chop_ripple_ptat
      - slow
      - at most 10
      - %
      - 5.838
-     - 6.992
-     - 6.838
-     - 5.553
-     - 7.221
-     - 5 of 5
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - chop_ripple_ref
      - slow
      - at most 10
      - %
      - 4.247
-     - 5.053
-     - 4.999
-     - 4.024
-     - 5.17
-     - 5 of 5
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - chop_temp_error_sigma
      - slow vdd=1.62, sigma
      - at most 0.2
      - C
      - 0.1377
-     - 0.1354
-     - 0.1672
-     - 0.1261
-     - 0.147
-     - 5 of 5
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - chop_temp_error_fixed_samples
      - slow vdd=1.62
      - at most 1
      - C
-     - 0.3153
-     - 0.3137
-     - 0.4027
-     - 0.247
-     - 0.3717
-     - 5 of 5
+     - 0.3156
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - chop_vos_avg
      - slow vdd=1.62
      - at most 0.1
      - mV
      - 0.08444
-     - 0.06252
-     - 0.07132
-     - 0.06629
-     - 0.06892
-     - 5 of 5
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - chop_vos_avg_sigma
      - slow vdd=1.62, sigma
      - at most 0.05
      - mV
      - 0.02646
-     - 0.02205
-     - 0.02557
-     - 0.02404
-     - 0.02328
-     - 5 of 5
+     - -
+     - -
+     - -
+     - -
+     - 1 of 1
    * - iref_sigma
      - slow, sigma/mean
      - at most 0.03
@@ -205,62 +385,62 @@ A dash means that the draw did not run the row.
      - slow ramp=10u temp=-40
      - at most 1
      - %
-     - 0.09389
-     - 0.1632
-     - 0.1854
-     - 0.09424
-     - 0.2512
-     - 5 of 5
+     - 0.117
+     - 0.1856
+     - 0.2036
+     - 0.1412
+     - -
+     - 4 of 4
    * - startup_settle
      - slow ramp=10u temp=125
      - at most 1
      - %
-     - 0.02145
-     - 0.01943
-     - 0.02036
-     - 0.0208
-     - 0.0248
-     - 5 of 5
+     - 0.02194
+     - 0.01895
+     - 0.01959
+     - 0.02017
+     - -
+     - 4 of 4
    * - startup_settle
      - slow ramp=1m temp=-40
      - at most 1
      - %
-     - 6.055e-08
-     - 8.274e-08
-     - 7.896e-08
-     - 6.663e-08
-     - 7.298e-08
-     - 5 of 5
+     - 1.76e-07
+     - 2.065e-07
+     - 1.439e-07
+     - 1.469e-07
+     - -
+     - 4 of 4
    * - startup_settle
      - slow ramp=1m temp=125
      - at most 1
      - %
-     - 1.063e-06
-     - 1.35e-06
-     - 1.106e-06
-     - 1.001e-06
-     - 1.608e-06
-     - 5 of 5
+     - 1.054e-06
+     - 1.33e-06
+     - 1.101e-06
+     - 1.005e-06
+     - -
+     - 4 of 4
    * - startup_path
      - slow ramp=10u temp=-40
      - at most 10
      - nA
-     - 0.4282
-     - 0.4242
-     - 0.4277
-     - 0.4289
-     - 0.4285
-     - 5 of 5
+     - 0.4262
+     - 0.4303
+     - 0.4389
+     - 0.43
+     - -
+     - 4 of 4
    * - startup_path
      - slow ramp=10u temp=125
      - at most 10
      - nA
-     - 3.366
-     - 3.372
-     - 3.369
-     - 3.357
-     - 3.384
-     - 5 of 5
+     - 3.387
+     - 3.382
+     - 3.347
+     - 3.39
+     - -
+     - 4 of 4
    * - startup_path
      - slow ramp=1m temp=-40
      - at most 10
@@ -268,19 +448,19 @@ A dash means that the draw did not run the row.
      - 0.1595
      - 0.1597
      - 0.1598
-     - 0.1596
-     - 0.16
-     - 5 of 5
+     - 0.1595
+     - -
+     - 4 of 4
    * - startup_path
      - slow ramp=1m temp=125
      - at most 10
      - nA
-     - 2.026
-     - 2.03
-     - 2.029
-     - 2.044
-     - 2.052
-     - 5 of 5
+     - 2.035
+     - 2.039
+     - 2.032
+     - 2.019
+     - -
+     - 4 of 4
    * - startup_live
      - slow ramp=10u temp=-40
      - 3.75 to 6.25
@@ -289,8 +469,8 @@ A dash means that the draw did not run the row.
      - 4.373
      - 4.366
      - 4.376
-     - 4.373
-     - 5 of 5
+     - -
+     - 4 of 4
    * - startup_live
      - slow ramp=10u temp=125
      - 3.75 to 6.25
@@ -299,8 +479,8 @@ A dash means that the draw did not run the row.
      - 4.401
      - 4.396
      - 4.404
-     - 4.403
-     - 5 of 5
+     - -
+     - 4 of 4
    * - startup_live
      - slow ramp=1m temp=-40
      - 3.75 to 6.25
@@ -309,8 +489,8 @@ A dash means that the draw did not run the row.
      - 4.373
      - 4.366
      - 4.376
-     - 4.373
-     - 5 of 5
+     - -
+     - 4 of 4
    * - startup_live
      - slow ramp=1m temp=125
      - 3.75 to 6.25
@@ -319,7 +499,7 @@ A dash means that the draw did not run the row.
      - 4.401
      - 4.396
      - 4.404
-     - 4.403
-     - 5 of 5
+     - -
+     - 4 of 4
 
-0 of 30 rows and conditions miss on at least one draw.
+0 of 48 rows and conditions miss on at least one draw.

@@ -1,4 +1,4 @@
-.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone of commit 0d05afc
+.. written by doc/characteristics.py from the run: signoff run signoff/polar_gauge.toml, made by .ci/run on a fresh clone of commit dbdf2e9
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@
      - 0.070947
    * - vos_v at 300.15 K
      - mV
-     - 1.0868
-     - 1.0699
+     - 1.0869
+     - 1.0701
      - 1.1297
    * - a at 300.15 K
      - 

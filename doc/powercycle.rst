@@ -1,5 +1,5 @@
-Power-up after a power-down
-===========================
+Power-down runs
+~~~~~~~~~~~~~~~
 
 Each run powers the whole circuit (the polar_gauge top with the source impedance, loads and test
 pins of the startup bench) from zero to 1.62 V in 10 us and lets it settle for 100 us. VDD and VDDS
@@ -10,176 +10,195 @@ start-up path current is the largest sum of the currents in VDDS and VSSS over t
 
 The record is written by ``make powercycle``, which runs signoff 1.6c as follows::
 
-    signoff run -j 6 build/powercycle/powercycle.toml
+    signoff run -j 2 build/powercycle/powercycle.toml
 
 The configuration is of kind models and is written into ``build/powercycle/powercycle.toml`` by
 ``crossings/powercycle_config.py`` with the library and cells of the sign-off configuration, so the
 core cells pg_pnp_array, pg_ota_pair and pg_res are extracted. It runs the startup bench with
 ``cycle = 1`` at slow (ss, 1.62 V, res and cap high) without mismatch, at both ends of the
 temperature range and on both ramps, with one row for each history, on the circuit of commit
-c5e2ea6. signoff's verdict on the whole run is FAIL, and 5 of 160 items fail.
+dbdf2e9. signoff's verdict on the whole run is FAIL, and 4 of 160 items fail.
 
 ===========  ====  ====  ====  ======================  ==========  =============  =======
 temperature  ramp  fall  off   figure                  value       limit          verdict
 ===========  ====  ====  ====  ======================  ==========  =============  =======
--40 C        10u   1u    20u   startup.settle_err_pct  0.0056264   at most 1 %    pass
--40 C        10u   1u    20u   startup.kick_na         0.48015     at most 10 nA  pass
--40 C        10u   1u    50u   startup.settle_err_pct  0.0060722   at most 1 %    pass
--40 C        10u   1u    50u   startup.kick_na         0.46803     at most 10 nA  pass
--40 C        10u   1u    200u  startup.settle_err_pct  0.0060038   at most 1 %    pass
--40 C        10u   1u    200u  startup.kick_na         0.43637     at most 10 nA  pass
--40 C        10u   1u    1m    startup.settle_err_pct  0.0058125   at most 1 %    pass
--40 C        10u   1u    1m    startup.kick_na         0.41075     at most 10 nA  pass
--40 C        10u   1u    5m    startup.settle_err_pct  0.0053507   at most 1 %    pass
--40 C        10u   1u    5m    startup.kick_na         0.40444     at most 10 nA  pass
--40 C        10u   10u   20u   startup.settle_err_pct  0.0075097   at most 1 %    pass
--40 C        10u   10u   20u   startup.kick_na         0.47821     at most 10 nA  pass
--40 C        10u   10u   50u   startup.settle_err_pct  0.0070011   at most 1 %    pass
+-40 C        10u   1u    20u   startup.settle_err_pct  0.0031013   at most 1 %    pass
+-40 C        10u   1u    20u   startup.kick_na         0.48096     at most 10 nA  pass
+-40 C        10u   1u    50u   startup.settle_err_pct  0.0030289   at most 1 %    pass
+-40 C        10u   1u    50u   startup.kick_na         0.46811     at most 10 nA  pass
+-40 C        10u   1u    200u  startup.settle_err_pct  0.0026757   at most 1 %    pass
+-40 C        10u   1u    200u  startup.kick_na         0.4363      at most 10 nA  pass
+-40 C        10u   1u    1m    startup.settle_err_pct  0.0024853   at most 1 %    pass
+-40 C        10u   1u    1m    startup.kick_na         0.411       at most 10 nA  pass
+-40 C        10u   1u    5m    startup.settle_err_pct  0.0019091   at most 1 %    pass
+-40 C        10u   1u    5m    startup.kick_na         0.40457     at most 10 nA  pass
+-40 C        10u   10u   20u   startup.settle_err_pct  0.0042603   at most 1 %    pass
+-40 C        10u   10u   20u   startup.kick_na         0.4783      at most 10 nA  pass
+-40 C        10u   10u   50u   startup.settle_err_pct  0.0041467   at most 1 %    pass
 -40 C        10u   10u   50u   startup.kick_na         0.46644     at most 10 nA  pass
--40 C        10u   10u   200u  startup.settle_err_pct  0.0068561   at most 1 %    pass
--40 C        10u   10u   200u  startup.kick_na         0.43549     at most 10 nA  pass
--40 C        10u   10u   1m    startup.settle_err_pct  0.0071873   at most 1 %    pass
--40 C        10u   10u   1m    startup.kick_na         0.41094     at most 10 nA  pass
--40 C        10u   10u   5m    startup.settle_err_pct  0.0067095   at most 1 %    pass
--40 C        10u   10u   5m    startup.kick_na         0.4044      at most 10 nA  pass
--40 C        10u   100u  20u   startup.settle_err_pct  0.36539     at most 1 %    pass
--40 C        10u   100u  20u   startup.kick_na         0.46244     at most 10 nA  pass
--40 C        10u   100u  50u   startup.settle_err_pct  0.34163     at most 1 %    pass
--40 C        10u   100u  50u   startup.kick_na         0.46047     at most 10 nA  pass
--40 C        10u   100u  200u  startup.settle_err_pct  0.25306     at most 1 %    pass
--40 C        10u   100u  200u  startup.kick_na         0.44873     at most 10 nA  pass
--40 C        10u   100u  1m    startup.settle_err_pct  0.097847    at most 1 %    pass
--40 C        10u   100u  1m    startup.kick_na         0.41766     at most 10 nA  pass
--40 C        10u   100u  5m    startup.settle_err_pct  0.05091     at most 1 %    pass
--40 C        10u   100u  5m    startup.kick_na         0.4054      at most 10 nA  pass
--40 C        10u   1m    20u   startup.settle_err_pct  58.863      at most 1 %    fail
--40 C        10u   1m    20u   startup.kick_na         0.7069      at most 10 nA  pass
--40 C        10u   1m    50u   startup.settle_err_pct  54.9        at most 1 %    fail
--40 C        10u   1m    50u   startup.kick_na         0.71228     at most 10 nA  pass
--40 C        10u   1m    200u  startup.settle_err_pct  42.412      at most 1 %    fail
--40 C        10u   1m    200u  startup.kick_na         0.74424     at most 10 nA  pass
--40 C        10u   1m    1m    startup.settle_err_pct  21.463      at most 1 %    fail
--40 C        10u   1m    1m    startup.kick_na         0.65675     at most 10 nA  pass
--40 C        10u   1m    5m    startup.settle_err_pct  5.3905      at most 1 %    fail
--40 C        10u   1m    5m    startup.kick_na         0.61402     at most 10 nA  pass
--40 C        1m    1u    20u   startup.settle_err_pct  6.5492e-08  at most 1 %    pass
--40 C        1m    1u    20u   startup.kick_na         0.15423     at most 10 nA  pass
--40 C        1m    1u    50u   startup.settle_err_pct  4.4404e-08  at most 1 %    pass
+-40 C        10u   10u   200u  startup.settle_err_pct  0.0039584   at most 1 %    pass
+-40 C        10u   10u   200u  startup.kick_na         0.43597     at most 10 nA  pass
+-40 C        10u   10u   1m    startup.settle_err_pct  0.003589    at most 1 %    pass
+-40 C        10u   10u   1m    startup.kick_na         0.41101     at most 10 nA  pass
+-40 C        10u   10u   5m    startup.settle_err_pct  0.0019108   at most 1 %    pass
+-40 C        10u   10u   5m    startup.kick_na         0.40454     at most 10 nA  pass
+-40 C        10u   100u  20u   startup.settle_err_pct  0.0031176   at most 1 %    pass
+-40 C        10u   100u  20u   startup.kick_na         0.45007     at most 10 nA  pass
+-40 C        10u   100u  50u   startup.settle_err_pct  0.0034926   at most 1 %    pass
+-40 C        10u   100u  50u   startup.kick_na         0.44533     at most 10 nA  pass
+-40 C        10u   100u  200u  startup.settle_err_pct  0.0043714   at most 1 %    pass
+-40 C        10u   100u  200u  startup.kick_na         0.4285      at most 10 nA  pass
+-40 C        10u   100u  1m    startup.settle_err_pct  0.0057879   at most 1 %    pass
+-40 C        10u   100u  1m    startup.kick_na         0.41013     at most 10 nA  pass
+-40 C        10u   100u  5m    startup.settle_err_pct  0.0076325   at most 1 %    pass
+-40 C        10u   100u  5m    startup.kick_na         0.40423     at most 10 nA  pass
+-40 C        10u   1m    20u   startup.settle_err_pct  0.0040943   at most 1 %    pass
+-40 C        10u   1m    20u   startup.kick_na         0.41066     at most 10 nA  pass
+-40 C        10u   1m    50u   startup.settle_err_pct  0.0042467   at most 1 %    pass
+-40 C        10u   1m    50u   startup.kick_na         0.41037     at most 10 nA  pass
+-40 C        10u   1m    200u  startup.settle_err_pct  0.0050541   at most 1 %    pass
+-40 C        10u   1m    200u  startup.kick_na         0.40964     at most 10 nA  pass
+-40 C        10u   1m    1m    startup.settle_err_pct  0.0058572   at most 1 %    pass
+-40 C        10u   1m    1m    startup.kick_na         0.40664     at most 10 nA  pass
+-40 C        10u   1m    5m    startup.settle_err_pct  0.0080651   at most 1 %    pass
+-40 C        10u   1m    5m    startup.kick_na         0.40406     at most 10 nA  pass
+-40 C        1m    1u    20u   startup.settle_err_pct  6.8423e-08  at most 1 %    pass
+-40 C        1m    1u    20u   startup.kick_na         0.15422     at most 10 nA  pass
+-40 C        1m    1u    50u   startup.settle_err_pct  7.8946e-08  at most 1 %    pass
 -40 C        1m    1u    50u   startup.kick_na         0.15414     at most 10 nA  pass
--40 C        1m    1u    200u  startup.settle_err_pct  7.6437e-08  at most 1 %    pass
+-40 C        1m    1u    200u  startup.settle_err_pct  6.9773e-08  at most 1 %    pass
 -40 C        1m    1u    200u  startup.kick_na         0.15371     at most 10 nA  pass
--40 C        1m    1u    1m    startup.settle_err_pct  5.6741e-08  at most 1 %    pass
+-40 C        1m    1u    1m    startup.settle_err_pct  7.605e-08   at most 1 %    pass
 -40 C        1m    1u    1m    startup.kick_na         0.15217     at most 10 nA  pass
--40 C        1m    1u    5m    startup.settle_err_pct  5.8835e-08  at most 1 %    pass
+-40 C        1m    1u    5m    startup.settle_err_pct  7.5523e-08  at most 1 %    pass
 -40 C        1m    1u    5m    startup.kick_na         0.15048     at most 10 nA  pass
--40 C        1m    10u   20u   startup.settle_err_pct  6.1781e-08  at most 1 %    pass
+-40 C        1m    10u   20u   startup.settle_err_pct  7.229e-08   at most 1 %    pass
 -40 C        1m    10u   20u   startup.kick_na         0.15421     at most 10 nA  pass
--40 C        1m    10u   50u   startup.settle_err_pct  6.0958e-08  at most 1 %    pass
--40 C        1m    10u   50u   startup.kick_na         0.15413     at most 10 nA  pass
--40 C        1m    10u   200u  startup.settle_err_pct  6.8149e-08  at most 1 %    pass
--40 C        1m    10u   200u  startup.kick_na         0.1537      at most 10 nA  pass
--40 C        1m    10u   1m    startup.settle_err_pct  6.3327e-08  at most 1 %    pass
--40 C        1m    10u   1m    startup.kick_na         0.15217     at most 10 nA  pass
--40 C        1m    10u   5m    startup.settle_err_pct  5.5911e-08  at most 1 %    pass
+-40 C        1m    10u   50u   startup.settle_err_pct  6.254e-08   at most 1 %    pass
+-40 C        1m    10u   50u   startup.kick_na         0.15412     at most 10 nA  pass
+-40 C        1m    10u   200u  startup.settle_err_pct  8.0366e-08  at most 1 %    pass
+-40 C        1m    10u   200u  startup.kick_na         0.15369     at most 10 nA  pass
+-40 C        1m    10u   1m    startup.settle_err_pct  7.3281e-08  at most 1 %    pass
+-40 C        1m    10u   1m    startup.kick_na         0.15216     at most 10 nA  pass
+-40 C        1m    10u   5m    startup.settle_err_pct  7.5931e-08  at most 1 %    pass
 -40 C        1m    10u   5m    startup.kick_na         0.15048     at most 10 nA  pass
--40 C        1m    100u  20u   startup.settle_err_pct  7.2711e-08  at most 1 %    pass
+-40 C        1m    100u  20u   startup.settle_err_pct  6.5816e-08  at most 1 %    pass
 -40 C        1m    100u  20u   startup.kick_na         0.15394     at most 10 nA  pass
--40 C        1m    100u  50u   startup.settle_err_pct  5.9046e-08  at most 1 %    pass
+-40 C        1m    100u  50u   startup.settle_err_pct  6.557e-08   at most 1 %    pass
 -40 C        1m    100u  50u   startup.kick_na         0.15386     at most 10 nA  pass
--40 C        1m    100u  200u  startup.settle_err_pct  6.3658e-08  at most 1 %    pass
+-40 C        1m    100u  200u  startup.settle_err_pct  6.7425e-08  at most 1 %    pass
 -40 C        1m    100u  200u  startup.kick_na         0.15347     at most 10 nA  pass
--40 C        1m    100u  1m    startup.settle_err_pct  5.7605e-08  at most 1 %    pass
--40 C        1m    100u  1m    startup.kick_na         0.15207     at most 10 nA  pass
--40 C        1m    100u  5m    startup.settle_err_pct  6.2709e-08  at most 1 %    pass
+-40 C        1m    100u  1m    startup.settle_err_pct  5.8343e-08  at most 1 %    pass
+-40 C        1m    100u  1m    startup.kick_na         0.15206     at most 10 nA  pass
+-40 C        1m    100u  5m    startup.settle_err_pct  8.3016e-08  at most 1 %    pass
 -40 C        1m    100u  5m    startup.kick_na         0.15047     at most 10 nA  pass
--40 C        1m    1m    20u   startup.settle_err_pct  5.2875e-08  at most 1 %    pass
+-40 C        1m    1m    20u   startup.settle_err_pct  6.7552e-08  at most 1 %    pass
 -40 C        1m    1m    20u   startup.kick_na         0.15212     at most 10 nA  pass
--40 C        1m    1m    50u   startup.settle_err_pct  6.1134e-08  at most 1 %    pass
--40 C        1m    1m    50u   startup.kick_na         0.1521      at most 10 nA  pass
--40 C        1m    1m    200u  startup.settle_err_pct  4.5438e-08  at most 1 %    pass
+-40 C        1m    1m    50u   startup.settle_err_pct  7.7323e-08  at most 1 %    pass
+-40 C        1m    1m    50u   startup.kick_na         0.15209     at most 10 nA  pass
+-40 C        1m    1m    200u  startup.settle_err_pct  7.1467e-08  at most 1 %    pass
 -40 C        1m    1m    200u  startup.kick_na         0.15194     at most 10 nA  pass
--40 C        1m    1m    1m    startup.settle_err_pct  5.1026e-08  at most 1 %    pass
+-40 C        1m    1m    1m    startup.settle_err_pct  6.8944e-08  at most 1 %    pass
 -40 C        1m    1m    1m    startup.kick_na         0.15131     at most 10 nA  pass
--40 C        1m    1m    5m    startup.settle_err_pct  5.8927e-08  at most 1 %    pass
+-40 C        1m    1m    5m    startup.settle_err_pct  8.6489e-08  at most 1 %    pass
 -40 C        1m    1m    5m    startup.kick_na         0.15039     at most 10 nA  pass
-125 C        10u   1u    20u   startup.settle_err_pct  0.013524    at most 1 %    pass
-125 C        10u   1u    20u   startup.kick_na         3.4066      at most 10 nA  pass
-125 C        10u   1u    50u   startup.settle_err_pct  0.013787    at most 1 %    pass
-125 C        10u   1u    50u   startup.kick_na         3.2678      at most 10 nA  pass
-125 C        10u   1u    200u  startup.settle_err_pct  0.013762    at most 1 %    pass
-125 C        10u   1u    200u  startup.kick_na         3.2703      at most 10 nA  pass
-125 C        10u   1u    1m    startup.settle_err_pct  0.012967    at most 1 %    pass
+125 C        10u   1u    20u   startup.settle_err_pct  0.013725    at most 1 %    pass
+125 C        10u   1u    20u   startup.kick_na         3.4077      at most 10 nA  pass
+125 C        10u   1u    50u   startup.settle_err_pct  0.014751    at most 1 %    pass
+125 C        10u   1u    50u   startup.kick_na         3.2719      at most 10 nA  pass
+125 C        10u   1u    200u  startup.settle_err_pct  0.014836    at most 1 %    pass
+125 C        10u   1u    200u  startup.kick_na         3.2661      at most 10 nA  pass
+125 C        10u   1u    1m    startup.settle_err_pct  0.013994    at most 1 %    pass
 125 C        10u   1u    1m    startup.kick_na         3.2675      at most 10 nA  pass
-125 C        10u   1u    5m    startup.settle_err_pct  0.014004    at most 1 %    pass
-125 C        10u   1u    5m    startup.kick_na         3.2854      at most 10 nA  pass
-125 C        10u   10u   20u   startup.settle_err_pct  0.012342    at most 1 %    pass
-125 C        10u   10u   20u   startup.kick_na         3.4065      at most 10 nA  pass
-125 C        10u   10u   50u   startup.settle_err_pct  0.012473    at most 1 %    pass
-125 C        10u   10u   50u   startup.kick_na         3.2634      at most 10 nA  pass
-125 C        10u   10u   200u  startup.settle_err_pct  0.012238    at most 1 %    pass
-125 C        10u   10u   200u  startup.kick_na         3.2625      at most 10 nA  pass
-125 C        10u   10u   1m    startup.settle_err_pct  0.013312    at most 1 %    pass
-125 C        10u   10u   1m    startup.kick_na         3.2855      at most 10 nA  pass
-125 C        10u   10u   5m    startup.settle_err_pct  0.01254     at most 1 %    pass
-125 C        10u   10u   5m    startup.kick_na         3.2631      at most 10 nA  pass
-125 C        10u   100u  20u   startup.settle_err_pct  0.035311    at most 1 %    pass
-125 C        10u   100u  20u   startup.kick_na         3.417       at most 10 nA  pass
-125 C        10u   100u  50u   startup.settle_err_pct  0.031561    at most 1 %    pass
-125 C        10u   100u  50u   startup.kick_na         3.2705      at most 10 nA  pass
-125 C        10u   100u  200u  startup.settle_err_pct  0.025064    at most 1 %    pass
-125 C        10u   100u  200u  startup.kick_na         3.2668      at most 10 nA  pass
-125 C        10u   100u  1m    startup.settle_err_pct  0.012165    at most 1 %    pass
-125 C        10u   100u  1m    startup.kick_na         3.2634      at most 10 nA  pass
-125 C        10u   100u  5m    startup.settle_err_pct  0.012212    at most 1 %    pass
-125 C        10u   100u  5m    startup.kick_na         3.2637      at most 10 nA  pass
-125 C        10u   1m    20u   startup.settle_err_pct  0.26477     at most 1 %    pass
-125 C        10u   1m    20u   startup.kick_na         3.2752      at most 10 nA  pass
-125 C        10u   1m    50u   startup.settle_err_pct  0.23112     at most 1 %    pass
-125 C        10u   1m    50u   startup.kick_na         3.279       at most 10 nA  pass
-125 C        10u   1m    200u  startup.settle_err_pct  0.14575     at most 1 %    pass
-125 C        10u   1m    200u  startup.kick_na         3.2732      at most 10 nA  pass
-125 C        10u   1m    1m    startup.settle_err_pct  0.033781    at most 1 %    pass
-125 C        10u   1m    1m    startup.kick_na         3.2695      at most 10 nA  pass
-125 C        10u   1m    5m    startup.settle_err_pct  0.01242     at most 1 %    pass
-125 C        10u   1m    5m    startup.kick_na         3.2685      at most 10 nA  pass
-125 C        1m    1u    20u   startup.settle_err_pct  6.6221e-07  at most 1 %    pass
-125 C        1m    1u    20u   startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    1u    50u   startup.settle_err_pct  6.5491e-07  at most 1 %    pass
-125 C        1m    1u    50u   startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    1u    200u  startup.settle_err_pct  6.5265e-07  at most 1 %    pass
-125 C        1m    1u    200u  startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    1u    1m    startup.settle_err_pct  6.3362e-07  at most 1 %    pass
-125 C        1m    1u    1m    startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    1u    5m    startup.settle_err_pct  6.4327e-07  at most 1 %    pass
-125 C        1m    1u    5m    startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    10u   20u   startup.settle_err_pct  6.6536e-07  at most 1 %    pass
+125 C        10u   1u    5m    startup.settle_err_pct  0.013253    at most 1 %    pass
+125 C        10u   1u    5m    startup.kick_na         3.2651      at most 10 nA  pass
+125 C        10u   10u   20u   startup.settle_err_pct  0.01403     at most 1 %    pass
+125 C        10u   10u   20u   startup.kick_na         3.4139      at most 10 nA  pass
+125 C        10u   10u   50u   startup.settle_err_pct  0.015291    at most 1 %    pass
+125 C        10u   10u   50u   startup.kick_na         3.2706      at most 10 nA  pass
+125 C        10u   10u   200u  startup.settle_err_pct  0.015107    at most 1 %    pass
+125 C        10u   10u   200u  startup.kick_na         3.2638      at most 10 nA  pass
+125 C        10u   10u   1m    startup.settle_err_pct  0.013997    at most 1 %    pass
+125 C        10u   10u   1m    startup.kick_na         3.266       at most 10 nA  pass
+125 C        10u   10u   5m    startup.settle_err_pct  0.013439    at most 1 %    pass
+125 C        10u   10u   5m    startup.kick_na         3.2688      at most 10 nA  pass
+125 C        10u   100u  20u   startup.settle_err_pct  0.016284    at most 1 %    pass
+125 C        10u   100u  20u   startup.kick_na         3.4218      at most 10 nA  pass
+125 C        10u   100u  50u   startup.settle_err_pct  0.016797    at most 1 %    pass
+125 C        10u   100u  50u   startup.kick_na         3.2642      at most 10 nA  pass
+125 C        10u   100u  200u  startup.settle_err_pct  0.015953    at most 1 %    pass
+125 C        10u   100u  200u  startup.kick_na         3.2641      at most 10 nA  pass
+125 C        10u   100u  1m    startup.settle_err_pct  0.014158    at most 1 %    pass
+125 C        10u   100u  1m    startup.kick_na         3.2659      at most 10 nA  pass
+125 C        10u   100u  5m    startup.settle_err_pct  none        at most 1 %    error
+125 C        10u   100u  5m    startup.kick_na         none        at most 10 nA  error
+125 C        10u   1m    20u   startup.settle_err_pct  0.012257    at most 1 %    pass
+125 C        10u   1m    20u   startup.kick_na         3.2651      at most 10 nA  pass
+125 C        10u   1m    50u   startup.settle_err_pct  0.013086    at most 1 %    pass
+125 C        10u   1m    50u   startup.kick_na         3.2702      at most 10 nA  pass
+125 C        10u   1m    200u  startup.settle_err_pct  none        at most 1 %    error
+125 C        10u   1m    200u  startup.kick_na         none        at most 10 nA  error
+125 C        10u   1m    1m    startup.settle_err_pct  0.013704    at most 1 %    pass
+125 C        10u   1m    1m    startup.kick_na         3.2723      at most 10 nA  pass
+125 C        10u   1m    5m    startup.settle_err_pct  0.013369    at most 1 %    pass
+125 C        10u   1m    5m    startup.kick_na         3.2684      at most 10 nA  pass
+125 C        1m    1u    20u   startup.settle_err_pct  6.2907e-07  at most 1 %    pass
+125 C        1m    1u    20u   startup.kick_na         1.9796      at most 10 nA  pass
+125 C        1m    1u    50u   startup.settle_err_pct  6.4131e-07  at most 1 %    pass
+125 C        1m    1u    50u   startup.kick_na         1.9796      at most 10 nA  pass
+125 C        1m    1u    200u  startup.settle_err_pct  6.7074e-07  at most 1 %    pass
+125 C        1m    1u    200u  startup.kick_na         1.9796      at most 10 nA  pass
+125 C        1m    1u    1m    startup.settle_err_pct  6.6404e-07  at most 1 %    pass
+125 C        1m    1u    1m    startup.kick_na         1.9796      at most 10 nA  pass
+125 C        1m    1u    5m    startup.settle_err_pct  6.478e-07   at most 1 %    pass
+125 C        1m    1u    5m    startup.kick_na         1.9796      at most 10 nA  pass
+125 C        1m    10u   20u   startup.settle_err_pct  6.6702e-07  at most 1 %    pass
 125 C        1m    10u   20u   startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    10u   50u   startup.settle_err_pct  6.3114e-07  at most 1 %    pass
+125 C        1m    10u   50u   startup.settle_err_pct  6.0943e-07  at most 1 %    pass
 125 C        1m    10u   50u   startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    10u   200u  startup.settle_err_pct  6.2137e-07  at most 1 %    pass
-125 C        1m    10u   200u  startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    10u   1m    startup.settle_err_pct  6.2186e-07  at most 1 %    pass
-125 C        1m    10u   1m    startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    10u   5m    startup.settle_err_pct  6.1337e-07  at most 1 %    pass
-125 C        1m    10u   5m    startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    100u  20u   startup.settle_err_pct  6.0891e-07  at most 1 %    pass
+125 C        1m    10u   200u  startup.settle_err_pct  6.171e-07   at most 1 %    pass
+125 C        1m    10u   200u  startup.kick_na         1.9796      at most 10 nA  pass
+125 C        1m    10u   1m    startup.settle_err_pct  6.0222e-07  at most 1 %    pass
+125 C        1m    10u   1m    startup.kick_na         1.9796      at most 10 nA  pass
+125 C        1m    10u   5m    startup.settle_err_pct  6.3529e-07  at most 1 %    pass
+125 C        1m    10u   5m    startup.kick_na         1.9796      at most 10 nA  pass
+125 C        1m    100u  20u   startup.settle_err_pct  6.2135e-07  at most 1 %    pass
 125 C        1m    100u  20u   startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    100u  50u   startup.settle_err_pct  6.3661e-07  at most 1 %    pass
-125 C        1m    100u  50u   startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    100u  200u  startup.settle_err_pct  6.4645e-07  at most 1 %    pass
+125 C        1m    100u  50u   startup.settle_err_pct  6.1712e-07  at most 1 %    pass
+125 C        1m    100u  50u   startup.kick_na         1.9796      at most 10 nA  pass
+125 C        1m    100u  200u  startup.settle_err_pct  6.5323e-07  at most 1 %    pass
 125 C        1m    100u  200u  startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    100u  1m    startup.settle_err_pct  6.7146e-07  at most 1 %    pass
+125 C        1m    100u  1m    startup.settle_err_pct  5.9433e-07  at most 1 %    pass
 125 C        1m    100u  1m    startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    100u  5m    startup.settle_err_pct  6.3241e-07  at most 1 %    pass
-125 C        1m    100u  5m    startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    1m    20u   startup.settle_err_pct  6.7197e-07  at most 1 %    pass
+125 C        1m    100u  5m    startup.settle_err_pct  6.0658e-07  at most 1 %    pass
+125 C        1m    100u  5m    startup.kick_na         1.9796      at most 10 nA  pass
+125 C        1m    1m    20u   startup.settle_err_pct  6.4881e-07  at most 1 %    pass
 125 C        1m    1m    20u   startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    1m    50u   startup.settle_err_pct  6.1632e-07  at most 1 %    pass
+125 C        1m    1m    50u   startup.settle_err_pct  6.7478e-07  at most 1 %    pass
 125 C        1m    1m    50u   startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    1m    200u  startup.settle_err_pct  6.1867e-07  at most 1 %    pass
-125 C        1m    1m    200u  startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    1m    1m    startup.settle_err_pct  6.6294e-07  at most 1 %    pass
+125 C        1m    1m    200u  startup.settle_err_pct  6.2098e-07  at most 1 %    pass
+125 C        1m    1m    200u  startup.kick_na         1.9796      at most 10 nA  pass
+125 C        1m    1m    1m    startup.settle_err_pct  6.0146e-07  at most 1 %    pass
 125 C        1m    1m    1m    startup.kick_na         1.9797      at most 10 nA  pass
-125 C        1m    1m    5m    startup.settle_err_pct  6.153e-07   at most 1 %    pass
-125 C        1m    1m    5m    startup.kick_na         1.9797      at most 10 nA  pass
+125 C        1m    1m    5m    startup.settle_err_pct  6.7282e-07  at most 1 %    pass
+125 C        1m    1m    5m    startup.kick_na         1.9796      at most 10 nA  pass
 ===========  ====  ====  ====  ======================  ==========  =============  =======
+
+signoff's reason for each item that has no value:
+
+* 125 C, 10u ramp, 100u fall, 5m off: 1 of 1 runs gave no value: at slow cycle=1 fall=100u off=5m
+  ramp=10u temp=125, ngspice had not finished after 30 minutes (patience = 3 triples every
+  time-out); see
+  build/signoff/powercycle/spec/startup/slow_cycle_1_fall_100u_off_5m_ramp_10u_temp_125/run.log
+* 125 C, 10u ramp, 100u fall, 5m off: 1 of 1 runs gave no value: at slow cycle=1 fall=100u off=5m
+  ramp=10u temp=125, ngspice had not finished after 30 minutes (patience = 3 triples every
+  time-out); see
+  build/signoff/powercycle/spec/startup/slow_cycle_1_fall_100u_off_5m_ramp_10u_temp_125/run.log
+* 125 C, 10u ramp, 1m fall, 200u off: 1 of 1 runs gave no value: at slow cycle=1 fall=1m off=200u
+  ramp=10u temp=125, ngspice had not finished after 30 minutes (patience = 3 triples every
+  time-out); see
+  build/signoff/powercycle/spec/startup/slow_cycle_1_fall_1m_off_200u_ramp_10u_temp_125/run.log
+* 125 C, 10u ramp, 1m fall, 200u off: 1 of 1 runs gave no value: at slow cycle=1 fall=1m off=200u
+  ramp=10u temp=125, ngspice had not finished after 30 minutes (patience = 3 triples every
+  time-out); see
+  build/signoff/powercycle/spec/startup/slow_cycle_1_fall_1m_off_200u_ramp_10u_temp_125/run.log

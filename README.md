@@ -15,7 +15,7 @@ over a few microseconds, and no start-up branch draws current afterwards.
       │   pg_pnp_array (5x8 grid, centroid, dummies)      R2 to VSS (pg_res, 60-segment row)              │
       │   pg_ota_ptat: in+ B, in- A, out GP                pg_ota_veb: in+ D, in- C, out GV               │
       │   pg_chop: CHOP high crosses A and B at the op-amp's inputs and at Mp1 and Mp2                    │
- VDDS ┴── pg_por: trip at 1.40 V, kick on GP and GV, RST hold, PORN ─────────────────────────────── VSSS ─┘
+ VDDS ┴── pg_por: trip at 1.40 V, kick on GP and GV, CLEAR to pg_ota_veb, RST hold, PORN ────────── VSSS ─┘
 ```
 
 The ptat loop holds node A at node B, so the PTAT current is VT ln 8 / R1. The veb loop copies the emitter
@@ -26,7 +26,7 @@ the reciprocal two-point fit 1/T = A (IREF / IPTAT) + B.
 ## Results
 
 Every figure below comes from the whole sign-off run `signoff run signoff/polar_gauge.toml`, made by `.ci/run` on
-a fresh clone of commit 0d05afc, the run the datasheet's tables come from. The drawn core cells (pg_pnp_array,
+a fresh clone of commit dbdf2e9, the run the datasheet's tables come from. The drawn core cells (pg_pnp_array,
 pg_ota_pair and pg_res) are simulated from their extracted layouts, capacitance only; every other block is its
 schematic, with junction areas and estimated wire loads. Each output drives the ADC input of 10 kOhm into 0.6 V
 with 2 pF at the pin. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high),
@@ -45,8 +45,8 @@ from their schematics. The locked rows judge the static mode, CHOP held low.
 | reference drift, box method | at most 150 ppm/C | 79.2 ppm/C | fast | extracted core |
 | temperature error, reciprocal fit | at most 2 C | 1.319 C | fast_rchigh, 1.98 V | extracted core |
 | reference mismatch, sigma over mean | at most 3 % | 0.52 % | slow, 30 samples | extracted core |
-| settling 20 us after the ramp, both ramps | at most 1 % | 0.094 % | slow, -40 C, 10 us | extracted core |
-| start-up path current once settled | at most 10 nA | 3.37 nA | slow, 125 C, 10 us | extracted core |
+| settling 20 us after the ramp, both ramps | at most 1 % | 0.117 % | slow, -40 C, 10 us | extracted core |
+| start-up path current once settled | at most 10 nA | 3.39 nA | slow, 125 C, 10 us | extracted core |
 | final reference current of every start-up | 3.75 to 6.25 uA | 4.368 uA | slow, -40 C | extracted core |
 | reference change from 1.62 to 1.98 V | at most 1 % | 0.029 % | fast | extracted core |
 | test pin against its own output, 0.3 to 1.0 V | at most 1 % | 0.045 % | slow | extracted core |
@@ -64,6 +64,8 @@ Further rows of the same run:
 | test pin against its own output, with the controller | at most 1 % | 0.0011 % | slow, -40 C | extracted core, controller in d_cosim |
 | reference settled 20 us after the release of RST | at most 1 % | 0.020 % | slow, 125 C | extracted core, controller in d_cosim |
 | PTAT pair's delta VEB intercept, sigma | at most 0.2 mV | 0.152 mV | slow | pg_mirrors schematic |
+| settling after a power-down (1 ms fall, 20 us off), both ramps | at most 1 % | 0.029 % | slow, -40 C, 10 us | extracted core |
+| start-up path current after that power-down | at most 10 nA | 3.37 nA | slow, 125 C, 10 us | extracted core |
 
 ### Static and chopped mode
 
@@ -75,15 +77,15 @@ benches average over two whole periods and read the temperature error at five te
 | figure | limit | static | chopped | where |
 |---|---|---|---|---|
 | temperature error, reciprocal fit, no mismatch | at most 2 C | 1.221 to 1.319 C | 1.213 to 1.327 C | every corner, 1.62 and 1.98 V |
-| with the fixed curvature term, no mismatch | at most 0.3 C | 0.069 to 0.129 C | 0.069 to 0.136 C | every corner, 1.62 and 1.98 V |
+| with the fixed curvature term, no mismatch | at most 0.3 C | 0.068 to 0.129 C | 0.069 to 0.136 C | every corner, 1.62 and 1.98 V |
 | temperature error, sigma over 30 samples | 0.35 C static, 0.2 C chopped | 0.223 C | 0.138 C | slow, 1.62 V |
 | every sample, reciprocal fit | at most 2 C | 1.648 C | - | slow, 1.62 V |
-| every sample, with the fixed term | at most 1 C | 0.438 C | 0.315 C | slow, 1.62 V |
+| every sample, with the fixed term | at most 1 C | 0.438 C | 0.316 C | slow, 1.62 V |
 | ptat loop offset, sigma over 30 samples | 0.65 mV static, 0.05 mV chopped | 0.250 mV (op-amp alone, unity gain) | 0.026 mV (loop's V(B) - V(A), period average) | slow |
 | ptat loop offset, every sample | at most 0.1 mV chopped | - | 0.084 mV | slow, 1.62 V |
 | output ripple, peak to peak over one period | at most 10 % | - | 5.84 % (PTAT), 4.25 % (reference) | slow, 30 samples |
-| settling 20 us after the ramp, both ramps | at most 1 % | 0.094 % (30 samples) | 0.0023 % of the period average (nominal) | slow, -40 and 125 C |
-| start-up path current once settled | at most 10 nA | 3.37 nA (30 samples) | 2.51 nA, period average (nominal) | slow, -40 and 125 C |
+| settling 20 us after the ramp, both ramps | at most 1 % | 0.117 % (30 samples) | 0.0027 % of the period average (nominal) | slow, -40 and 125 C |
+| start-up path current once settled | at most 10 nA | 3.39 nA (30 samples) | 2.51 nA, period average (nominal) | slow, -40 and 125 C |
 | reference current after power-up | 3.75 to 6.25 uA | 4.371 to 5.891 uA | 4.372 to 5.891 uA | every corner |
 | supply current added by the chopper | at most 0.3 uA | - | 0.026 uA | tt, nominal |
 | model ratio against the transistors, -40 to 125 C | at most 0.5 % | 0.0013 % | 0.0028 % | tt |
@@ -100,12 +102,20 @@ signs off alone (`signoff run signoff/CELL.toml`: zero DRC errors, an LVS match 
 `doc/datasheet.rst`, gives every characteristic with its minimum, typical and maximum over the corners and the
 main curves.
 
-Every sampled row, static and chopped, also holds on four more mismatch draws (`make draws`, `signoff sim --seed`
-2 to 5, record in `doc/draws.rst`, extracted core). Over the five draws at slow and 1.62 V the temperature error
-spreads 0.193 to 0.274 C sigma in static mode and 0.126 to 0.167 C chopped, and with the fixed curvature term
-every sample lies within 0.730 C static and 0.403 C chopped. The chopped mode's averaged V(B) - V(A) stays within
-0.084 mV and its ripple within 7.22 % peak to peak. The por rows were not run again, since pg_por and its bench
-are unchanged; they held on all five draws of the record at commit 33b6d9c.
+The Miller clear on the veb op-amp (see the design notes, section Start-up) adds a device and so is a new
+mismatch draw. On it the start-up rows, the power-down rows among them, hold on the CI draw and on `signoff sim
+--seed` 2 to 4, and the reference mismatch and op-amp offset rows on seeds 2 to 5 (record in `doc/draws.rst`,
+extracted core). Over those draws the least dip after the kick is 68.4 %, the largest settling error from zero
+0.204 % and after the power-down 0.040 %, against 50 % and 1 %. Seed 5 of the startup bench was not run, and on
+seed 3 four of the 120 power-down runs timed out while the machine was loaded, so that draw gives those two rows no
+value (the other 116 read at most 0.042 % and 3.35 nA). The tempco, chopped, mirrors and por rows hold on the CI draw of the
+present circuit, and on all five draws of the circuit before the clear (the record as made at commit 3a96cb1, and
+at 33b6d9c for the por rows): there the temperature error spreads 0.193 to 0.274 C sigma in static mode and 0.126
+to 0.167 C chopped at slow and 1.62 V, with the fixed curvature term every sample lies within 0.730 C static and
+0.403 C chopped, the chopped mode's averaged V(B) - V(A) stays within 0.084 mV and its ripple within 7.22 % peak
+to peak. The clear moved the tempco, chopped and mirrors rows' CI-draw figures by less than 0.001 C, 0.001 mV
+and 0.01 %, and lengthened the power-up kick by about 0.02 us (3.179 to 3.553 us at tt), since CLEAR now carries
+the switch's gate and its wire.
 
 The yield record (`make yield`, `doc/yield.rst`) and the transistor runs it is judged against (`make
 tempco-mismatch`, `doc/tempco_mismatch.rst`) were made on the circuit of commit e993e1b, which lacks the 1 pF
@@ -150,9 +160,10 @@ sign-off. `make devices` runs the single-device threshold check, `make plots` re
 sign-off run, `make layout-plot` redraws `doc/core_layout.png`, `make curvature` derives the readout's fixed
 curvature coefficient from the typical tempco run, and `make budget` takes the temperature error over 30 mismatch
 samples apart term by term (`BUDGET_CORNER`, `BUDGET_SEED`, `BUDGET_SAMPLES`) in a configuration of its own,
-`model/budget.toml`, where pg_mirrors stays a schematic so that its devices' currents can be read. Five records
+`model/budget.toml`, where pg_mirrors stays a schematic so that its devices' currents can be read. Six records
 run outside CI and write their pages into `doc/`: `make crossings` runs each block's shortest bench at the
-crossings of the ranges, `make brownout` takes the circuit through supply dips, `make draws` runs every sampled
+crossings of the ranges, `make brownout` takes the circuit through supply dips, `make powercycle` powers it up
+after supply falls of 1 us to 1 ms and off times of 20 us to 5 ms, `make draws` runs every sampled
 row on the draw that CI runs and on `--seed` 2 to 5 (`DRAW_SEEDS`, `DRAW_BENCHES`), `make tempco-mismatch` sets
 the tempco bench's 30 mismatch samples (in `model/budget.toml`), and a second draw of 30, beside the model, and
 `make yield` gives the temperature error of 500 model samples over mismatch against those transistor runs, so it
@@ -173,5 +184,5 @@ the layout, model, co-simulation, controller bench and flow, and runs `signoff r
 | `measure/pgmeasure.py` | settling, start-up path, box drift and two-point fits, run after the decks |
 | `tests/` | pytest cases of known answer, their inputs in `tests/cases/`, planted faults in `tests/faults/`, the controller's testbench in `tests/ctrl/` |
 | `signoff/` | the models configuration, one analog configuration a drawn cell, the locked limits and the pending list |
-| `crossings/` | the scripts behind `make crossings` and `make brownout`, which write scratch configurations into `build/` |
-| `doc/` | datasheet, design notes, design review, the crossings, supply-dip, mismatch-draw and yield records, plots and their scripts |
+| `crossings/` | the scripts behind `make crossings`, `make brownout` and `make powercycle`, which write scratch configurations into `build/` |
+| `doc/` | datasheet, design notes, design review, the crossings, supply-dip, power-down, mismatch-draw and yield records, plots and their scripts |
